@@ -1,0 +1,39 @@
+* Nitrel input pair
+
+.subckt nitrel_inp vdd vss inp inn gp gn fp fn dp dn vbi
+
+* input coupling
+* 4 pF: 9 ohm at 4.5 GHz, and its series reactance cancels the inductive part of Rin
+xcinp inp gp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcinn inn gn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* gate bias from vbi
+* 5 kohm: 50x Rin, so it costs no match; no DC current flows
+xrbp vbi gp vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrbn vbi gn vss sky130_fd_pr__res_high_po w=0.69 l=10
+
+* common-source pair
+* 48 fingers of 4 um at 100 uA each: 4.8 mA a side, gm about 48 mS, ft about 50 GHz
+xm1p dp gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=48 ad=27.84 as=28.42 pd=27.84 ps=30.16
+xm1n dn gn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=48 ad=27.84 as=28.42 pd=27.84 ps=30.16
+
+* loads
+* 200 ohm: 0.96 V drop at 4.8 mA leaves 0.75 V on the drain at 1.71 V; 5.73 um wide for 4.8 mA
+xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+
+* shunt feedback
+* 185 ohm: Rin near 50 ohm with the output gates as load; more gain costs match
+xrfp dp rfp vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+xrfn dn rfn vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+* 5 pF DC block, 7 ohm at 4.5 GHz
+xcfp rfp fp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcfn rfn fn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* wire loads, estimated
+* 40 um of metal 2 on each drain and gate net until the block is drawn
+cwdp dp vss 8f
+cwdn dn vss 8f
+cwgp gp vss 8f
+cwgn gn vss 8f
+.ends nitrel_inp

@@ -1,0 +1,46 @@
+* Nitrel output pair
+
+.subckt nitrel_out vss gp gn vba vbb vca outp outn
+
+* gate coupling from the input drains
+* Sized in proportion to each segment's gate capacitance, so A and B see the same drive
+xcap gp gap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcan gn gan sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcbp gp gbp sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xcbn gn gbn sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+
+* gate bias
+* 5 kohm: no DC current; with the line filter it keeps 4.5 GHz off the bias lines
+xrap vba gap vss sky130_fd_pr__res_high_po w=0.69 l=10
+xran vba gan vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrbp vbb gbp vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrbn vbb gbn vss sky130_fd_pr__res_high_po w=0.69 l=10
+
+* segment A, always on
+* 27 of 100 fingers sets the 10 dB range step; 170 uA a finger
+xmap xap gap vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
+xman xan gan vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
+xmcap outp vca xap vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
+xmcan outn vca xan vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
+
+* segment B, high range only
+* 73 fingers; off at its CS gate in the low range, its cascode stays at vca
+xmbp xbp gbp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
+xmbn xbn gbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
+xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
+xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
+
+* drain tuning capacitors
+* Anti-parallel pair, so each drain sees one top and one bottom plate
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* wire loads, estimated
+* Drain and gate buses across the 100-finger rows until the core is drawn
+cwop outp vss 30f
+cwon outn vss 30f
+cwgap gap vss 5f
+cwgan gan vss 5f
+cwgbp gbp vss 10f
+cwgbn gbn vss 10f
+.ends nitrel_out
