@@ -8,9 +8,10 @@ xcinp inp gp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xcinn inn gn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * gate bias from vbi
-* 5 kohm: 50x Rin, so it costs no match; no DC current flows
-xrbp vbi gp vss sky130_fd_pr__res_high_po w=0.69 l=10
-xrbn vbi gn vss sky130_fd_pr__res_high_po w=0.69 l=10
+* 2.2 kohm: 44x Rin, so it costs little match; no DC current flows. The feedback MIM is
+* Miller-multiplied at the gate, and 5 kohm left the gate 170 ns to settle after power-up.
+xrbp vbi gp vss sky130_fd_pr__res_high_po w=0.69 l=3.5
+xrbn vbi gn vss sky130_fd_pr__res_high_po w=0.69 l=3.5
 
 * common-source pair
 * 48 fingers of 4 um at 100 uA each: 4.8 mA a side, gm about 48 mS, ft about 50 GHz
@@ -26,9 +27,9 @@ xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 * 185 ohm: Rin near 50 ohm with the output gates as load; more gain costs match
 xrfp dp rfp vss sky130_fd_pr__res_high_po w=5.73 l=1.95
 xrfn dn rfn vss sky130_fd_pr__res_high_po w=5.73 l=1.95
-* 5 pF DC block, 7 ohm at 4.5 GHz
-xcfp rfp fp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcfn rfn fn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 2.5 pF DC block, 14 ohm at 4.5 GHz: small, because the gate sees it times (1 + A)
+xcfp rfp fp sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcfn rfn fn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * wire loads, estimated
 * 40 um of metal 2 on each drain and gate net until the block is drawn

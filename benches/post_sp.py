@@ -1,0 +1,63 @@
+"""Nitrel S-parameter figures"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from measure.rf import MeasureError, at_frequency, band_min, db20, mixed_mode_3port, rollett, s_from_columns
+from measure.wrdata import WrdataError, read_wrdata
+
+F0 = 4.5e9
+F_LOW = 0.1e9
+F_HIGH = 20e9
+NAMES = [f"S_{i}_{j}" for j in (1, 2, 3) for i in (1, 2, 3)]
+
+
+def load_range(folder, label):
+    # join the sweep with its two exact points (4.5 and 20 GHz)
+    sweep = read_wrdata(os.path.join(folder, f"sp_{label}_sweep.dat"), NAMES)
+    points = read_wrdata(os.path.join(folder, f"sp_{label}_points.dat"), NAMES)
+    freq = np.concatenate([sweep.scale, points.scale])
+    s3 = np.concatenate([s_from_columns(sweep, NAMES), s_from_columns(points, NAMES)])
+    order = np.argsort(freq, kind="stable")
+    return freq[order], s3[order]
+
+
+def figures(folder, label):
+    freq, s3 = load_range(folder, label)
+    s2 = mixed_mode_3port(s3)
+    k, mu = rollett(s2)
+    kmin, f_kmin = band_min(freq, k, F_LOW, F_HIGH)
+    mumin, f_mumin = band_min(freq, mu, F_LOW, F_HIGH)
+    return {
+        f"gain_{label}_db": db20(at_frequency(freq, s2[:, 1, 0], F0)),
+        f"s11_{label}_db": db20(at_frequency(freq, s2[:, 0, 0], F0)),
+        f"s22_{label}_db": db20(at_frequency(freq, s2[:, 1, 1], F0)),
+        f"rev_{label}_db": db20(at_frequency(freq, s2[:, 0, 1], F0)),
+        f"kmin_{label}": kmin,
+        f"fkmin_{label}_ghz": f_kmin / 1e9,
+        f"mumin_{label}": mumin,
+        f"fmumin_{label}_ghz": f_mumin / 1e9,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"post_sp: reading {folder}", file=sys.stderr)
+    try:
+        values = figures(folder, "hi")
+        values.update(figures(folder, "lo"))
+    except (MeasureError, WrdataError, OSError) as error:
+        print(f"ERROR: post_sp: {error}")
+        return 1
+    values["step_db"] = values["gain_hi_db"] - values["gain_lo_db"]
+    for name, value in values.items():
+        print(f"{name} = {float(value):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

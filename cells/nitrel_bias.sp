@@ -1,0 +1,118 @@
+* Nitrel bias lines
+
+* six copies of the input pair's load in series
+* 1.2 kohm; eight of these make the 48x copy (9.6 kohm) that tracks the load's spread
+.subckt nitrel_bias_load6 top bottom vss
+xr1 top t1 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xr2 t1 t2 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xr3 t2 t3 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xr4 t3 t4 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xr5 t4 t5 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xr6 t5 bottom vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+.ends nitrel_bias_load6
+
+.subckt nitrel_bias vdd vss iref rng vca vbi vba vbb icas so sg
+* Every current is a ratio of iref and no loop biases itself, so the block needs no start-up
+* path. The servo's output so and the replica's gate line sg are joined outside.
+
+* reference input and NMOS mirror
+* 20 uA fingers, L = 2 um: the sinks' drains sit 0.4 V below the diode at ss_cold
+xmnref iref iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=40 nf=5 ad=6.96 as=6.96 pd=17.74 ps=17.74
+* 100 uA into the reference string
+xmnstr rstr iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=40 nf=5 ad=6.96 as=6.96 pd=17.74 ps=17.74
+* 40 uA into the PMOS mirror's diode
+xmnpd pd iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
+* 40 uA tail of the servo amplifier
+xmntail tail iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
+
+* PMOS mirror
+* 10 uA fingers of 8 um at L = 1 um; its diode sits about 1.2 V below vdd
+xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=33.74
+* 170 uA into the vba replica: 17 fingers
+xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=136 nf=17 ad=20.88 as=20.88 pd=21.22 ps=21.22
+* 170 uA into the vbb replica
+xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=136 nf=17 ad=20.88 as=20.88 pd=21.22 ps=21.22
+* 300 uA sourced into icas (nitrel_cas sinks it): 30 fingers
+xmpc icas pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=240 nf=30 ad=34.8 as=37.12 pd=8.7 ps=41.28
+
+* reference string: vdd - 100 uA x 9.6 kohm
+xsr1 vdd sr1 vss nitrel_bias_load6
+xsr2 sr1 sr2 vss nitrel_bias_load6
+xsr3 sr2 sr3 vss nitrel_bias_load6
+xsr4 sr3 sr4 vss nitrel_bias_load6
+xsr5 sr4 tapref vss nitrel_bias_load6
+xsr6 tapref sr6 vss nitrel_bias_load6
+xsr7 sr6 sr7 vss nitrel_bias_load6
+xsr8 sr7 rstr vss nitrel_bias_load6
+
+* vbi replica: one input finger under the same 9.6 kohm copy
+* Its Vds is vdd - I x 9.6 kohm, as the pair's drain is vdd - I x 200 ohm
+xsp1 vdd sp1 vss nitrel_bias_load6
+xsp2 sp1 sp2 vss nitrel_bias_load6
+xsp3 sp2 sp3 vss nitrel_bias_load6
+xsp4 sp3 sp4 vss nitrel_bias_load6
+xsp5 sp4 taprep vss nitrel_bias_load6
+xsp6 taprep sp6 vss nitrel_bias_load6
+xsp7 sp6 sp7 vss nitrel_bias_load6
+xsp8 sp7 rrep vss nitrel_bias_load6
+xmrep rrep sg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* servo amplifier
+* Compares the strings at 6 kohm below vdd, not at the drains: the drains sit too low
+* for an NMOS pair at ss_cold, and equal taps mean equal currents all the same.
+* The replica's tap drives the mirror-diode side, so the loop around the replica inverts.
+xmina ota taprep tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xminb so tapref tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS load: wide, so its diode leaves the pair 0.25 V of Vds at ss_cold
+xmpla ota ota vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=2 ad=2.32 as=4.64 pd=1.16 ps=33.16
+xmplb so ota vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=2 ad=2.32 as=4.64 pd=1.16 ps=33.16
+
+* compensation and vbi filter
+* 2.6 pF on the gate line sets the dominant pole: 71 MHz crossing, 77 degrees at tt;
+* 1.25 pF gave 62 degrees at tt and 52 at ss_cold
+xcc sg vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* 8 kohm and 1 pF: 14 ns with the input gates (0.7 pF through 5 kohm), 17 ns at R and C high
+xrfi sg vbi vss sky130_fd_pr__res_high_po w=0.69 l=15.9
+xcfi vbi vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* vba replica: one output finger under one cascode finger at vca
+* Wide-swing cascode diode: the CS gate hangs on the cascode's drain
+xmra xra dra vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrc dra vca xra vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vba filter
+* 4.3 kohm and 1.25 pF: 7 ns with segment A's gates; keeps 4.5 GHz off the replica
+xrfa dra vba vss sky130_fd_pr__res_high_po w=0.69 l=8
+xcfa vba vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* vbb replica: a copy of the vba replica, 170 uA
+* The switch and segment B's 2 pC of gate charge hang on this copy, not on vba's: on the
+* shared node a range edge moved vba by 70 mV.
+xmrb xrb drb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrd drb vca xrb vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* range inverter
+* minimum devices: it drives only the switch gates
+xminv rngb rng vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpinv rngb rng vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbb switch
+* Wide: at ss_cold both halves pass 0.98 V below threshold, and 10 um settled too slowly
+xmtn drb rng swb vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
+xmtp drb rngb swb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=8.7 as=11.6 pd=1.74 ps=42.32
+* pull to vss in the low range
+* small: it only holds an unloaded node
+xmoff swb rngb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbb filter
+* as vba's: 10 ns with segment B's gates
+xrfb swb vbb vss sky130_fd_pr__res_high_po w=0.69 l=8
+xcfb vbb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* wire loads, estimated
+* Lines to the amplifier's gate resistors, about 30 um each, until the block is drawn
+cwvbi vbi vss 5f
+cwvba vba vss 5f
+cwvbb vbb vss 5f
+cwsg sg vss 3f
+.ends nitrel_bias

@@ -1,0 +1,1 @@
+"""Nitrel measurement code: wrdata tables, S-parameters, transient gain, loop gain."""
