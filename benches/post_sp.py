@@ -17,11 +17,11 @@ NAMES = [f"S_{i}_{j}" for j in (1, 2, 3) for i in (1, 2, 3)]
 
 
 def load_range(folder, label):
-    # join the sweep with its two exact points (4.5 and 20 GHz)
+    # join the sweep with its exact points (4.5, 12.25 and 20 GHz)
     sweep = read_wrdata(os.path.join(folder, f"sp_{label}_sweep.dat"), NAMES)
     points = read_wrdata(os.path.join(folder, f"sp_{label}_points.dat"), NAMES)
     freq = np.concatenate([sweep.scale, points.scale])
-    s3 = np.concatenate([s_from_columns(sweep, NAMES), s_from_columns(points, NAMES)])
+    s3 = np.concatenate([s_from_columns(sweep), s_from_columns(points)])
     order = np.argsort(freq, kind="stable")
     return freq[order], s3[order]
 

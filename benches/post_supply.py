@@ -20,7 +20,7 @@ def main():
     try:
         for supply in SUPPLIES:
             data = read_wrdata(os.path.join(folder, f"supply_{supply}.dat"), NAMES)
-            s2 = mixed_mode_3port(s_from_columns(data, NAMES))
+            s2 = mixed_mode_3port(s_from_columns(data))
             label = "gain_" + supply.replace(".", "v") + "_db"
             values[label] = db20(at_frequency(data.scale, s2[:, 1, 0], F0))
     except (MeasureError, WrdataError, OSError) as error:

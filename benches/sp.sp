@@ -31,7 +31,7 @@ set numdgt = 15
 * high range
 sp dec 20 1e8 2e10
 wrdata sp_hi_sweep.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
-sp lin 2 4.5e9 2e10
+sp lin 3 4.5e9 2e10
 wrdata sp_hi_points.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
 
 * low range
@@ -39,7 +39,7 @@ alterparam rngv = 0
 reset
 sp dec 20 1e8 2e10
 wrdata sp_lo_sweep.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
-sp lin 2 4.5e9 2e10
+sp lin 3 4.5e9 2e10
 wrdata sp_lo_points.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
 .endc
 .end

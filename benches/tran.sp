@@ -9,19 +9,21 @@
 .param f0 = 4.5e9
 .param tup = 20n
 .param ttone = 250n
+* 0 for the power-up transient, 1 for the AC check from the operating point
+.param settled = 0
 
 * supply and reference ramp together
-vsup vdd 0 pwl(0 0 {tup} {vdd})
-iref 0 iref pwl(0 0 {tup} 100u)
+vsup vdd 0 pwl(0 {settled * vdd} {tup} {vdd})
+iref 0 iref pwl(0 {settled * 100u} {tup} 100u)
 rirefsrc iref 0 100meg
 
 * high range
-vrng rngs 0 pwl(0 0 {tup} {vdd})
+vrng rngs 0 pwl(0 {settled * vdd} {tup} {vdd})
 rrng rngs rng 1k
 
 * differential source, 50 ohm a side
-vep ep 0 dc 0 sin(0 {vemf / 2} {f0} {ttone} 0 0)
-ven en 0 dc 0 sin(0 {vemf / 2} {f0} {ttone} 0 180)
+vep ep 0 dc 0 ac 0.5 sin(0 {vemf / 2} {f0} {ttone} 0 0)
+ven en 0 dc 0 ac 0.5 180 sin(0 {vemf / 2} {f0} {ttone} 0 180)
 rsp ep inp 50
 rsn en inn 50
 
@@ -33,16 +35,17 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 set numdgt = 15
-save v(rfout) v(ep) v(en) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xcore.vbb) v(xdut.xcore.vca)
+save v(rfout) v(ep) v(en) i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xcore.vbb) v(xdut.xcore.vca)
 + v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xout.xap) v(xdut.xcore.xout.xan)
 + v(xdut.xcore.xout.xbp) v(xdut.xcore.xout.xbn) v(xdut.xcore.xout.gap) v(xdut.xcore.xout.gan)
 + v(xdut.xcore.xout.gbp) v(xdut.xcore.xout.gbn)
-tran 2p 300n 0 10p uic
+tran 1p 302n 0 2p uic
 
-* tone and source
+* tone, source and supply current
 let vout = v(rfout)
 let vemf = v(ep) - v(en)
-wrdata tone.dat vout vemf
+let idd = -i(vsup)
+wrdata tone.dat vout vemf idd
 
 * bias lines
 let vbi = v(xdut.xcore.vbi)
@@ -63,5 +66,13 @@ let gan = v(xdut.xcore.xout.gan)
 let gbp = v(xdut.xcore.xout.gbp)
 let gbn = v(xdut.xcore.xout.gbn)
 wrdata stress.dat outp outn xap xan xbp xbn gap gan gbp gbn vca
+
+* small-signal gain of the same circuit from its operating point
+alterparam settled = 1
+reset
+ac lin 1 4.5e9 4.5e9
+let vout = v(rfout)
+let vemf = v(ep) - v(en)
+wrdata ac.dat vout vemf
 .endc
 .end

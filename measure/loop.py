@@ -50,8 +50,9 @@ def _run(run, what: str, count=None) -> Dict[str, np.ndarray]:
             array = np.asarray(run[key])
         except (KeyError, IndexError, TypeError):
             raise MeasureError(f"{what}: no {key!r}") from None
-        if not np.issubdtype(array.dtype, np.number):
-            raise MeasureError(f"{what}[{key!r}]: not numeric (dtype {array.dtype})")
+        # An AC vector read as real has lost one of its two columns
+        if not np.iscomplexobj(array):
+            raise MeasureError(f"{what}[{key!r}]: not complex (dtype {array.dtype}); AC vectors are")
         if array.ndim != 1 or array.size == 0:
             raise MeasureError(f"{what}[{key!r}]: shape {array.shape}, expected a non-empty vector")
         if not np.all(np.isfinite(array)):
@@ -66,7 +67,8 @@ def _run(run, what: str, count=None) -> Dict[str, np.ndarray]:
 def tian_loop_gain(run_v, run_i) -> np.ndarray:
     """Complex loop gain T from the two probe runs (see the module text).
 
-    run_v and run_i map 'va', 'vb', 'iv' to complex arrays on the same frequencies.
+    run_v and run_i map 'va', 'vb', 'iv' to complex arrays on the same frequencies
+    (a real array is refused: an AC vector read as real has lost a column).
     Run V must show vb - va = 1 and run I va = vb (so swapped runs raise); run I's
     current iac = 1 cannot be checked from these vectors and is taken as given.
     """

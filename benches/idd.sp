@@ -1,0 +1,44 @@
+* Nitrel quiescent supply current
+
+.include ../cells/nitrel.sp
+.include ../balun/balun_seg.sp
+
+.param vdd = 1.8
+.param tup = 20n
+
+* supply and reference ramp together
+vsup vdd 0 pwl(0 0 {tup} {vdd})
+iref 0 iref pwl(0 0 {tup} 100u)
+rirefsrc iref 0 100meg
+
+* high, then low at 280 ns with a 1 ns edge
+vrng rngs 0 pwl(0 0 {tup} {vdd} 280n {vdd} 281n 0)
+rrng rngs rng 1k
+
+* quiet source, 50 ohm a side
+rsp inp 0 50
+rsn inn 0 50
+
+* amplifier into 50 ohm
+xdut vdd 0 inp inn rfout iref rng nitrel
+rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+save i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xcore.vbb) v(xdut.xcore.vca)
+tran 100p 502n 0 100p uic
+
+* supply current; the reference current is fed from ground, so it is not in it
+let idd = -i(vsup)
+wrdata idd.dat idd
+
+* bias lines
+let vbi = v(xdut.xcore.vbi)
+let vba = v(xdut.xcore.vba)
+let vbb = v(xdut.xcore.vbb)
+let vca = v(xdut.xcore.vca)
+wrdata lines.dat vbi vba vbb vca
+.endc
+.end

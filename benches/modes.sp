@@ -1,0 +1,68 @@
+* Nitrel range round trip
+
+.include ../cells/nitrel.sp
+.include ../balun/balun_seg.sp
+
+.param vdd = 1.8
+* -25 dBm available: V^2 / (8 x 100 ohm) with V the differential EMF amplitude
+.param vemf = {sqrt(8 * 100 * 1e-3 * 10 ** (-25 / 10))}
+.param f0 = 4.5e9
+.param tup = 20n
+.param ttone = 230n
+
+* supply and reference ramp together
+vsup vdd 0 pwl(0 0 {tup} {vdd})
+iref 0 iref pwl(0 0 {tup} 100u)
+rirefsrc iref 0 100meg
+
+* high, low at 280 ns, high again at 510 ns; 1 ns edges
+vrng rngs 0 pwl(0 0 {tup} {vdd} 280n {vdd} 281n 0 510n 0 511n {vdd})
+rrng rngs rng 1k
+
+* differential source, 50 ohm a side
+vep ep 0 dc 0 sin(0 {vemf / 2} {f0} {ttone} 0 0)
+ven en 0 dc 0 sin(0 {vemf / 2} {f0} {ttone} 0 180)
+rsp ep inp 50
+rsn en inn 50
+
+* amplifier into 50 ohm
+xdut vdd 0 inp inn rfout iref rng nitrel
+rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+save v(rfout) v(ep) v(en) i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xcore.vbb) v(xdut.xcore.vca)
++ v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xout.xap) v(xdut.xcore.xout.xan)
++ v(xdut.xcore.xout.xbp) v(xdut.xcore.xout.xbn) v(xdut.xcore.xout.gap) v(xdut.xcore.xout.gan)
++ v(xdut.xcore.xout.gbp) v(xdut.xcore.xout.gbn)
+tran 1p 732n 0 2p uic
+
+* tone, source and supply current
+let vout = v(rfout)
+let vemf = v(ep) - v(en)
+let idd = -i(vsup)
+wrdata tone.dat vout vemf idd
+
+* bias lines
+let vbi = v(xdut.xcore.vbi)
+let vba = v(xdut.xcore.vba)
+let vbb = v(xdut.xcore.vbb)
+let vca = v(xdut.xcore.vca)
+wrdata lines.dat vbi vba vbb vca
+
+* output devices
+let outp = v(xdut.xcore.outp)
+let outn = v(xdut.xcore.outn)
+let xap = v(xdut.xcore.xout.xap)
+let xan = v(xdut.xcore.xout.xan)
+let xbp = v(xdut.xcore.xout.xbp)
+let xbn = v(xdut.xcore.xout.xbn)
+let gap = v(xdut.xcore.xout.gap)
+let gan = v(xdut.xcore.xout.gan)
+let gbp = v(xdut.xcore.xout.gbp)
+let gbn = v(xdut.xcore.xout.gbn)
+wrdata stress.dat outp outn xap xan xbp xbn gap gan gbp gbn vca
+.endc
+.end
