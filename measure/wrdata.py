@@ -136,6 +136,9 @@ def _group_columns(header: List[str], where: str) -> List[Tuple[str, int]]:
 
 
 def _is_number(tok: str) -> bool:
+    # Python's float() also takes "1_5" and "infinity"; ngspice writes neither
+    if "_" in tok:
+        return False
     try:
         float(tok)
     except ValueError:
@@ -145,6 +148,9 @@ def _is_number(tok: str) -> bool:
 
 def parse_wrdata_text(text: str, path: str = "<text>", require_increasing: bool = True) -> WrData:
     """Parse the text of a wrdata file (see the module docstring); ``path`` is for messages."""
+    # A file cut short (a killed run, a full disk) ends inside its last row
+    if text.strip() and not text.endswith("\n"):
+        raise WrdataError(f"{path}: the file does not end with a newline; its last row may be cut")
     lines = [(n + 1, ln) for n, ln in enumerate(text.splitlines()) if ln.strip()]
     if not lines:
         raise WrdataError(f"{path}: file is empty (no header, no data)")
@@ -172,6 +178,8 @@ def parse_wrdata_text(text: str, path: str = "<text>", require_increasing: bool 
             )
         for c, tok in enumerate(fields):
             try:
+                if not _is_number(tok):
+                    raise ValueError(tok)
                 val = float(tok)
             except ValueError:
                 raise WrdataError(

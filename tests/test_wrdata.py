@@ -74,26 +74,15 @@ def test_directory_raises(tmp_path):
         read_wrdata(tmp_path)
 
 
-# ---- misses of the reader ----
+# ---- cut and odd tables ----
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="wrdata.py reads a table cut inside its last number: "
-                          "-1.224646799 where ngspice wrote -1.224646799147353e-17")
 def test_cut_last_number_raises():
     """A table cut mid-number (no final newline) must not give a number."""
-    try:
-        table = read_wrdata(CASES / "tone_cut_last_number.dat")
-    except WrdataError:
-        return
-    raise AssertionError(f"read a cut table; last vemf {table.get('vemf')[-1]!r}")
+    with pytest.raises(WrdataError):
+        read_wrdata(CASES / "tone_cut_last_number.dat")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="wrdata.py reads the field 1_5 as 15 (Python's float accepts underscores)")
 def test_underscore_field_raises():
     """A field with an underscore is not a number that ngspice writes."""
-    try:
-        table = read_wrdata(CASES / "tone_underscore_number.dat")
-    except WrdataError:
-        return
-    raise AssertionError(f"read 1_5 as {table.get('vout')[-1]!r}")
+    with pytest.raises(WrdataError):
+        read_wrdata(CASES / "tone_underscore_number.dat")
