@@ -1,0 +1,46 @@
+# Nitrel build and checks
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export PYTHONDONTWRITEBYTECODE := 1
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all sim test check venv clean
+
+all: check
+
+# Python packages the project imports
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.installed
+
+# Whole amplifier at the typical corner: S-parameters, tone, supply current
+sim: venv
+	signoff sim signoff/nitrel.toml sp --corner tt
+	signoff sim signoff/nitrel.toml tran --corner tt
+	signoff sim signoff/nitrel.toml idd --corner tt
+
+# Tests of the measurement code
+test: venv
+	$(PYTHON) -m pytest -v -p no:cacheprovider tests
+
+# Tests, then sign-off of every configuration; OPEN passes only with every miss listed
+check: test
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build
