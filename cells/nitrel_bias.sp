@@ -57,22 +57,37 @@ xsp7 sp6 sp7 vss nitrel_bias_load6
 xsp8 sp7 rrep vss nitrel_bias_load6
 xmrep rrep sg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* servo amplifier
+* servo amplifier, first stage
 * Compares the strings at 6 kohm below vdd, not at the drains: the drains sit too low
 * for an NMOS pair at ss_cold, and equal taps mean equal currents all the same.
-* The replica's tap drives the mirror-diode side, so the loop around the replica inverts.
-xmina ota taprep tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xminb so tapref tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The replica's tap drives the output side: with the inverting second stage and the
+* inverting replica the loop is negative.
+xmina ota tapref tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xminb drive taprep tail vss sky130_fd_pr__nfet_01v8 l=0.5 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS load: wide, so its diode leaves the pair 0.25 V of Vds at ss_cold
 xmpla ota ota vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=2 ad=2.32 as=4.64 pd=1.16 ps=33.16
-xmplb so ota vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=2 ad=2.32 as=4.64 pd=1.16 ps=33.16
+xmplb drive ota vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=2 ad=2.32 as=4.64 pd=1.16 ps=33.16
 
-* compensation and vbi filter
-* 2.6 pF on the gate line sets the dominant pole: 71 MHz crossing, 77 degrees at tt;
-* 1.25 pF gave 62 degrees at tt and 52 at ss_cold
-xcc sg vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-* 8 kohm and 1 pF: 14 ns with the input gates (0.7 pF through 5 kohm), 17 ns at R and C high
-xrfi sg vbi vss sky130_fd_pr__res_high_po w=0.69 l=15.9
+* servo amplifier, second stage
+* It drives sg and vbi. The input gates hang 2.2 kohm behind vbi with about 19 pF each
+* (the feedback MIM, Miller-multiplied) and take 16 pC at power-up: more than a 40 uA
+* tail can slew in time, so a class-A stage with a strong pull-up drives them.
+* common-source PMOS: twice a load device at 40 uA, so the first stage sits balanced;
+* pulled down it sources over 1 mA
+xmpo so drive vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=33.74
+* 40 uA sink from the iref mirror; the gates draw their start-up charge upward
+xmno so iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
+
+* compensation
+* 3.2 pF on the first stage's output sets the dominant pole: 20 MHz crossing, 71 degrees
+* at tt. Its far plate is the load's diode, not vdd: drive then starts near its balanced
+* level after the ramp; to vdd it had to slew 0.8 V at 40 uA first and vbi came 60 ns late.
+xcc drive ota sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* vbi filter
+* 200 ohm and 1 pF, 0.8 GHz: the gates' 2.2 kohm into 1 pF already keeps 4.5 GHz off sg.
+* 8 kohm here added 16 kohm to each gate's charging path in common mode.
+xrfi sg vbi vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfi vbi vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * vba replica: one output finger under one cascode finger at vca
@@ -81,8 +96,9 @@ xmra xra dra vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=
 xmrc dra vca xra vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vba filter
-* 4.3 kohm and 1.25 pF: 7 ns with segment A's gates; keeps 4.5 GHz off the replica
-xrfa dra vba vss sky130_fd_pr__res_high_po w=0.69 l=8
+* 200 ohm and 1.25 pF, 0.6 GHz; the 5 kohm gate resistors into 1.25 pF keep 4.5 GHz off
+* the replica. 4.3 kohm let the input drains' settling drag vba through segment A's MIMs.
+xrfa dra vba vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfa vba vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * vbb replica: a copy of the vba replica, 170 uA
@@ -92,21 +108,20 @@ xmrb xrb drb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=
 xmrd drb vca xrb vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * range inverter
-* minimum devices: it drives only the switch gates
+* minimum devices: it drives only the shunt switch gate
 xminv rngb rng vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpinv rngb rng vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vbb switch
-* Wide: at ss_cold both halves pass 0.98 V below threshold, and 10 um settled too slowly
-xmtn drb rng swb vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
-xmtp drb rngb swb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=60 nf=6 ad=8.7 as=11.6 pd=1.74 ps=42.32
-* pull to vss in the low range
-* small: it only holds an unloaded node
-xmoff swb rngb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbb switch, shunt
+* Pulls the replica's node to vss in the low range, where the replica's 170 uA flows
+* through it. No switch sits in the line: a series pair passed 0.98 V below threshold at
+* ss_cold and, at 3 kohm, let segment B's gate charge hold vbb 10 % low 230 ns after the ramp.
+* 40 um: 3 mV on vbb in the low range at tt, 4 mV at ss_hot
+xmoff drb rngb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
 
 * vbb filter
-* as vba's: 10 ns with segment B's gates
-xrfb swb vbb vss sky130_fd_pr__res_high_po w=0.69 l=8
+* as vba's
+xrfb drb vbb vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfb vbb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * wire loads, estimated
