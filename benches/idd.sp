@@ -5,14 +5,16 @@
 
 .param vdd = 1.8
 .param tup = 20n
+* 0 for the power-up transient, 1 for the operating point of the settled circuit
+.param settled = 0
 
 * supply and reference ramp together
-vsup vdd 0 pwl(0 0 {tup} {vdd})
-iref 0 iref pwl(0 0 {tup} 100u)
+vsup vdd 0 pwl(0 {settled * vdd} {tup} {vdd})
+iref 0 iref pwl(0 {settled * 100u} {tup} 100u)
 rirefsrc iref 0 100meg
 
 * high, then low at 280 ns with a 1 ns edge
-vrng rngs 0 pwl(0 0 {tup} {vdd} 280n {vdd} 281n 0)
+vrng rngs 0 pwl(0 {settled * vdd} {tup} {vdd} 280n {vdd} 281n 0)
 rrng rngs rng 1k
 
 * quiet source, 50 ohm a side
@@ -40,5 +42,15 @@ let vba = v(xdut.xcore.vba)
 let vbb = v(xdut.xcore.vbb)
 let vca = v(xdut.xcore.vca)
 wrdata lines.dat vbi vba vbb vca
+
+* operating point of the settled circuit, the final value of every line
+alterparam settled = 1
+reset
+tran 1p 2p
+let vbi = v(xdut.xcore.vbi)
+let vba = v(xdut.xcore.vba)
+let vbb = v(xdut.xcore.vbb)
+let vca = v(xdut.xcore.vca)
+wrdata lines_op.dat vbi vba vbb vca
 .endc
 .end

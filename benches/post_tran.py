@@ -55,10 +55,14 @@ def tone_figures(folder, bench):
 def settle_figures(folder, bench, first_window):
     # power-up, then each range edge
     data = read_wrdata(os.path.join(folder, "lines.dat"), list(LINES))
+    operating_point = read_wrdata(os.path.join(folder, "lines_op.dat"), list(LINES))
     t = data.scale
     values = {}
     for line in LINES:
-        values[f"settle_{line}_ns"] = settle_time(t, data.get(line), RAMP_END, first_window * NS, what=line) / NS
+        final = operating_point.get(line)[0]
+        values[f"settle_{line}_ns"] = settle_time(t, data.get(line), RAMP_END, first_window * NS,
+                                                  what=line, final=final) / NS
+        values[f"{line}_op_v"] = final
     values["settle_max_ns"] = max(values[f"settle_{line}_ns"] for line in LINES)
     for label, edge, final in EDGES.get(bench, []):
         vbb = settle_time(t, data.get("vbb"), edge * NS, final * NS, what="vbb") if label != "lo" else None

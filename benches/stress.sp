@@ -8,15 +8,17 @@
 .param vemf = {sqrt(8 * 100 * 1e-3 * 10 ** (-10 / 10))}
 .param f0 = 4.5e9
 .param tup = 20n
+* 0 for the power-up transient, 1 for the operating point of the settled circuit
+.param settled = 0
 .param ttone = 250n
 
 * supply and reference ramp together
-vsup vdd 0 pwl(0 0 {tup} {vdd})
-iref 0 iref pwl(0 0 {tup} 100u)
+vsup vdd 0 pwl(0 {settled * vdd} {tup} {vdd})
+iref 0 iref pwl(0 {settled * 100u} {tup} 100u)
 rirefsrc iref 0 100meg
 
 * high, then low at 300 ns with a 1 ns edge
-vrng rngs 0 pwl(0 0 {tup} {vdd} 300n {vdd} 301n 0)
+vrng rngs 0 pwl(0 {settled * vdd} {tup} {vdd} 300n {vdd} 301n 0)
 rrng rngs rng 1k
 
 * differential source, 50 ohm a side
@@ -64,5 +66,15 @@ let gan = v(xdut.xcore.xout.gan)
 let gbp = v(xdut.xcore.xout.gbp)
 let gbn = v(xdut.xcore.xout.gbn)
 wrdata stress.dat outp outn xap xan xbp xbn gap gan gbp gbn vca
+
+* operating point of the settled circuit, the final value of every line
+alterparam settled = 1
+reset
+tran 1p 2p
+let vbi = v(xdut.xcore.vbi)
+let vba = v(xdut.xcore.vba)
+let vbb = v(xdut.xcore.vbb)
+let vca = v(xdut.xcore.vca)
+wrdata lines_op.dat vbi vba vbb vca
 .endc
 .end

@@ -74,5 +74,13 @@ ac lin 1 4.5e9 4.5e9
 let vout = v(rfout)
 let vemf = v(ep) - v(en)
 wrdata ac.dat vout vemf
+
+* operating point of the settled circuit, the final value of every line
+tran 1p 2p
+let vbi = v(xdut.xcore.vbi)
+let vba = v(xdut.xcore.vba)
+let vbb = v(xdut.xcore.vbb)
+let vca = v(xdut.xcore.vca)
+wrdata lines_op.dat vbi vba vbb vca
 .endc
 .end

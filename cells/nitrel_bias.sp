@@ -85,7 +85,7 @@ xmno so iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.
 xcc drive ota sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * vbi filter
-* 200 ohm and 1 pF, 0.8 GHz: the gates' 2.2 kohm into 1 pF already keeps 4.5 GHz off sg.
+* 200 ohm and 1 pF, 0.8 GHz: the gates' 1.1 kohm into 1 pF already keeps 4.5 GHz off sg.
 * 8 kohm here added 16 kohm to each gate's charging path in common mode.
 xrfi sg vbi vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfi vbi vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

@@ -8,10 +8,11 @@ xcinp inp gp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xcinn inn gn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * gate bias from vbi
-* 2.2 kohm: 44x Rin, so it costs little match; no DC current flows. The feedback MIM is
-* Miller-multiplied at the gate, and 5 kohm left the gate 170 ns to settle after power-up.
-xrbp vbi gp vss sky130_fd_pr__res_high_po w=0.69 l=3.5
-xrbn vbi gn vss sky130_fd_pr__res_high_po w=0.69 l=3.5
+* 1.1 kohm: 22x Rin, 0.1 dB of gain; no DC current flows. The feedback MIM is
+* Miller-multiplied at the gate, so the gate looks like about 20 pF: 5 kohm left it 170 ns
+* to settle after power-up, and the drains' drift then dragged segment B's gate line.
+xrbp vbi gp vss sky130_fd_pr__res_high_po w=0.69 l=1.2
+xrbn vbi gn vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 
 * common-source pair
 * 48 fingers of 4 um at 100 uA each: 4.8 mA a side, gm about 48 mS, ft about 50 GHz

@@ -36,20 +36,26 @@ def value_at(t, v, t_at, what="v"):
     return float(np.interp(t_at, time, value))
 
 
-def settle_time(t, v, t_from, t_final, tolerance=0.01, what="v"):
+def settle_time(t, v, t_from, t_final, tolerance=0.01, what="v", final=None):
     """Time after t_from at which v last stood outside tolerance x |final| of its final value.
 
-    The final value is v at t_final.  Returns 0 if v never leaves the band after t_from;
-    the band is relative, so a final value of zero raises.
+    The final value is given (for example the operating point), or else v at t_final; the
+    search ends at t_final.  Returns 0 if v never leaves the band after t_from, and
+    t_final - t_from if it is still outside at t_final.  The band is relative, so a final
+    value of zero raises.
     """
     time, value = _series(t, v, what)
     _inside(time, t_from, t_final, what)
-    final = float(np.interp(t_final, time, value))
+    if final is None:
+        final = float(np.interp(t_final, time, value))
+    elif not np.isfinite(final):
+        raise MeasureError(f"{what}: final value {final!r} is not finite")
+    final = float(final)
     if final == 0:
         raise MeasureError(f"{what}: final value is zero; a relative band has no width")
     band = tolerance * abs(final)
-    # Look at the points after t_from, and at t_from itself
-    grid = np.concatenate([[t_from], time[(time > t_from) & (time < t_final)]])
+    # Look at t_from, the points between and t_final
+    grid = np.concatenate([[t_from], time[(time > t_from) & (time < t_final)], [t_final]])
     error = np.abs(np.interp(grid, time, value) - final)
     outside = np.nonzero(error > band)[0]
     if outside.size == 0:

@@ -112,3 +112,19 @@ def test_device_stress_window():
     assert device_stress(t, drain, zero, zero, 0.0, 8e-9)["vds"] == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         device_stress(t, drain, zero, zero, 0.0, 11e-9)
+
+
+def test_settle_against_given_final():
+    """Against the operating point a line still 2 % low at the end has not settled."""
+    t, v = exponential(100e-9, t_end=250e-9)
+    assert settle_time(t, v, 20e-9, 250e-9, final=0.8) == pytest.approx(230e-9)
+    # the same line judged against its own last value seems settled much earlier
+    assert settle_time(t, v, 20e-9, 250e-9) < 225e-9
+
+
+def test_settle_given_final_refused():
+    t, v = exponential(30e-9)
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 0.0, 1e-6, final=float("nan"))
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 0.0, 1e-6, final=0.0)
