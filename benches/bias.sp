@@ -22,45 +22,19 @@ rrng rngs rng 1k
 xbias vdd 0 iref rng vca vbi vba vbb icas sg sg nitrel_bias
 xcas vddcas 0 icas vca nitrel_cas
 
-* amplifier loads
-* The gates the lines drive, as in the amplifier, with transistors whose drains sit where
-* the amplifier holds them; their supplies are kept off the measured one.
+* amplifier as the load
+* The real input and output blocks, supplied apart so the measured current is the bias's.
+* The drains reach their supply through the balun's primary.
+.include ../cells/nitrel_inp.sp
+.include ../cells/nitrel_out.sp
+.include ../balun/balun_seg.sp
 vload vload 0 pwl(0 0 {tup} {vdd})
-vcasrc vcasrc 0 0.4
-* input pair: 48 fingers a side on the 200 ohm loads, gates 2.2 kohm behind vbi
-* The 4 pF input MIM (pins at 0 V through 50 ohm) and the 2.5 pF feedback MIM, which the
-* pair's gain multiplies: about 19 pF a side in operation, 16 pC in all at power-up.
-xrip vbi gip 0 sky130_fd_pr__res_high_po w=0.69 l=3.5
-xrin vbi gin 0 sky130_fd_pr__res_high_po w=0.69 l=3.5
-xrlp vload dip 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xrln vload din 0 sky130_fd_pr__res_high_po w=5.73 l=2.24
-xmip dip gip 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=48 ad=27.84 as=28.42 pd=27.84 ps=30.16
-xmin din gin 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=48 ad=27.84 as=28.42 pd=27.84 ps=30.16
-* input MIMs to the pins
-xcip pinp gip sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xcin pinn gin sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 rsp pinp 0 50
 rsn pinn 0 50
-* shunt feedback, 185 ohm and 2.5 pF
-xrfp dip rfp 0 sky130_fd_pr__res_high_po w=5.73 l=1.95
-xrfn din rfn 0 sky130_fd_pr__res_high_po w=5.73 l=1.95
-xcfp rfp gip sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcfn rfn gin sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-* output segment A: 27 fingers a side, drains on the cascode source (about 0.4 V)
-* Gates 5 kohm behind vba and coupled to the input drains, as in the amplifier
-xrap vba gap 0 sky130_fd_pr__res_high_po w=0.69 l=10
-xran vba gan 0 sky130_fd_pr__res_high_po w=0.69 l=10
-xcap dip gap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcan din gan sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xmap vcasrc gap 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
-xman vcasrc gan 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
-* output segment B: 73 fingers a side
-xrbp vbb gbp 0 sky130_fd_pr__res_high_po w=0.69 l=10
-xrbn vbb gbn 0 sky130_fd_pr__res_high_po w=0.69 l=10
-xcbp dip gbp sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xcbn din gbn sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xmbp vcasrc gbp 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
-xmbn vcasrc gbn 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
+xinp vload 0 pinp pinn gip gin gip gin dip din vbi nitrel_inp
+xout 0 dip din vba vbb vca outp outn nitrel_out
+xbalun outp outn vload rfout 0 balun_seg
+rload rfout 0 50
 
 .control
 set num_threads=1
