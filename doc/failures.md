@@ -1,7 +1,10 @@
 # Nitrel design failures
 
 Each entry is a failure met while designing, with its cause and fix. Figures come from
-schematic runs of the named bench at the typical corner unless another corner is named.
+schematic runs of the named bench at the typical corner unless another corner is named,
+and from scratch copies of the benches and operating-point decks at the four corners of the
+configuration (ngspice 45, the kit's models). No mismatch run, crossing or extraction
+stands behind them.
 
 ## Input load 44 % high
 Cause: res_high_po has a head resistance of about 73 ohm at w = 5.73 um on top of its
@@ -43,3 +46,106 @@ Cause: the AC analysis after the power-up transient took its operating point fro
 ramp sources at t = 0, with vdd at 0 V, and read -8 dB.
 Fix: a parameter moves the ramps' start to their final values and the circuit is reset
 before the AC analysis.
+
+## A replica stack could not hold vca in its window
+Cause: with these models the cascode's Vgs at 170 uA a finger is 0.90 V at ff_cold and
+1.02 V at ss_cold. vca = Vgs + a fixed Vds can not stay under 1.4 V at ss_cold and still
+keep the cascode source at 0.45 V at ff_cold (about 1.39 V needed there).
+Fix: nitrel_cas sets vca between vdd and an output-finger Vgs replica fed by icas (divider
+ratio 0.526, matched res_high_po). vca 1.327 to 1.390 V; cascode source at ff_cold 0.451 V.
+Open: only about 10 mV remain to 1.4 V and 1 mV to 0.45 V at ff_cold, and the CS devices get
+0.33 to 0.40 V of Vds at tt and the ss corners, under the 0.4 to 0.6 V aimed for.
+
+## The servo could not compare the replica's drain directly
+Cause: the drains sit at 0.62 V at ss_cold (resistors high); an NMOS pair's tail collapses
+there, and the PMOS threshold (about 1 V at L >= 0.5 um) rules out a PMOS pair.
+Fix: the amplifier compares the two 9.6 kohm strings at a tap 6 kohm below vdd; equal taps
+still mean equal currents. The pair keeps 0.25 V of Vds at ss_cold.
+
+## vba replica wired with drain and gate swapped
+Cause: typing slip in the CS finger of the cascode diode; its node stuck at vdd.
+Fix: CS drain on the cascode's source, gate on the cascode's drain. Caught by the first
+operating-point run.
+
+## vba replica current low at ss_cold
+Cause: the NMOS sink feeding the PMOS mirror's diode sits at 0.42 V against 0.82 V at the
+iref diode; at L = 1 um the replica carried 156.6 uA for 170 uA.
+Fix: NMOS mirror at L = 2 um, PMOS mirror at L = 1 um: 167.0 uA at tt, 162.3 uA at ss_cold.
+Open: -4.5 % at ss_cold remains; a wide-swing cascode on the NMOS mirror would remove it.
+
+## A range edge moved vba by 70 mV
+Cause: the vbb switch hung on vba's replica node; rng 0 -> 1 drew segment B's gate charge
+(about 2 pC) from a node of about 1 kohm.
+Fix: a second replica (170 uA more) feeds only the switch: vba moves 0.3 mV at tt.
+
+## vbb settled too slowly at ss_cold
+Cause: both halves of the switch pass about 0.98 V below threshold at ss_cold; with 10 and
+20 um devices vbb took 210 ns after the rising edge and was 2.8 mV short at 390 ns.
+Fix: 40 um NMOS and 60 um PMOS: 115 ns after the edge, 175 ns from power-up.
+Since replaced by a shunt switch: see 'The series vbb switch held vbb 10 % low at ss_cold'.
+
+## Servo phase margin thin at ss_cold
+Cause: 1.25 pF on the gate line put the crossing at 135 to 148 MHz: 62 degrees at tt,
+52 at ss_cold.
+Fix: 2.6 pF: crossing 65 to 81 MHz, margin 70 to 82 degrees; min|1+T| 0.76 to 0.83
+(Middlebrook's double injection at so/sg in a scratch deck, not yet the loop bench).
+Since replaced by a two-stage servo: see 'vbi took over 300 ns to settle in the whole
+circuit'.
+
+## vbi took over 300 ns to settle in the whole circuit
+Cause: the block bench loaded vbi with 0.7 pF of gate behind 5 kohm. In the amplifier each
+input gate also carries a 4 pF input MIM and a 2.5 pF feedback MIM that the pair's gain
+multiplies: about 19 pF a side behind 2.2 kohm, and 16 pC to deliver at power-up. The
+one-stage servo could only slew its 40 uA tail into that, and the 8 kohm vbi filter sat in
+both gates' charging path. Bench tran at tt: vbi 0.749 V at 300 ns against 0.835 V, supply
+current 27 mA at 250 ns, transient gain 10.2 dB.
+Fix: a second servo stage between the amplifier and sg, a common-source PMOS that idles at
+40 uA and sources over 1 mA, with a 40 uA sink from the iref mirror; the pair's inputs are
+swapped to keep the loop negative. vbi filter 200 ohm. Bench tran: vbi within 1 % 30 ns
+after the ramp at tt, 72 ns at ss_cold. Bench bias now loads vbi as the amplifier does.
+
+## A 0.5 pF compensation MIM left the servo oscillating at ss_cold
+Cause: the crossing sat at 141 MHz, where the loop's other poles add their phase:
+15 degrees at tt and -1 at ss_cold (bench loop); at ss_cold vbi wandered between 0.875
+and 0.937 V.
+Fix: 3.2 pF: crossing 20 to 28 MHz, phase margin 67 to 71 degrees over the four corners.
+
+## The compensation MIM to vdd made vbi 60 ns late
+Cause: the dominant-pole MIM from the first stage's output to vdd held that node at vdd
+after the ramp; it had to slew 0.8 V at the 40 uA tail before the PMOS stage conducted.
+Fix: the MIM's far plate on the load's diode, so the node starts near its balanced level.
+vbi within 1 % 30 ns after the ramp at tt instead of 146 ns; same margin.
+
+## vba and vbb were dragged by the input drains
+Cause: after power-up the input drains fall about 1 V with the input gates' time constant
+(2.2 kohm into about 20 pF, some 45 ns) and pull segment A's and B's gates through their
+coupling MIMs. Behind 4.3 kohm filters the lines sagged 50 mV and more. A run with vbi an
+ideal copy of sg showed the same sag, so the drains, not vbi, set it.
+Fix: 200 ohm filters (0.6 GHz with 1.25 pF; the 5 kohm gate resistors still keep 4.5 GHz
+off the replicas). vba within 1 % 125 ns after the ramp at tt.
+
+## The series vbb switch held vbb 10 % low at ss_cold
+Cause: both halves of the switch pass 0.98 V below threshold at ss_cold, about 3.3 kohm
+while segment B's gates draw 27 uA through it; vbb was 0.874 V at 250 ns against 0.977 V.
+Fix: no switch in the line. A 40 um NMOS shunts the vbb replica's node to vss in the low
+range: 3 mV at tt and 4 mV at ss_hot with the replica's 170 uA (bench bias). Bench modes
+at tt: vbb under 10 mV 61 ns after the falling edge and within 1 % 124 ns after the
+rising one; vba moves 1.2 mV, vca 6.3 mV.
+Open: vbb still drifts after 220 ns. Measured against its value at 250 ns, as bench tran
+measures, it settles 169 to 193 ns after the ramp at the four corners; but at 220 ns it is
+1.4 % (tt), 2.8 % (ss_cold) and 2.1 % (ff_cold) below the DC operating point (0.6 % at
+ss_hot). The input drains, which follow the input gates' time constant, keep segment B's
+gates drawing current through the replica's 0.9 kohm. Scratch runs at a coarser time step:
+halving the input gates' 2.2 kohm bias resistors (nitrel_inp) leaves 0.4 % at tt, 1.7 % at
+ss_cold and 1.1 % at ff_cold; a vbb replica of two fingers at 340 uA on top of that leaves
+1.1 % at ss_cold and breaks the 1.0 mA budget. Not yet solved. Bench bias, whose loads
+now couple the input drains into segments A and B, reads vbb within 1 % of its 390 ns
+value 214 ns after the ramp at tt.
+
+## vbb 2 % short 200 ns after power-up at the cold corners
+Cause: the input drains fall about 1 V when the input pair turns on, and kick segment B's
+gates through their 4.2 pF coupling MIMs. Behind 5 kohm each gate took about 60 ns a time
+constant to recover, and drew vbb down with it. Judged against the operating point (bench
+tran's lines_op), vbb was still 1 % to 3 % short at 220 ns at ss_cold and ff_cold.
+Fix: input gate bias 1.1 kohm (the drains settle sooner) and segment B's gate resistors
+1.5 kohm. vbb within 1 % 196 ns after the ramp at ss_cold, bench tran.
