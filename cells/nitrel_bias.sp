@@ -45,7 +45,7 @@ xsr6 tapref sr6 vss nitrel_bias_load6
 xsr7 sr6 sr7 vss nitrel_bias_load6
 xsr8 sr7 rstr vss nitrel_bias_load6
 
-* vbi replica: one input finger under the same 9.6 kohm copy
+* vbi replica: one input finger (4.8 um, L = 0.18 um) under the same 9.6 kohm copy
 * Its Vds is vdd - I x 9.6 kohm, as the pair's drain is vdd - I x 200 ohm
 xsp1 vdd sp1 vss nitrel_bias_load6
 xsp2 sp1 sp2 vss nitrel_bias_load6
@@ -55,7 +55,7 @@ xsp5 sp4 taprep vss nitrel_bias_load6
 xsp6 taprep sp6 vss nitrel_bias_load6
 xsp7 sp6 sp7 vss nitrel_bias_load6
 xsp8 sp7 rrep vss nitrel_bias_load6
-xmrep rrep sg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrep rrep sg vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=4.8 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * servo amplifier, first stage
 * Compares the strings at 6 kohm below vdd, not at the drains: the drains sit too low

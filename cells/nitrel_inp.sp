@@ -15,9 +15,11 @@ xrbp vbi gp vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 xrbn vbi gn vss sky130_fd_pr__res_high_po w=0.69 l=1.2
 
 * common-source pair
-* 48 fingers of 4 um at 100 uA each: 4.8 mA a side, gm about 48 mS, ft about 50 GHz
-xm1p dp gp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=48 ad=27.84 as=28.42 pd=27.84 ps=30.16
-xm1n dn gn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=192 nf=48 ad=27.84 as=28.42 pd=27.84 ps=30.16
+* 48 fingers of 4.8 um at 100 uA each: 4.8 mA a side, gm about 50 mS. L = 0.18 um, not
+* 0.15: the drain follows vdd through the load, and at 0.15 um the drain's pull on gm and
+* output resistance cost 0.3 dB of supply_gain at ff_cold.
+xm1p dp gp vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=230.4 nf=48 ad=33.41 as=34.10 pd=33.41 ps=36.19
+xm1n dn gn vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=230.4 nf=48 ad=33.41 as=34.10 pd=33.41 ps=36.19
 
 * loads
 * 200 ohm: 0.96 V drop at 4.8 mA leaves 0.75 V on the drain at 1.71 V; 5.73 um wide for 4.8 mA
