@@ -27,13 +27,13 @@ xmntail tail iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 
 
 * PMOS mirror
 * 10 uA fingers of 8 um at L = 1 um; its diode sits about 1.2 V below vdd
-xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=33.74
+xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 * 170 uA into the vba replica: 17 fingers
-xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=136 nf=17 ad=20.88 as=20.88 pd=21.22 ps=21.22
+xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=68 nf=17 ad=10.44 as=10.44 pd=44.22 ps=44.22
 * 170 uA into the vbb replica
-xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=136 nf=17 ad=20.88 as=20.88 pd=21.22 ps=21.22
+xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=68 nf=17 ad=10.44 as=10.44 pd=44.22 ps=44.22
 * 300 uA sourced into icas (nitrel_cas sinks it): 30 fingers
-xmpc icas pd vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=240 nf=30 ad=34.8 as=37.12 pd=8.7 ps=41.28
+xmpc icas pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=120 nf=30 ad=17.4 as=18.56 pd=77.4 ps=81.28
 
 * reference string: vdd - 100 uA x 9.6 kohm
 xsr1 vdd sr1 vss nitrel_bias_load6

@@ -16,8 +16,8 @@ xmrep icas icas src vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 
 xrdrop src vss vss sky130_fd_pr__res_high_po w=0.69 l=1.35
 
 * filter and decoupling
-* 500 ohm and 11.6 pF (over 10 pF at the MIM's low corner): 6 ns, and the cascode
-* gates' displacement current stays off the replica
-xrfilt icas vca vss sky130_fd_pr__res_high_po w=5.73 l=7.5
-xcdec vca vss sky130_fd_pr__cap_mim_m3_1 w=76 l=76
+* 200 ohm and 14 pF (over 10 pF at the MIM's low corner). At 11.6 pF a range edge moved
+* vca by 11 mV through segment B's cascode gates.
+xrfilt icas vca vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xcdec vca vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 .ends nitrel_cas

@@ -13,10 +13,10 @@ xcbn gn gbn sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 * 5 kohm: no DC current; with the line filter it keeps 4.5 GHz off the bias lines
 xrap vba gap vss sky130_fd_pr__res_high_po w=0.69 l=10
 xran vba gan vss sky130_fd_pr__res_high_po w=0.69 l=10
-* 1.5 kohm for B: its 4.2 pF coupling MIM behind 5 kohm took 60 ns a time constant to
+* 1 kohm for B: its 4.2 pF coupling MIM behind 5 kohm took 60 ns a time constant to
 * recover from the input drains' fall at power-up, and dragged vbb with it
-xrbp vbb gbp vss sky130_fd_pr__res_high_po w=0.69 l=2
-xrbn vbb gbn vss sky130_fd_pr__res_high_po w=0.69 l=2
+xrbp vbb gbp vss sky130_fd_pr__res_high_po w=0.69 l=0.95
+xrbn vbb gbn vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 
 * segment A, always on
 * 27 of 100 fingers sets the 10 dB range step; 170 uA a finger
