@@ -26,7 +26,8 @@ xmnpd pd iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0
 xmntail tail iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
 
 * PMOS mirror
-* 10 uA fingers of 8 um at L = 1 um; its diode sits about 1.2 V below vdd
+* 10 uA fingers of 4 um at L = 0.5 um. At L = 1 um the mirror's 4.6 pF of gate took
+* 130 ns to slew on the diode's 40 uA and held vca back after power-up.
 xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 * 170 uA into the vba replica: 17 fingers
 xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=68 nf=17 ad=10.44 as=10.44 pd=44.22 ps=44.22
