@@ -20,7 +20,9 @@ rrng rngs rng 1k
 
 * blocks, servo loop closed
 xbias vdd 0 iref rng vca vbi vba vbb icas sg sg nitrel_bias
-xcas vddcas 0 icas vca nitrel_cas
+* The cascode bias's current arrives through icas; the bias block's current includes it.
+vicas icas icasin 0
+xcas vddcas 0 icasin vca nitrel_cas
 
 * amplifier as the load
 * The real input and output blocks, supplied apart so the measured current is the bias's.
@@ -38,7 +40,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(vbi) v(vba) v(vbb) v(vca) v(iref) i(vsup) i(vcasm)
+save v(vbi) v(vba) v(vbb) v(vca) v(iref) i(vsup) i(vcasm) i(vicas)
 + @m.xbias.xmrep.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmra.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 1000n 0 0.5n
 
@@ -58,7 +60,8 @@ let vbb_end = 1e99
 * read the settled high range (350 to 390 ns)
 let ibias_t = -i(vsup) - i(vcasm)
 meas tran ibias avg ibias_t from=350n to=390n
-meas tran icas avg i(vcasm) from=350n to=390n
+let icas_t = i(vcasm) + i(vicas)
+meas tran icas avg icas_t from=350n to=390n
 meas tran vca_m find v(vca) at=390n
 meas tran vbi_m find v(vbi) at=390n
 meas tran vba_m find v(vba) at=390n
