@@ -1,0 +1,115 @@
+# Nitrel
+
+Nitrel is a 4.5 GHz differential driver amplifier IP for the SKY130 process, made for the
+transmit path of a UWB ranging sensor. It takes a 100 ohm differential input, drives a 50 ohm
+single-ended load through a 1:1 transformer balun, and has two output ranges 10 dB apart,
+selected by a static pin. It runs from the sensor's 1.71 to 1.89 V supply from -40 to 85 C.
+Its balun is the segmented winding of "On-Chip RF Transformer Performance Improvement
+Technique": the wide windings are split into three parallel interleaved segments, which
+raises the coupling coefficient to 0.72 while Q falls only slightly (sections "On-Chip
+Transformer Performance Improvement Techniques" and "Simulation Results"). The balun is a lumped coupled-inductor model outside the drawn core.
+
+```
+                 vdd                                   vdd (balun centre tap)
+                  |                                       |
+ inp --||--+--[ nitrel_inp ]--dp--+--||-- A gates --[ nitrel_out ]--outp--+ balun_seg +--rfout-- 50 ohm
+ inn --||--+  CS pair, Rf     dn--+--||-- B gates    cascode CS  --outn--+ (lumped)  +--vss
+            fp/fn = gp/gn  ^ vbi            ^ vba  ^ vbb  ^ vca   (A+B, Ctune)
+                           |                |      |      |
+ iref -->[ nitrel_bias ]---+----------------+      |      |
+ rng  -->  mirrors, vbi servo, replicas -----------+      |      vbb = vba level if rng = 1, 0 V if rng = 0
+              |                                           |
+              +-- icas -->[ nitrel_cas ]-- vca (MIM-decoupled, always on)
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), from run A:
+`signoff run signoff/nitrel.toml` on 2026-12-25, ngspice 45 with the kit's models, at the
+four corners of the configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low;
+ss_cold: 1.71 V, -40 C, R and C high; ff_cold: 1.89 V, -40 C, R and C high) and ten
+mismatch samples at tt. None comes from the model or from an extracted layout.
+
+| Row | Limit | Figure (worst) | Where |
+|---|---|---|---|
+| gain_hi, high-range gain at 4.5 GHz | at least 7 dB (extracted) | 15.13 dB; 11.29 dB at ss_hot | tt mismatch; bench sp at ss_hot |
+| gain_step, high minus low range | 8.5 to 11.5 dB | 10.04 to 10.52 dB | tt mismatch |
+| s11_hi, input reflection, high range | at most -10 dB (extracted) | -12.62 dB | ss_cold |
+| s11_lo, input reflection, low range | at most -10 dB (extracted) | -13.77 dB | ss_hot |
+| supply_gain, gain over 1.71 to 1.89 V | at most 0.6 dB (extracted) | 0.44 dB | ff_cold |
+| k_hi, least Rollett K, 0.1 to 20 GHz | above 1 (extracted) | 68 | ff_cold |
+| k_lo, least Rollett K, low range | above 1 (extracted) | 744 | ff_cold |
+| idd_hi, high-range supply current | at most 48 mA at tt | 44.5 mA | tt |
+| function, transient gain from power-up | at least 7 dB | 11.27 dB | ss_hot |
+| function_modes, gain after a range round trip | at least 7 dB | 15.81 dB | tt |
+| loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.918 | ff_cold |
+| p1db, p1db_stretch, model_gain | model rows | not built | |
+| il_seg, il_plain | balun bench | not built | |
+
+The configuration also holds rows of the project's own, all met in run A: the vbi servo's
+loop margin (least 0.845, ff_cold), the bias lines settled within 200 ns of power-up
+(197 ns, ff_cold), the transient gain within 0.3 dB of the AC gain of the same circuit
+(0.20 dB, ff_cold), the output devices' largest terminal voltage at -25 dBm (1.58 V) and at
++6.5 dBm out in both ranges at ff_cold (1.88 V, limit 1.98 V), vca's and vba's change at a
+range edge (8.8 mV and 2.2 mV, limit 10 mV), the bias and cascode-bias currents (0.93 mA
+and 0.28 mA) and vca's window (1.22 to 1.31 V).
+
+What is not built yet, and each row not met, is listed in `signoff/pending`; `make check`
+prints it.
+
+## Commands
+
+```
+make sim      # the whole amplifier at tt: S-parameters, the tone transient, supply current
+make check    # the tests, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs what CI needs and calls `make check`. It needs no HOME.
+
+## Tools
+
+- `signoff`, the sign-off command, which the project needs and does not contain. Read
+  `signoff help`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+  SIGNOFF OPEN means that every failure is on the pending list.
+- ngspice 45, on PATH.
+- The SKY130 kit at `$PDK_ROOT/sky130A` (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po).
+- Python 3.11 with venv. `make` installs the packages of `requirements.txt` (numpy, pytest)
+  into `build/venv`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.71 to 1.89 V, also the balun's centre tap |
+| vss | supply | ground |
+| inp, inn | input | differential RF input, 100 ohm |
+| rfout | output | single-ended RF output into 50 ohm |
+| iref | input | 100 uA reference current into the pin |
+| rng | input | static range select: vdd for the high range, 0 V for the low range |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit per block, and the top `nitrel.sp` |
+| balun/ | the segmented and plain balun models |
+| benches/ | ngspice decks and their post-processing scripts |
+| measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress) |
+| tests/ | pytest tests of the measurement code; `tests/cases` holds the networks they simulate |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review and the design failures |
+
+## Design notes
+
+The blocks follow the plan, with these changes, each found in simulation and recorded in
+`doc/failures.md`:
+
+- nitrel_bias has three ports more than planned: vca (the output replica's cascode gate),
+  and so and sg, the vbi servo's output and the replica's gate line, which the top joins.
+  The loop bench opens the servo there.
+- The vbi servo is a two-stage amplifier, so the input gates' start-up charge does not
+  slew on a 40 uA tail.
+- vca is a cascode finger's Vgs on a fixed drop, with no term in vdd. The input pair uses
+  L = 0.18 um. Both keep supply_gain under 0.6 dB at ff_cold.
+- vbb has its own replica, shunted to vss in the low range, so a range edge does not
+  disturb vba.
