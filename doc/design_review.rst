@@ -8,8 +8,8 @@ with nothing simulated. The table gives the fix and the run or test that covers 
 A row that says "not covered yet" names the part that is still to be built; its item is
 on the pending list (signoff/pending).
 
-Figures quoted here come from ``signoff sim signoff/nitrel.toml BENCH --corner CORNER``
-on the schematic, the runs named in each row.
+Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the schematic
+(2026-12-25), the run that the README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +26,19 @@ on the schematic, the runs named in each row.
      - serious
      - Design point of at least 15 dB at tt after every loss, a budget from tt to ss_hot,
        ss_hot locked with R and C low.
-     - Bench sp at ss_hot prints gain_hi_db (12.4 dB on the schematic). The extracted run
-       comes with the drawn core; the crossing with R and C high is not run yet.
+     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run A). The
+       extracted run comes with the drawn core; the crossing with R and C high is not run
+       yet.
    * - DR2
      - The input pair's Vds follows vdd while a fixed replica's does not, so its current
        and gain move with the supply.
      - serious
      - The vbi replica sits under a 48x copy of the pair's load, and a servo holds its
-       current at a ratio of iref.
-     - Bench supply at every corner (row supply_gain; 0.54 dB at tt). A supply run of
-       nitrel_inp alone was not made.
+       current at a ratio of iref. With the current held, gm and output resistance still
+       followed the drain (0.85 dB at ff_cold), so the pair uses L = 0.18 um and vca has
+       no term in vdd.
+     - Bench supply at every corner (row supply_gain; 0.38 dB at tt, 0.44 dB at ff_cold,
+       run A). A supply run of nitrel_inp alone was not made.
    * - DR3
      - The budget formula assumes a matched input and leaves out the coupling network,
        cascode node and output conductance, up to 1 dB high.
@@ -116,7 +119,8 @@ on the schematic, the runs named in each row.
      - moderate
      - The servo's output (so) and the replica's gate line (sg) are separate ports of
        the core, joined in the top, so the loop bench opens the servo there.
-     - Bench loop (row servo_margin, every corner; min abs(1 + T) 0.81 and 77 degrees at tt).
+     - Bench loop (row servo_margin, every corner; least abs(1 + T) 0.85 at ff_cold, phase
+       margin 57 to 72 degrees, run A).
    * - R4
      - The only stress figures came from a -25 dBm tone in the high range, far below
        the swing of +5 dBm out.

@@ -149,3 +149,26 @@ constant to recover, and drew vbb down with it. Judged against the operating poi
 tran's lines_op), vbb was still 1 % to 3 % short at 220 ns at ss_cold and ff_cold.
 Fix: input gate bias 1.1 kohm (the drains settle sooner) and segment B's gate resistors
 1.5 kohm. vbb within 1 % 196 ns after the ramp at ss_cold, bench tran.
+
+## supply_gain 0.85 dB at ff_cold
+Cause: with the pair's current held by the servo, its gm and output resistance still
+followed the drain, which follows vdd through the load (L = 0.15 um: drain-induced barrier
+lowering and short-channel output resistance). vca, set from a divider on vdd, moved the
+output devices' Vds with the supply as well. Bench supply read 0.85 dB at ff_cold (limit
+0.6 dB); with the input stage's supply held fixed in a scratch copy it read 0.23 dB.
+Tried: a lower load (160 and 170 ohm, 0.82 dB); a cascoded input pair (0.68 dB, and the
+input resistance rose to 100 ohm a side, S11 -9 dB); a longer PMOS mirror (0.84 dB).
+Fix: vca from a cascode finger's Vgs on a fixed resistor drop (no term in vdd), and the
+input pair at L = 0.18 um with 4.8 um fingers. 0.38 to 0.44 dB over the four corners, run A.
+
+## vca slow after power-up
+Cause: with vca fed by icas alone, it waited for the PMOS mirror, whose 4.6 pF of gate at
+L = 1 um slewed on the 40 uA diode current for about 130 ns. vca reached 1 % of its final
+value 201 ns after the ramp at ss_cold.
+Fix: PMOS mirror at L = 0.5 um (4 um fingers) and a 200 ohm filter into vca. 171 ns at
+ss_cold, run A. The vba replica then carries 158 uA at ss_cold, 7 % under 170 uA.
+
+## A range edge moved vca by 11 mV
+Cause: segment B's cascode sources jump when its CS devices switch, and the cascode gates
+push that charge into vca's 11.6 pF.
+Fix: 14 pF of MIM on vca: 8.8 mV, bench modes, run A.
