@@ -20,4 +20,8 @@ xrdrop src vss vss sky130_fd_pr__res_high_po w=0.69 l=1.35
 * vca by 11 mV through segment B's cascode gates.
 xrfilt icas vca vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcdec vca vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
+
+* wire load, estimated
+* vca runs about 150 um of metal 2 to the core's cascode rows until the block is drawn
+cwvca vca vss 15f
 .ends nitrel_cas

@@ -1,40 +1,4 @@
-"""Read tables written by ngspice's ``wrdata``.
-
-The decks write their data like this (ngspice 45 checked)::
-
-    set wr_singlescale          $ the scale (time or frequency) once, as the first column
-    set wr_vecnames             $ a header line with the vector names
-    set numdgt=15               $ 15 significant digits (the default 9 is too coarse for time)
-    wrdata tone.dat v(rfout)
-    wrdata sp_hi_f0.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
-
-What that produces:
-
-* one header line: the scale name, then one name per column.  A real vector has one
-  column; a complex vector (every vector of an AC or S-parameter analysis) has two
-  columns, real then imaginary, and its name is written twice in a row::
-
-       frequency              S_1_1                  S_1_1                  S_2_1   ...
-       1.000000000000000e+09  2.500000000000000e-01  0.000000000000000e+00  ...
-
-       time                   v(rfout)
-       0.000000000000000e+00  0.000000000000000e+00
-
-* the scale (``time``, ``frequency``) is one real column even in an AC analysis.
-* a vector made with ``let`` carries its ``let`` name; an expression carries its
-  text, e.g. ``v(a)-v(b)`` (so write expressions without spaces, or use ``let``).
-
-So: a name written twice in a row is one complex vector.  (The one case this cannot
-tell apart, the same real vector asked for twice in a row, is refused as a duplicate
-only when the pair is not adjacent; do not write a real vector twice in a row.)
-
-Everything wrong raises :class:`WrdataError` with the file name and line: a missing
-or empty file, a header-less file (``wr_vecnames`` not set), a file written without
-``wr_singlescale`` (the scale name appears again), a row whose field count differs
-from the header, a field that is not a number, a nan or inf, a scale that does not
-increase, and a requested vector that is not in the file.  Nothing is ever filled
-with zeros.
-"""
+"""ngspice wrdata tables"""
 
 from __future__ import annotations
 
@@ -213,7 +177,42 @@ def read_wrdata(path: "os.PathLike[str] | str", vectors: Optional[Iterable[str]]
     """Read a wrdata file; if ``vectors`` is given, every one of them must be present.
 
     Returns a :class:`WrData` (``.scale_name``, ``.scale``, ``.vectors``, ``.get(name)``).
-    Raises :class:`WrdataError` on any problem (see the module docstring).
+    Raises :class:`WrdataError` on any problem (listed below).
+
+    The decks write their data like this (ngspice 45 checked)::
+    
+        set wr_singlescale          $ the scale (time or frequency) once, as the first column
+        set wr_vecnames             $ a header line with the vector names
+        set numdgt=15               $ 15 significant digits (the default 9 is too coarse for time)
+        wrdata tone.dat v(rfout)
+        wrdata sp_hi_f0.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
+    
+    What that produces:
+    
+    * one header line: the scale name, then one name per column.  A real vector has one
+      column; a complex vector (every vector of an AC or S-parameter analysis) has two
+      columns, real then imaginary, and its name is written twice in a row::
+    
+           frequency              S_1_1                  S_1_1                  S_2_1   ...
+           1.000000000000000e+09  2.500000000000000e-01  0.000000000000000e+00  ...
+    
+           time                   v(rfout)
+           0.000000000000000e+00  0.000000000000000e+00
+    
+    * the scale (``time``, ``frequency``) is one real column even in an AC analysis.
+    * a vector made with ``let`` carries its ``let`` name; an expression carries its
+      text, e.g. ``v(a)-v(b)`` (so write expressions without spaces, or use ``let``).
+    
+    So: a name written twice in a row is one complex vector.  (The one case this cannot
+    tell apart, the same real vector asked for twice in a row, is refused as a duplicate
+    only when the pair is not adjacent; do not write a real vector twice in a row.)
+    
+    Everything wrong raises :class:`WrdataError` with the file name and line: a missing
+    or empty file, a header-less file (``wr_vecnames`` not set), a file written without
+    ``wr_singlescale`` (the scale name appears again), a row whose field count differs
+    from the header, a field that is not a number, a nan or inf, a scale that does not
+    increase, and a requested vector that is not in the file.  Nothing is ever filled
+    with zeros.
     """
     path = os.fspath(path)
     if not os.path.exists(path):

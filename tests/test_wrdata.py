@@ -1,9 +1,7 @@
 """wrdata reader tests
 
 Tables written by ngspice from the decks of tests/cases, and garbled tables cut from
-such output, which must raise.  Two tables that the reader accepts but should not
-are kept as strict expected failures (a listed miss: it shows as XFAIL and turns
-into a failure once the reader is fixed, so the mark must then go).
+such output, which must raise.
 """
 
 import numpy as np
