@@ -111,7 +111,7 @@ def _is_number(tok: str) -> bool:
 
 
 def parse_wrdata_text(text: str, path: str = "<text>", require_increasing: bool = True) -> WrData:
-    """Parse the text of a wrdata file (see the module docstring); ``path`` is for messages."""
+    """Parse the text of a wrdata file (see read_wrdata); ``path`` is for messages."""
     # A file cut short (a killed run, a full disk) ends inside its last row
     if text.strip() and not text.endswith("\n"):
         raise WrdataError(f"{path}: the file does not end with a newline; its last row may be cut")
