@@ -1,10 +1,10 @@
 Nitrel design review
 ====================
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the
-specification and the plan. Each finding below is a failing case they could show. A
-second review of the plan added cases R1 to R5, found by reading and hand calculation
-with nothing simulated. The table gives the fix and the run or test that covers it today.
+The plan was reviewed before any circuit was designed, from the specification and the
+plan alone. Each finding below is a failing case shown by reading and calculation. A
+second review of the plan added cases R1 to R5, found the same way with nothing
+simulated. The table gives the fix and the run or test that covers it today.
 A row that says "not covered yet" names the part that is still to be built; its item is
 on the pending list (signoff/pending).
 

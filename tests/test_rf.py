@@ -2,7 +2,7 @@
 
 The attenuator decks of tests/cases: series legs rs = 25 ohm, shunt rp = 100 ohm
 across the primary of an ideal 1:1 transformer, port 3 (50 ohm) on the secondary.
-Hand values of the differential two-port (100 ohm in, 50 ohm out):
+Closed-form values of the differential two-port (100 ohm in, 50 ohm out):
   shunt with the load reflected: 100 || 50 = 100/3
   input: Zd = 2 rs + 100/3 = 250/3, Sdd11 = (250/3 - 100)/(250/3 + 100) = -1/11
   output: 100 || (2 rs + 100) = 60, S22 = (60 - 50)/(60 + 50) = 1/11

@@ -1,6 +1,6 @@
 """Transient tone tests
 
-Synthetic waveforms on uneven time points with answers worked by hand, and an ngspice
+Synthetic waveforms on uneven time points with answers in closed form, and an ngspice
 transient of the attenuator (tests/cases/tran_atten.cir) whose gain is known:
 Vout = Vemf (100 || 50)/(100 + 2 * 25 + 100 || 50) = (2/11) Vemf, so
 G_T = (|Vout|^2 / (2 * 50)) / (|Vemf|^2 / (8 * 100)) = 8 (2/11)^2 = 32/121, -5.7765 dB.
