@@ -115,10 +115,10 @@ def test_bilateral_loop_margins(spice):
 
     # Crossing and phase there from the closed form
     crossing = bisect_unity(closed_form, 1e8, 1e10)
-    phase_hand = 180 + math.degrees(np.angle(closed_form(crossing)))
+    phase_closed_form = 180 + math.degrees(np.angle(closed_form(crossing)))
     assert crossover_frequency(freq, loop_gain) == pytest.approx(crossing, rel=1e-3)
-    assert phase_margin_deg(freq, loop_gain) == pytest.approx(phase_hand, abs=0.05)
-    assert 55 < phase_hand < 65
+    assert phase_margin_deg(freq, loop_gain) == pytest.approx(phase_closed_form, abs=0.05)
+    assert 55 < phase_closed_form < 65
     # Smallest |1 + T| on the same points, and near the true minimum 0.7178
     value, where = margin(freq, loop_gain)
     distance = abs(1 + closed_form(freq))

@@ -160,7 +160,7 @@ def test_power_conversions():
 
 
 @pytest.mark.parametrize("order", ["ep - en", "en - ep"])
-def test_gain_synthetic_by_hand(order):
+def test_gain_synthetic_closed_form(order):
     """Halves 0.05 V peak in antiphase: differential EMF 0.1 V peak; load 0.2 V peak.
 
     P_load = 0.2^2 / (2 * 50) = 4e-4 W, P_av = 0.1^2 / (8 * 100) = 1.25e-5 W,
