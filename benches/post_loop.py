@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from measure.loop import phase_margin_deg, tian_loop_gain
 from measure.rf import MeasureError, band_min
-from measure.wrdata import WrdataError, read_wrdata
+from measure.report import report
+from measure.wrdata import read_wrdata
 
 BAND = (10e6, 50e9)
 SERVO_BAND = (1e3, 50e9)
@@ -27,33 +28,30 @@ def loop_gain(folder, stem):
     return freq_v, tian_loop_gain(run_v, run_i)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    print(f"post_loop: reading {folder}", file=sys.stderr)
+def loop_figures(folder):
     values = {}
-    try:
-        # input pair, both modes and ranges
-        for mode in ("dm", "cm"):
-            for label in ("hi", "lo"):
-                freq, gain = loop_gain(folder, f"loop_{mode}_{label}")
-                value, where = band_min(freq, np.abs(1 + gain), *BAND)
-                values[f"margin_{mode}_{label}"] = value
-                values[f"fmargin_{mode}_{label}_ghz"] = where / 1e9
-        values["margin"] = min(values[f"margin_{mode}_{label}"] for mode in ("dm", "cm") for label in ("hi", "lo"))
 
-        # vbi servo
-        freq, gain = loop_gain(folder, "servo")
-        value, where = band_min(freq, np.abs(1 + gain), *SERVO_BAND)
-        values["servo_margin"] = value
-        values["fservo_margin_mhz"] = where / 1e6
-        values["servo_pm_deg"] = phase_margin_deg(freq, gain)
-        values["servo_dc_gain_db"] = 20 * np.log10(np.abs(gain[0]))
-    except (MeasureError, WrdataError, OSError) as error:
-        print(f"ERROR: post_loop: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    # input pair, both modes and ranges
+    for mode in ("dm", "cm"):
+        for label in ("hi", "lo"):
+            freq, gain = loop_gain(folder, f"loop_{mode}_{label}")
+            value, where = band_min(freq, np.abs(1 + gain), *BAND)
+            values[f"margin_{mode}_{label}"] = value
+            values[f"fmargin_{mode}_{label}_ghz"] = where / 1e9
+    values["margin"] = min(values[f"margin_{mode}_{label}"] for mode in ("dm", "cm") for label in ("hi", "lo"))
+
+    # vbi servo
+    freq, gain = loop_gain(folder, "servo")
+    value, where = band_min(freq, np.abs(1 + gain), *SERVO_BAND)
+    values["servo_margin"] = value
+    values["fservo_margin_mhz"] = where / 1e6
+    values["servo_pm_deg"] = phase_margin_deg(freq, gain)
+    values["servo_dc_gain_db"] = 20 * np.log10(np.abs(gain[0]))
+    return values
+
+
+def main():
+    return report("post_loop", loop_figures)
 
 
 if __name__ == "__main__":

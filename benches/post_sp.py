@@ -7,8 +7,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from measure.rf import MeasureError, at_frequency, band_min, db20, mixed_mode_3port, rollett, s_from_columns
-from measure.wrdata import WrdataError, read_wrdata
+from measure.rf import at_frequency, band_min, db20, mixed_mode_3port, rollett, s_from_columns
+from measure.report import report
+from measure.wrdata import read_wrdata
 
 F0 = 4.5e9
 F_LOW = 0.1e9
@@ -44,20 +45,15 @@ def figures(folder, label):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    print(f"post_sp: reading {folder}", file=sys.stderr)
-    try:
-        values = figures(folder, "hi")
-        values.update(figures(folder, "lo"))
-    except (MeasureError, WrdataError, OSError) as error:
-        print(f"ERROR: post_sp: {error}")
-        return 1
+def all_figures(folder):
+    values = figures(folder, "hi")
+    values.update(figures(folder, "lo"))
     values["step_db"] = values["gain_hi_db"] - values["gain_lo_db"]
-    for name, value in values.items():
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    return values
 
+
+def main():
+    return report("post_sp", all_figures)
 
 if __name__ == "__main__":
     sys.exit(main())

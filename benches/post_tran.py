@@ -11,7 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure.rf import MeasureError
 from measure.settle import device_stress, settle_time, value_at, window_peak
 from measure.tgain import available_power_dbm, fundamental, harmonic_dbc, load_power_dbm, transducer_gain_db
-from measure.wrdata import WrdataError, read_wrdata
+from measure.report import report
+from measure.wrdata import read_wrdata
 
 F0 = 4.5e9
 NS = 1e-9
@@ -143,30 +144,24 @@ def idd_figures(folder):
     return values
 
 
+def bench_figures(bench, folder):
+    values = settle_figures(folder, bench, 250)
+    if bench == "idd":
+        values.update(idd_figures(folder))
+        return values
+    values.update(tone_figures(folder, bench))
+    values.update(stress_figures(folder, bench))
+    if bench == "tran":
+        values.update(quiet_figures(folder))
+        values.update(ac_figures(folder, values["gain_hi_db"]))
+    return values
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["tran", "modes", "stress", "idd"])
     arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    print(f"post_tran: {arguments.bench}, reading {folder}", file=sys.stderr)
-    values = {}
-    try:
-        if arguments.bench == "idd":
-            values.update(settle_figures(folder, "idd", 250))
-            values.update(idd_figures(folder))
-        else:
-            values.update(settle_figures(folder, arguments.bench, 250))
-            values.update(tone_figures(folder, arguments.bench))
-            values.update(stress_figures(folder, arguments.bench))
-            if arguments.bench == "tran":
-                values.update(quiet_figures(folder))
-                values.update(ac_figures(folder, values["gain_hi_db"]))
-    except (MeasureError, WrdataError, OSError) as error:
-        print(f"ERROR: post_tran: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    return report(f"post_tran {arguments.bench}", lambda folder: bench_figures(arguments.bench, folder))
 
 
 if __name__ == "__main__":

@@ -70,7 +70,7 @@ xmpla ota ota vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=2 ad=2.32 as=4.64 pd
 xmplb drive ota vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=2 ad=2.32 as=4.64 pd=1.16 ps=33.16
 
 * servo amplifier, second stage
-* It drives sg and vbi. The input gates hang 2.2 kohm behind vbi with about 19 pF each
+* It drives sg and vbi. The input gates hang 1.1 kohm behind vbi with about 19 pF each
 * (the feedback MIM, Miller-multiplied) and take 16 pC at power-up: more than a 40 uA
 * tail can slew in time, so a class-A stage with a strong pull-up drives them.
 * common-source PMOS: twice a load device at 40 uA, so the first stage sits balanced;
@@ -80,8 +80,8 @@ xmpo so drive vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=4 ad=4.64 as=6.96 pd
 xmno so iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
 
 * compensation
-* 3.2 pF on the first stage's output sets the dominant pole: 20 MHz crossing, 71 degrees
-* at tt. Its far plate is the load's diode, not vdd: drive then starts near its balanced
+* 3.2 pF on the first stage's output sets the dominant pole: 69 degrees of phase margin
+* at tt, 57 at ss_hot (bench loop). Its far plate is the load's diode, not vdd: drive then starts near its balanced
 * level after the ramp; to vdd it had to slew 0.8 V at 40 uA first and vbi came 60 ns late.
 xcc drive ota sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -97,8 +97,8 @@ xmra xra dra vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=
 xmrc dra vca xra vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vba filter
-* 200 ohm and 1.25 pF, 0.6 GHz; the 5 kohm gate resistors into 1.25 pF keep 4.5 GHz off
-* the replica. 4.3 kohm let the input drains' settling drag vba through segment A's MIMs.
+* 200 ohm and 1.25 pF, 0.6 GHz; segment A's 5 kohm gate resistors into 1.25 pF keep
+* 4.5 GHz off the replica. 4.3 kohm let the input drains' settling drag vba through segment A's MIMs.
 xrfa dra vba vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfa vba vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
@@ -121,7 +121,7 @@ xmpinv rngb rng vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 
 xmoff drb rngb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd=1.16 ps=41.74
 
 * vbb filter
-* as vba's
+* as vba's; segment B's gates hang 1 kohm behind it
 xrfb drb vbb vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfb vbb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 

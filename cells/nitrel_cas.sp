@@ -11,8 +11,8 @@
 xmrep icas icas src vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 * CS drop
-* 1.15 kohm: 0.35 V at tt for the CS devices' Vds. It follows the poly corner, so vca spans
-* 1.25 V (ss, 85 C, R low) to 1.37 V (ss, -40 C, R high)
+* About 1.1 kohm: 0.33 V at tt for the CS devices' Vds. It follows the poly corner, so vca
+* spans 1.22 V (ss, 85 C, R low) to 1.31 V (ss, -40 C, R high) in bench bias
 xrdrop src vss vss sky130_fd_pr__res_high_po w=0.69 l=1.35
 
 * filter and decoupling
