@@ -133,6 +133,13 @@ def test_swapped_runs_refused(spice):
         tian_loop_gain(run_i, run_v)
 
 
+def test_voltage_run_as_current_run_refused(spice):
+    """The voltage run given twice, once in place of the current run, must not pass."""
+    _, run_v, _ = probe_runs(spice, "loop_bilateral.cir")
+    with pytest.raises(MeasureError, match="run_i"):
+        tian_loop_gain(run_v, run_v)
+
+
 def test_current_sign_matters(spice):
     """iv taken the other way round gives a loop gain far from the closed form."""
     freq, run_v, run_i = probe_runs(spice, "loop_bilateral.cir")

@@ -212,6 +212,15 @@ def test_band_min_both_orders(values, expected):
     assert band_min(FREQ, np.array(values), 1e9, 5e9) == expected
 
 
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, 3.0, 2.0, 5.0, 4.0], (1.0, 1e9)),
+    ([4.0, 3.0, 2.0, 5.0, 1.0], (1.0, 5e9)),
+])
+def test_band_min_on_either_edge(values, expected):
+    """The least value on the first or on the last point of the band counts."""
+    assert band_min(FREQ, np.array(values), 1e9, 5e9) == expected
+
+
 def test_band_min_ignores_points_outside():
     values = np.array([0.0, 3.0, 2.0, 2.5, -1.0])
     assert band_min(FREQ, values, 2e9, 4e9) == (2.0, 3e9)

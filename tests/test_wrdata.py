@@ -56,6 +56,7 @@ def test_absent_vector_raises(spice):
     ("sp_short_row.dat", "18 fields"),
     ("sp_text_field.dat", "not a number"),
     ("sp_nan_field.dat", "not finite"),
+    ("tone_repeated_name.dat", "appears twice"),
 ])
 def test_garbled_table_raises(name, message):
     with pytest.raises(WrdataError, match=message):
