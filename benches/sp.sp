@@ -16,7 +16,7 @@ vrng rngs 0 {rngv * vdd}
 rrng rngs rng 1k
 
 * amplifier
-xdut vdd 0 inp inn rfout iref rng nitrel
+xdut vdd 0 inp inn rfout 0 iref rng nitrel
 
 * ports: inp, inn, rfout
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
@@ -29,7 +29,7 @@ set wr_vecnames
 set numdgt = 15
 
 * high range
-sp dec 20 1e8 2e10
+sp dec 100 1e8 2e10
 wrdata sp_hi_sweep.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
 sp lin 3 4.5e9 2e10
 wrdata sp_hi_points.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
@@ -37,7 +37,7 @@ wrdata sp_hi_points.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
 * low range
 alterparam rngv = 0
 reset
-sp dec 20 1e8 2e10
+sp dec 100 1e8 2e10
 wrdata sp_lo_sweep.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
 sp lin 3 4.5e9 2e10
 wrdata sp_lo_points.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
