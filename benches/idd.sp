@@ -22,7 +22,7 @@ rsp inp 0 50
 rsn inn 0 50
 
 * amplifier into 50 ohm
-xdut vdd 0 inp inn rfout 0 iref rng nitrel
+xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
 rload rfout 0 50
 
 .control

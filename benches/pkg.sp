@@ -6,10 +6,11 @@
 .param vdd = 1.8
 .param rngv = 1
 .param tup = 20n
-* bonds: self inductance of each pin's bond, its resistance, neighbours' coupling
-.param lvdd = 1n lgnd = 1n rbond = 0.1 kbond = 0
-* kick into each ground pin: 2 mA for 0.3 ns, after the bias lines settle
-.param tkick = 200n ikick = 2m
+* bonds: self inductance of each supply and ground pin's bond, its resistance, and the
+* coupling of neighbouring bonds
+.param lbond = 1n rbond = 0.1 kbond = 0.4
+* kick into each ground pin: 5 mA for 0.3 ns, once the bias lines have settled
+.param tkick = 200n ikick = 5m
 
 * board supply, reference and range pin, ramped together
 vsup vddb 0 pwl(0 0 {tup} {vdd})
@@ -18,93 +19,103 @@ rirefsrc iref 0 100meg
 vrng rngs 0 pwl(0 0 {tup} {rngv * vdd})
 rrng rngs rng 1k
 
-* bonds
-lvdd vddb vddm {lvdd}
+* bonds, in pad order vssi vdd vsso
+lvssi 0 vssim {lbond}
+rvssi vssim vssi {rbond}
+lvdd vddb vddm {lbond}
 rvdd vddm vdd {rbond}
-lvss 0 vssm {lgnd}
-rvss vssm vss {rbond}
-kvdd lvdd lvss {kbond}
+lvsso 0 vssom {lbond}
+rvsso vssom vsso {rbond}
+k1 lvssi lvsso {kbond}
+k2 lvsso lvdd {kbond}
 
-* ground kick
-ikvss 0 vss pulse(0 {ikick} {tkick} 100p 100p 100p 1)
+* ground kicks
+ikvssi 0 vssi pulse(0 {ikick} {tkick} 100p 100p 100p 1)
+ikvsso 0 vsso pulse(0 {ikick} {tkick} 100p 100p 100p 1)
 
 * quiet source and load, on the RF reference
 rsp inp 0 50
 rsn inn 0 50
 rload rfout 0 50
 
-xdut vdd vss inp inn rfout 0 iref rng nitrel
+xdut vdd vssi vsso inp inn rfout 0 iref rng nitrel
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt = 15
-save v(rfout) v(vdd) v(vss) v(xdut.xcore.vca)
+save v(rfout) v(vdd) v(vssi) v(vsso) v(xdut.xcore.vca)
 
-* hi range, vss bond 1n
+* hi range, 0.5n bonds
 alterparam rngv = 1
-alterparam lgnd = 1n
+alterparam lbond = 0.5n
 reset
 tran 10p 260n 0 10p uic
-let vca = v(xdut.xcore.vca)
 let rfout = v(rfout)
 let vdd = v(vdd)
-let vss = v(vss)
-wrdata pkg_hi_1n0.dat rfout vdd vss vca
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_hi_0n5.dat rfout vdd vssi vsso vca
 
-* hi range, vss bond 0.5n
+* hi range, 1n bonds
 alterparam rngv = 1
-alterparam lgnd = 0.5n
+alterparam lbond = 1n
 reset
 tran 10p 260n 0 10p uic
-let vca = v(xdut.xcore.vca)
 let rfout = v(rfout)
 let vdd = v(vdd)
-let vss = v(vss)
-wrdata pkg_hi_0n5.dat rfout vdd vss vca
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_hi_1n0.dat rfout vdd vssi vsso vca
 
-* hi range, vss bond 0.3n
+* hi range, 2n bonds
 alterparam rngv = 1
-alterparam lgnd = 0.3n
+alterparam lbond = 2n
 reset
 tran 10p 260n 0 10p uic
-let vca = v(xdut.xcore.vca)
 let rfout = v(rfout)
 let vdd = v(vdd)
-let vss = v(vss)
-wrdata pkg_hi_0n3.dat rfout vdd vss vca
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_hi_2n0.dat rfout vdd vssi vsso vca
 
-* lo range, vss bond 1n
+* lo range, 0.5n bonds
 alterparam rngv = 0
-alterparam lgnd = 1n
+alterparam lbond = 0.5n
 reset
 tran 10p 260n 0 10p uic
-let vca = v(xdut.xcore.vca)
 let rfout = v(rfout)
 let vdd = v(vdd)
-let vss = v(vss)
-wrdata pkg_lo_1n0.dat rfout vdd vss vca
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_lo_0n5.dat rfout vdd vssi vsso vca
 
-* lo range, vss bond 0.5n
+* lo range, 1n bonds
 alterparam rngv = 0
-alterparam lgnd = 0.5n
+alterparam lbond = 1n
 reset
 tran 10p 260n 0 10p uic
-let vca = v(xdut.xcore.vca)
 let rfout = v(rfout)
 let vdd = v(vdd)
-let vss = v(vss)
-wrdata pkg_lo_0n5.dat rfout vdd vss vca
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_lo_1n0.dat rfout vdd vssi vsso vca
 
-* lo range, vss bond 0.3n
+* lo range, 2n bonds
 alterparam rngv = 0
-alterparam lgnd = 0.3n
+alterparam lbond = 2n
 reset
 tran 10p 260n 0 10p uic
-let vca = v(xdut.xcore.vca)
 let rfout = v(rfout)
 let vdd = v(vdd)
-let vss = v(vss)
-wrdata pkg_lo_0n3.dat rfout vdd vss vca
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_lo_2n0.dat rfout vdd vssi vsso vca
 .endc
 .end

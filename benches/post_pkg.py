@@ -19,8 +19,8 @@ EARLY = (201 * NS, 216 * NS)
 LATE = (244 * NS, 259 * NS)
 # 20 points a cycle of a 2 GHz mode
 MAX_STEP = 25e-12
-# A node quieter than 10 uV rms in the early window is judged against 10 uV
-FLOOR = 10e-6
+# A node quieter than 1 uV rms in the early window is judged against 1 uV
+FLOOR = 1e-6
 
 
 def case_figures(folder, label, bond, nodes):
@@ -41,7 +41,7 @@ def pkg_figures(folder, bonds, nodes):
         for label in RANGES:
             ratio, loudest = case_figures(folder, label, bond, nodes)
             values[f"env_ratio_{label}_{bond}"] = ratio
-            values[f"env_late_{label}_{bond}_mv"] = loudest * 1e3
+            values[f"env_late_{label}_{bond}_uv"] = loudest * 1e6
         values[f"env_ratio_{bond}"] = max(values[f"env_ratio_{label}_{bond}"] for label in RANGES)
     values["env_ratio_max"] = max(values[f"env_ratio_{bond}"] for bond in bonds)
     return values

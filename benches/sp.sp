@@ -16,7 +16,7 @@ vrng rngs 0 {rngv * vdd}
 rrng rngs rng 1k
 
 * amplifier
-xdut vdd 0 inp inn rfout 0 iref rng nitrel
+xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
 
 * ports: inp, inn, rfout
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50

@@ -28,7 +28,7 @@ rsp ep inp 50
 rsn en inn 50
 
 * amplifier into 50 ohm
-xdut vdd 0 inp inn rfout 0 iref rng nitrel
+xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
 rload rfout 0 50
 
 .control

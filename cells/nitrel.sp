@@ -3,20 +3,30 @@
 * amplifier with its loops open
 * The shunt-feedback loop (fp-gp, fn-gn) and the vbi servo (so-sg) are ports here, so the
 * loop bench can break them; nitrel below closes both.
-.subckt nitrel_open vdd vss inp inn rfout rfgnd iref rng fp fn gp gn so sg
-xbias vdd vss iref rng vca vbi vba vbb icas so sg nitrel_bias
-xcas vdd vss icas vca nitrel_cas
-xinp vdd vss inp inn gp gn fp fn dp dn vbi nitrel_inp
-xout vss dp dn vba vbb vca outp outn nitrel_out
+.subckt nitrel_open vdd vssi vsso inp inn rfout rfgnd iref rng fp fn gp gn so sg
+* The input stage and the bias lines return through vssi, the output stage through
+* vsso, so the output's class-A current does not bounce the input pair's sources.
+xbias vdd vssi iref rng vca vbi vba vbb icas so sg nitrel_bias
+xcas vdd vssi icas vca nitrel_cas
+xinp vdd vssi inp inn gp gn fp fn dp dn vbi nitrel_inp
+xout vsso dp dn vba vbb vca outp outn nitrel_out
 * the secondary returns through its own pin, beside rfout
 xbalun outp outn vdd rfout rfgnd balun_seg
 
+* damped decoupling of the output stage's supply loop
+* The split alone still oscillated at ff_cold with vssi's bond beside vsso's (k = 0.4):
+* the mutual inductance brought the output's current back onto vssi.
+xdec vdd vsso nitrel_dec
+
 * wire loads, estimated
 * 100 um of metal 4 from the core's drains to the balun's ports
-cwbp outp vss 15f
-cwbn outn vss 15f
+cwbp outp vsso 15f
+cwbn outn vsso 15f
+* substrate between the two ground domains' taps, estimated
+* 20 ohm; bench pkg also passed at ff_cold with this path open and with it shorted
+rsub vssi vsso 20
 .ends nitrel_open
 
-.subckt nitrel vdd vss inp inn rfout rfgnd iref rng
-xcore vdd vss inp inn rfout rfgnd iref rng gp gn gp gn sg sg nitrel_open
+.subckt nitrel vdd vssi vsso inp inn rfout rfgnd iref rng
+xcore vdd vssi vsso inp inn rfout rfgnd iref rng gp gn gp gn sg sg nitrel_open
 .ends nitrel

@@ -1,6 +1,6 @@
 """Envelope decay of a transient after a kick
 
-The envelope of a window is the RMS of the waveform about its own quadratic trend, so a
+The envelope of a window is the RMS of the waveform about its own cubic trend, so a
 bias line still settling does not count as ringing. The ratio of a late window's
 envelope to an earlier one's is below 1 for a ringing that decays, and 1 or more for one
 that grows or holds. For a ringing A exp(-t / tau) sin(w t) and two windows of equal
@@ -19,6 +19,9 @@ __all__ = ["window_envelope", "envelope_ratio", "worst"]
 
 # Points of the uniform grid in one window
 GRID_POINTS = 4096
+# A cubic leaves about 0.1 uV of a 50 mV line settling with tau = 40 ns in 15 ns;
+# a quadratic left 6 uV
+TREND_ORDER = 3
 
 
 def _waveform(t, v, what):
@@ -37,7 +40,7 @@ def _waveform(t, v, what):
 
 
 def window_envelope(t, v, start, stop, max_step, what="v"):
-    """RMS of v about its least-squares quadratic over start to stop.
+    """RMS of v about its least-squares cubic over start to stop.
 
     Every time step that touches the window must be at most max_step, so a mode of the
     frequency the caller has in mind is resolved; a coarser grid raises.
@@ -62,7 +65,7 @@ def window_envelope(t, v, start, stop, max_step, what="v"):
     grid = np.linspace(start, stop, GRID_POINTS)
     sample = np.interp(grid, time, value)
     x = (grid - start) / (stop - start) * 2 - 1
-    trend = np.polynomial.polynomial.polyval(x, np.polynomial.polynomial.polyfit(x, sample, 2))
+    trend = np.polynomial.polynomial.polyval(x, np.polynomial.polynomial.polyfit(x, sample, TREND_ORDER))
     return float(np.sqrt(np.mean((sample - trend) ** 2)))
 
 
