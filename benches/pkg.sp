@@ -19,13 +19,13 @@ rirefsrc iref 0 100meg
 vrng rngs 0 pwl(0 0 {tup} {rngv * vdd})
 rrng rngs rng 1k
 
-* bonds, in pad order vssi vdd vsso
+* bonds, each from the board to the pad, in pad order vssi vsso vdd
 lvssi 0 vssim {lbond}
 rvssi vssim vssi {rbond}
-lvdd vddb vddm {lbond}
-rvdd vddm vdd {rbond}
 lvsso 0 vssom {lbond}
 rvsso vssom vsso {rbond}
+lvdd vddb vddm {lbond}
+rvdd vddm vdd {rbond}
 k1 lvssi lvsso {kbond}
 k2 lvsso lvdd {kbond}
 

@@ -17,7 +17,7 @@ rirefsrc iref 0 100meg
 vrng rngs 0 {rngv * vdd}
 rrng rngs rng 1k
 
-* bonds, in pad order vssi vsso vdd
+* bonds, each from the board to the pad, in pad order vssi vsso vdd
 lvssi 0 vssim {lbond}
 rvssi vssim vssi {rbond}
 lvsso 0 vssom {lbond}

@@ -81,11 +81,46 @@ make check    # the tests, then signoff run on every configuration in signoff/
 | Port | Direction | Function |
 |---|---|---|
 | vdd | supply | 1.71 to 1.89 V, also the balun's centre tap |
-| vss | supply | ground |
+| vssi | supply | ground of the input pair and the bias lines |
+| vsso | supply | ground of the output pair and of the supply decoupling |
 | inp, inn | input | differential RF input, 100 ohm |
 | rfout | output | single-ended RF output into 50 ohm |
+| rfgnd | supply | return of the balun's secondary, the RF reference beside rfout |
 | iref | input | 100 uA reference current into the pin |
 | rng | input | static range select: vdd for the high range, 0 V for the low range |
+
+## Package
+
+Nitrel is bonded beside the sensor's logic, so every supply and ground pin is assumed to
+reach the board through its own bond wire of 1 nH and 0.1 ohm, and the design is also
+checked at 0.5 and 2 nH. Neighbouring bonds couple with k = 0.4. The pads are placed in
+this order along one edge:
+
+| Position | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| Pad | iref | rng | inp | inn | vssi | vsso | vdd | rfgnd | rfout |
+
+vssi and vsso sit side by side, so the output stage's current couples onto the input
+stage's ground (M = 0.4 nH at 1 nH). The RF pins (inp, inn, rfout, rfgnd) must be taken to
+the board's RF ground as by a ground-signal-ground probe. If rfgnd is bonded like a supply
+pin, its 1 nH costs about 0.6 dB of gain (bench pkgtone). iref and rng carry no RF current
+and are not modelled as bonds.
+
+On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance
+(forty nfet_01v8 units of 2.45 pF), each unit behind its own 128 ohm res_high_po, so the
+array has 3.2 ohm in series. It keeps the output stage's RF current on chip, and its
+resistance damps the resonance of the capacitance with the bonds (330 to 650 MHz) to a
+Q of about 1. The other capacitors to ground are those of the bias lines (vca 14 pF, the
+vbi, vba and vbb filters) on vssi. The substrate between the two ground domains is
+estimated at 20 ohm.
+
+You can run the package benches at one corner like this:
+
+```
+signoff sim signoff/nitrel.toml pkg --corner tt --samples 0     # envelope decay after a ground kick
+signoff sim signoff/nitrel.toml pkgsp --corner tt --samples 0   # gain, S11, K and mu with 1 nH bonds
+signoff sim signoff/nitrel.toml pkgtone --corner tt --samples 0 # gain lost to rfgnd's bond
+```
 
 ## Files
 

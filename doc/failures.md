@@ -172,3 +172,22 @@ ss_cold, run A. The vba replica then carries 158 uA at ss_cold, 7 % under 170 uA
 Cause: segment B's cascode sources jump when its CS devices switch, and the cascode gates
 push that charge into vca's 11.6 pF.
 Fix: 14 pF of MIM on vca: 8.8 mV, bench modes, run A.
+
+## Common-mode oscillation on a package
+Cause: both class-A pseudo-differential stages returned their current through one vss
+pin, and the balun's secondary returned through it too. Behind a bond, vss bounced with
+the output stage's current and drove both pairs' sources in common mode, a loop that the
+differential K and mu cannot see. The package bench was proven on that design first, with
+the secondary already on its own pin rfgnd (at the RF reference), vdd behind 1 nH, vss
+behind 1, 0.5 and 0.3 nH and the bonds uncoupled. In a copy of the project with the
+one-vss top, its deck edited to those cases (`--bonds 1n0 0n5 0n3 --nodes rfout vdd vss
+vca` on post_pkg.py), `signoff sim signoff/nitrel.toml pkg --corner tt --samples 0` printed
+envelope ratios of 0.993 at 1 nH and 1.037 at 0.5 nH in the high range (vdd and vss each
+about 1.2 V and 0.9 V p-p at 1.85 and 2.3 GHz), and 0.005 at 0.3 nH. The low range was
+quiet at tt. At ff_cold the high range also oscillated at 0.3 nH (1.13), and the low range
+at 1 nH (1.12). A held oscillation reads about 1, not more, so the rows' bar is 0.5.
+With the grounds split (vssi for the input pair and the bias, vsso for the output pair)
+but no decoupling, and vssi's bond beside vsso's with k = 0.4, the same bench still read
+1.16 at 1 nH at ff_cold: the mutual inductance put the output's current back on vssi.
+Fix: the split, plus nitrel_dec from vdd to vsso (98 pF of MOS capacitance behind 3.2 ohm
+of res_high_po), which keeps the output's RF current off the bonds.
