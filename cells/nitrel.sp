@@ -14,8 +14,9 @@ xout vsso dp dn vba vbb vca outp outn nitrel_out
 xbalun outp outn vdd rfout rfgnd balun_seg
 
 * damped decoupling of the output stage's supply loop
-* The split alone still oscillated at ff_cold with vssi's bond beside vsso's (k = 0.4):
-* the mutual inductance brought the output's current back onto vssi.
+* Without it the split still oscillated at ff_cold with vssi's bond beside vsso's
+* (k = 0.4): at 1 nH with no substrate path, at 2 nH with the 20 ohm below. The mutual
+* inductance brought the output's current back onto vssi.
 xdec vdd vsso nitrel_dec
 
 * wire loads, estimated

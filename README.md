@@ -114,6 +114,15 @@ Q of about 1. The other capacitors to ground are those of the bias lines (vca 14
 vbi, vba and vbb filters) on vssi. The substrate between the two ground domains is
 estimated at 20 ohm.
 
+In run B (`signoff run signoff/nitrel.toml -j 2` on 2026-12-25, schematic, the four
+corners) the amplifier stays quiet on this package. After a 5 mA kick into each ground
+pin, the envelope of rfout, vdd, vssi, vsso and vca 44 ns later is at most 0.0019 of its
+first value (0.5 nH, ss_cold), against a bar of 0.5; an oscillation that holds reads
+about 1. With 1 nH bonds the high-range gain is 11.25 dB at ss_hot, 0.04 dB under the
+ideal supply's, S11 is at most -12.61 dB (high range, ss_cold) and -13.76 dB (low range,
+ss_hot), K is at least 68.9 (ff_cold) and mu at least 1.047. rfgnd's own bond costs
+0.59 dB at tt and 1.46 dB at ss_hot, and gives 0.14 to 0.16 dB back at the cold corners.
+
 You can run the package benches at one corner like this:
 
 ```

@@ -179,15 +179,19 @@ pin, and the balun's secondary returned through it too. Behind a bond, vss bounc
 the output stage's current and drove both pairs' sources in common mode, a loop that the
 differential K and mu cannot see. The package bench was proven on that design first, with
 the secondary already on its own pin rfgnd (at the RF reference), vdd behind 1 nH, vss
-behind 1, 0.5 and 0.3 nH and the bonds uncoupled. In a copy of the project with the
-one-vss top, its deck edited to those cases (`--bonds 1n0 0n5 0n3 --nodes rfout vdd vss
-vca` on post_pkg.py), `signoff sim signoff/nitrel.toml pkg --corner tt --samples 0` printed
-envelope ratios of 0.993 at 1 nH and 1.037 at 0.5 nH in the high range (vdd and vss each
-about 1.2 V and 0.9 V p-p at 1.85 and 2.3 GHz), and 0.005 at 0.3 nH. The low range was
-quiet at tt. At ff_cold the high range also oscillated at 0.3 nH (1.13), and the low range
-at 1 nH (1.12). A held oscillation reads about 1, not more, so the rows' bar is 0.5.
+behind 1, 0.5 and 0.3 nH and the bonds uncoupled. The run used a copy of the project at
+the commit that added the bench on the one-vss top, with the present kick (5 mA) and
+envelope code, its post script called as `post_pkg.py --bonds 1n0 0n5 0n3 --nodes rfout
+vdd vss vca`, and `signoff sim signoff/nitrel.toml pkg --corner tt --samples 0`. It
+printed envelope ratios of 0.993 at 1 nH and 1.037 at 0.5 nH in the high range, and 0.005
+at 0.3 nH. The low range was quiet at tt. At ff_cold the high range also oscillated at
+0.3 nH (1.13), and the low range at 1 nH (1.12). An earlier run of the same cases at tt
+with a 10 mA kick showed vdd swinging about 1.2 V p-p at 1.85 GHz (1 nH) and 0.9 V p-p at
+2.3 GHz (0.5 nH). A held oscillation reads about 1, not more, so the rows' bar is 0.5.
 With the grounds split (vssi for the input pair and the bias, vsso for the output pair)
 but no decoupling, and vssi's bond beside vsso's with k = 0.4, the same bench still read
-1.16 at 1 nH at ff_cold: the mutual inductance put the output's current back on vssi.
+1.16 at 1 nH at ff_cold with no substrate path between the grounds, and 1.21 at 2 nH with
+a 20 ohm estimate of it: the mutual inductance put the output's current back on vssi.
 Fix: the split, plus nitrel_dec from vdd to vsso (98 pF of MOS capacitance behind 3.2 ohm
-of res_high_po), which keeps the output's RF current off the bonds.
+of res_high_po), which keeps the output's RF current off the bonds. Run B: envelope ratio
+at most 0.0019 at every corner, both ranges, 0.5 to 2 nH with coupled bonds.
