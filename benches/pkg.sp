@@ -46,7 +46,7 @@ set wr_vecnames
 set numdgt = 15
 save v(rfout) v(vdd) v(vssi) v(vsso) v(xdut.xcore.vca)
 
-* hi range, 0.5n bonds
+* high range, 0.5 nH bonds
 alterparam rngv = 1
 alterparam lbond = 0.5n
 reset
@@ -58,7 +58,7 @@ let vsso = v(vsso)
 let vca = v(xdut.xcore.vca)
 wrdata pkg_hi_0n5.dat rfout vdd vssi vsso vca
 
-* hi range, 1n bonds
+* high range, 1 nH bonds
 alterparam rngv = 1
 alterparam lbond = 1n
 reset
@@ -70,7 +70,7 @@ let vsso = v(vsso)
 let vca = v(xdut.xcore.vca)
 wrdata pkg_hi_1n0.dat rfout vdd vssi vsso vca
 
-* hi range, 2n bonds
+* high range, 2 nH bonds
 alterparam rngv = 1
 alterparam lbond = 2n
 reset
@@ -82,7 +82,7 @@ let vsso = v(vsso)
 let vca = v(xdut.xcore.vca)
 wrdata pkg_hi_2n0.dat rfout vdd vssi vsso vca
 
-* lo range, 0.5n bonds
+* low range, 0.5 nH bonds
 alterparam rngv = 0
 alterparam lbond = 0.5n
 reset
@@ -94,7 +94,7 @@ let vsso = v(vsso)
 let vca = v(xdut.xcore.vca)
 wrdata pkg_lo_0n5.dat rfout vdd vssi vsso vca
 
-* lo range, 1n bonds
+* low range, 1 nH bonds
 alterparam rngv = 0
 alterparam lbond = 1n
 reset
@@ -106,7 +106,7 @@ let vsso = v(vsso)
 let vca = v(xdut.xcore.vca)
 wrdata pkg_lo_1n0.dat rfout vdd vssi vsso vca
 
-* lo range, 2n bonds
+* low range, 2 nH bonds
 alterparam rngv = 0
 alterparam lbond = 2n
 reset
