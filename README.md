@@ -122,6 +122,8 @@ about 1. With 1 nH bonds the high-range gain is 11.25 dB at ss_hot, 0.04 dB unde
 ideal supply's, S11 is at most -12.61 dB (high range, ss_cold) and -13.76 dB (low range,
 ss_hot), K is at least 68.9 (ff_cold) and mu at least 1.047. rfgnd's own bond costs
 0.59 dB at tt and 1.46 dB at ss_hot, and gives 0.14 to 0.16 dB back at the cold corners.
+With the coupling at the top of its range (`signoff sim signoff/nitrel.toml pkg --corner
+ff_cold --samples 0 --at kbond=0.5`) the worst envelope ratio is 0.00092.
 
 You can run the package benches at one corner like this:
 
