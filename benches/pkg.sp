@@ -1,0 +1,121 @@
+* Nitrel on a package, no tone
+
+.include ../cells/nitrel.sp
+.include ../balun/balun_seg.sp
+
+.param vdd = 1.8
+.param rngv = 1
+.param tup = 20n
+* bonds: self inductance of each supply and ground pin's bond, its resistance, and the
+* coupling of neighbouring bonds
+.param lbond = 1n rbond = 0.1 kbond = 0.4
+* kick into each ground pin: 5 mA for 0.3 ns, once the bias lines have settled
+.param tkick = 200n ikick = 5m
+
+* board supply, reference and range pin, ramped together
+vsup vddb 0 pwl(0 0 {tup} {vdd})
+iref 0 iref pwl(0 0 {tup} 100u)
+rirefsrc iref 0 100meg
+vrng rngs 0 pwl(0 0 {tup} {rngv * vdd})
+rrng rngs rng 1k
+
+* bonds, each from the board to the pad, in pad order vssi vsso vdd
+lvssi 0 vssim {lbond}
+rvssi vssim vssi {rbond}
+lvsso 0 vssom {lbond}
+rvsso vssom vsso {rbond}
+lvdd vddb vddm {lbond}
+rvdd vddm vdd {rbond}
+k1 lvssi lvsso {kbond}
+k2 lvsso lvdd {kbond}
+
+* ground kicks
+ikvssi 0 vssi pulse(0 {ikick} {tkick} 100p 100p 100p 1)
+ikvsso 0 vsso pulse(0 {ikick} {tkick} 100p 100p 100p 1)
+
+* quiet source and load, on the RF reference
+rsp inp 0 50
+rsn inn 0 50
+rload rfout 0 50
+
+xdut vdd vssi vsso inp inn rfout 0 iref rng nitrel
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+save v(rfout) v(vdd) v(vssi) v(vsso) v(xdut.xcore.vca)
+
+* high range, 0.5 nH bonds
+alterparam rngv = 1
+alterparam lbond = 0.5n
+reset
+tran 10p 260n 0 10p uic
+let rfout = v(rfout)
+let vdd = v(vdd)
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_hi_0n5.dat rfout vdd vssi vsso vca
+
+* high range, 1 nH bonds
+alterparam rngv = 1
+alterparam lbond = 1n
+reset
+tran 10p 260n 0 10p uic
+let rfout = v(rfout)
+let vdd = v(vdd)
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_hi_1n0.dat rfout vdd vssi vsso vca
+
+* high range, 2 nH bonds
+alterparam rngv = 1
+alterparam lbond = 2n
+reset
+tran 10p 260n 0 10p uic
+let rfout = v(rfout)
+let vdd = v(vdd)
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_hi_2n0.dat rfout vdd vssi vsso vca
+
+* low range, 0.5 nH bonds
+alterparam rngv = 0
+alterparam lbond = 0.5n
+reset
+tran 10p 260n 0 10p uic
+let rfout = v(rfout)
+let vdd = v(vdd)
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_lo_0n5.dat rfout vdd vssi vsso vca
+
+* low range, 1 nH bonds
+alterparam rngv = 0
+alterparam lbond = 1n
+reset
+tran 10p 260n 0 10p uic
+let rfout = v(rfout)
+let vdd = v(vdd)
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_lo_1n0.dat rfout vdd vssi vsso vca
+
+* low range, 2 nH bonds
+alterparam rngv = 0
+alterparam lbond = 2n
+reset
+tran 10p 260n 0 10p uic
+let rfout = v(rfout)
+let vdd = v(vdd)
+let vssi = v(vssi)
+let vsso = v(vsso)
+let vca = v(xdut.xcore.vca)
+wrdata pkg_lo_2n0.dat rfout vdd vssi vsso vca
+.endc
+.end
