@@ -20,21 +20,29 @@ xr6 t5 bottom vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xmnref iref iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=40 nf=5 ad=6.96 as=6.96 pd=17.74 ps=17.74
 * 100 uA into the reference string
 xmnstr rstr iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=40 nf=5 ad=6.96 as=6.96 pd=17.74 ps=17.74
-* 40 uA into the PMOS mirror's diode
-xmnpd pd iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
+* 80 uA into the PMOS mirror's diode: four fingers, twice the first build's, so the diode
+* (the mirror's largest mismatch term) has twice the area and the sink twice its own
+xmnpd pd iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=32 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 * 40 uA tail of the servo amplifier
 xmntail tail iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=33.16
 
 * PMOS mirror
-* 10 uA fingers of 4 um at L = 0.5 um. At L = 1 um the mirror's 4.6 pF of gate took
+* 5 uA fingers of 2 um at L = 0.5 um: the current density of the first build's 4 um fingers,
+* split so that a ratio can move in 3 % steps. At L = 1 um the mirror's 4.6 pF of gate took
 * 130 ns to slew on the diode's 40 uA and held vca back after power-up.
-xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
-* 170 uA into the vba replica: 17 fingers
-xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=68 nf=17 ad=10.44 as=10.44 pd=44.22 ps=44.22
-* 170 uA into the vbb replica
-xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=68 nf=17 ad=10.44 as=10.44 pd=44.22 ps=44.22
-* 300 uA sourced into icas (nitrel_cas sinks it): 30 fingers
-xmpc icas pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=120 nf=30 ad=17.4 as=18.56 pd=77.4 ps=81.28
+* The diode is the mirror's largest mismatch term, common to every line (alone, 0.63 mA of
+* sigma in the supply current at 4 fingers, against 1.33 mA with all mismatch, 30 samples):
+* 16 fingers at 80 uA halve its variance and slew the mirror's gate twice as fast.
+xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
+* 155 uA into the vba replica: 31 fingers, 9 % under the first build's 170 uA. One replica
+* finger sets each segment and its spread is copied 100 times, so the output pair's current
+* (about 31 mA) has to sit lower for mean + 3 sigma of the supply current over mismatch to
+* stay under 48 mA in every set of 10 samples; at 160 uA one of four sets read 47.7 mA.
+xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=62 nf=31 ad=9.28 as=9.28 pd=11.28 ps=11.28
+* 155 uA into the vbb replica
+xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=62 nf=31 ad=9.28 as=9.28 pd=11.28 ps=11.28
+* 300 uA sourced into icas (nitrel_cas sinks it): 60 fingers
+xmpc icas pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=120 nf=60 ad=17.4 as=17.98 pd=17.4 ps=21.98
 
 * reference string: vdd - 100 uA x 9.6 kohm
 xsr1 vdd sr1 vss nitrel_bias_load6
@@ -86,10 +94,14 @@ xmno so iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.
 xcc drive ota sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * vbi filter
-* 200 ohm and 1 pF, 0.8 GHz: the gates' 1.1 kohm into 1 pF already keeps 4.5 GHz off sg.
-* 8 kohm here added 16 kohm to each gate's charging path in common mode.
-xrfi sg vbi vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xcfi vbi vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 100 ohm (two 200 ohm units in parallel) and 2 pF, 0.8 GHz: the gates' 1.1 kohm into 2 pF
+* keeps 4.5 GHz off sg. The input gates charge through it after power-up, and their slow
+* tail pulls vbb through segment B's coupling MIMs: with the replicas at 160 uA, 200 ohm
+* left vbb outside 1 % until 202 ns at ff_cold, 100 ohm until 190 ns. 8 kohm here added
+* 16 kohm to each gate's charging path in common mode.
+xrfi1 sg vbi vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xrfi2 sg vbi vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xcfi vbi vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * vba replica: one output finger under one cascode finger at vca
 * Wide-swing cascode diode: the CS gate hangs on the cascode's drain
@@ -102,7 +114,7 @@ xmrc dra vca xra vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=
 xrfa dra vba vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfa vba vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* vbb replica: a copy of the vba replica, 170 uA
+* vbb replica: a copy of the vba replica, 155 uA
 * The switch and segment B's 2 pC of gate charge hang on this copy, not on vba's: on the
 * shared node a range edge moved vba by 70 mV.
 xmrb xrb drb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -114,7 +126,7 @@ xminv rngb rng vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 p
 xmpinv rngb rng vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vbb switch, shunt
-* Pulls the replica's node to vss in the low range, where the replica's 170 uA flows
+* Pulls the replica's node to vss in the low range, where the replica's 155 uA flows
 * through it. No switch sits in the line: a series pair passed 0.98 V below threshold at
 * ss_cold and, at 3 kohm, let segment B's gate charge hold vbb 10 % low 230 ns after the ramp.
 * 40 um: 3 mV on vbb in the low range at tt, 4 mV at ss_hot
