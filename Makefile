@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check venv clean
+.PHONY: all sim test check crossings venv clean
 
 all: check
 
@@ -41,6 +41,11 @@ check: test
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Outside CI, before the corners count as closed: each block's shortest bench at the
+# crossings and the late-reference deck; writes doc/crossings.md. Not part of check.
+crossings: venv
+	python3 crossings/run.py
 
 clean:
 	rm -rf build
