@@ -24,44 +24,57 @@ Transformer Performance Improvement Techniques" and "Simulation Results"). The b
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from run A:
-`signoff run signoff/nitrel.toml` on 2026-12-25, ngspice 45 with the kit's models, at the
-four corners of the configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low;
+Every figure below is from the schematic (no block is drawn yet), from run B:
+`signoff run signoff/nitrel.toml -j 2` on 2026-12-25, ngspice 45 with the kit's models, at
+the four corners of the configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low;
 ss_cold: 1.71 V, -40 C, R and C high; ff_cold: 1.89 V, -40 C, R and C high) and ten
-mismatch samples at tt. None comes from the model or from an extracted layout.
+fixed-seed mismatch samples at ss_hot (gain) and tt (range step, supply current). None
+comes from the model or from an extracted layout.
 
 | Row | Limit | Figure (worst) | Where |
 |---|---|---|---|
-| gain_hi, high-range gain at 4.5 GHz | at least 7 dB (extracted) | 15.13 dB; 11.29 dB at ss_hot | tt mismatch; bench sp at ss_hot |
-| gain_step, high minus low range | 8.5 to 11.5 dB | 10.04 to 10.52 dB | tt mismatch |
-| s11_hi, input reflection, high range | at most -10 dB (extracted) | -12.62 dB | ss_cold |
+| gain_hi, high-range gain at 4.5 GHz | at least 7 dB (extracted) | 11.34 dB | ss_hot |
+| gain_hi_mismatch, the same over mismatch | at least 7 dB (extracted) | 10.99 dB | ss_hot, 10 samples |
+| gain_step, high minus low range | 8.5 to 11.5 dB | 10.32 to 10.58 dB | every corner |
+| gain_step_mismatch | 8.5 to 11.5 dB | 10.14 to 10.55 dB | tt, 10 samples |
+| s11_hi, input reflection, high range | at most -10 dB (extracted) | -12.63 dB | ss_cold |
 | s11_lo, input reflection, low range | at most -10 dB (extracted) | -13.77 dB | ss_hot |
 | supply_gain, gain over 1.71 to 1.89 V | at most 0.6 dB (extracted) | 0.44 dB | ff_cold |
-| k_hi, least Rollett K, 0.1 to 20 GHz | above 1 (extracted) | 68 | ff_cold |
-| k_lo, least Rollett K, low range | above 1 (extracted) | 744 | ff_cold |
-| idd_hi, high-range supply current | at most 48 mA at tt | 44.5 mA | tt |
-| function, transient gain from power-up | at least 7 dB | 11.27 dB | ss_hot |
-| function_modes, gain after a range round trip | at least 7 dB | 15.81 dB | tt |
+| k_hi, least Rollett K, 0.1 to 20 GHz | above 1 (extracted) | 72 | ff_cold |
+| k_lo, least Rollett K, low range | above 1 (extracted) | 790 | ff_cold |
+| idd_hi, high-range supply current | at most 48 mA at tt | 41.8 mA | tt |
+| function, transient gain from power-up | at least 7 dB | 11.32 dB | ss_hot |
+| function_modes, gain after a range round trip | at least 7 dB | 15.63 dB | tt |
 | loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.918 | ff_cold |
+| servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.814 | ff_cold |
 | p1db, p1db_stretch, model_gain | model rows | not built | |
 | il_seg, il_plain | balun bench | not built | |
 
-The configuration also holds rows of the project's own, all met in run A: the vbi servo's
-loop margin (least 0.845, ff_cold), the bias lines settled within 200 ns of power-up
-(197 ns, ff_cold), the transient gain within 0.3 dB of the AC gain of the same circuit
-(0.20 dB, ff_cold), the output devices' largest terminal voltage at -25 dBm (1.58 V) and at
-+6.5 dBm out in both ranges at ff_cold (1.88 V, limit 1.98 V), vca's and vba's change at a
-range edge (8.8 mV and 2.2 mV, limit 10 mV), the bias and cascode-bias currents (0.93 mA
-and 0.28 mA) and vca's window (1.22 to 1.31 V).
+The configuration also holds rows of the project's own, all met in run B: the high-range
+supply current over ten mismatch samples at tt, mean + 3 sigma (44.06 mA, limit 48 mA), the
+bias lines settled within 200 ns of power-up (191 ns, ff_cold), the transient gain within
+0.3 dB of the AC gain of the same circuit (0.16 dB, ff_cold), the output devices' largest
+terminal voltage at -25 dBm (1.57 V) and at +6.2 dBm out in both ranges at ff_cold (1.86 V,
+limit 1.98 V), vca's and vba's change at a range edge (7.8 mV and 3.4 mV, limit 10 mV), vbb
+settled after a range edge (98 ns), the bias and cascode-bias currents (0.95 mA and
+0.28 mA) and vca's window (1.22 to 1.32 V). Forty samples of the same bench at tt give
+41.44 mA mean, sigma 1.29 mA, mean + 3 sigma 45.31 mA (`signoff sim signoff/nitrel.toml idd
+--corner tt --samples 40`).
+
+Outside CI, `make crossings` runs each block's shortest bench at four further corners that
+the specification's ranges allow and with iref arriving 1 us after the supply, and writes
+the page "Nitrel at the crossings". In its first run vca's window and
+s11_hi missed at three crossings; both are listed in `signoff/pending`.
 
 What is not built yet, and each row not met, is listed in `signoff/pending`; `make check`
-prints it.
+prints it. The whole `signoff run` took 2 min 22 s of wall time on two cores.
 
 ## Commands
 
 ```
 make sim      # the whole amplifier at tt: S-parameters, the tone transient, supply current
 make check    # the tests, then signoff run on every configuration in signoff/
+make crossings  # outside CI: the benches at the crossing corners and with iref late; rewrites the crossings page
 ```
 
 `.ci/run` installs what CI needs and calls `make check`. It needs no HOME.

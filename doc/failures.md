@@ -172,3 +172,47 @@ ss_cold, run A. The vba replica then carries 158 uA at ss_cold, 7 % under 170 uA
 Cause: segment B's cascode sources jump when its CS devices switch, and the cascode gates
 push that charge into vca's 11.6 pF.
 Fix: 14 pF of MIM on vca: 8.8 mV, bench modes, run A.
+
+## Supply current over mismatch: mean + 3 sigma 48.7 mA at tt
+Cause: each stage copies one replica finger, so one finger's threshold error is copied into
+every output finger of its segment (100:1 a side) or into the input pair (48:1). Forty
+fixed-seed samples at tt read 44.33 mA mean, sigma 1.47 mA, mean + 3 sigma 48.73 mA (limit
+48 mA); the ten samples of the row read 47.94 mA. With mismatch kept on one group of devices
+at a time (the others' draws switched off through the kit's mult parameter, the same seeds,
+30 samples, bench idd, scratch copies), the sigma of the supply current was: vbb replica
+(segment B, 73 % of the output current) 1.00 mA, of which its cascode 0.10 mA; vba replica
+0.48 mA; PMOS mirror 0.73 mA, of which its 4-finger diode 0.63 mA; NMOS mirror 0.33 mA
+(iref diode 0.19, the PMOS diode's sink 0.20); vbi replica and servo 0.34 mA; strings,
+cascode bias, input pair and output pair together under 0.1 mA.
+Fix: the PMOS mirror's diode at 16 fingers and 80 uA (fingers split to 2 um, the same
+current density), the NMOS sink under it at four fingers, and the output replicas at
+155 uA (31 fingers, 9 % under 170 uA). Forty samples: 41.44 mA mean, sigma 1.29 mA, mean +
+3 sigma 45.31 mA; the four sets of ten read 44.06 to 46.66 mA; the row 44.06 mA, run B.
+Group sigmas after it (30 samples): vbb replica 0.91, vba replica 0.42, PMOS mirror 0.51
+(diode 0.40), NMOS mirror 0.26, servo 0.36 mA. At 160 uA one set of ten read 47.7 mA, too
+close. A second vbb replica finger would halve its variance but costs 155 uA, over the
+bias block's 1 mA. Gain: 11.34 dB at ss_hot (11.29 before), 15.63 dB at tt in bench modes
+(15.82 before).
+
+## vbb 202 ns after power-up with the replicas at 160 uA
+Cause: the input drains settle with a time constant of about 45 ns after power-up (the
+input gates charge through their bias resistors behind the Miller-multiplied feedback MIM),
+and segment B's 4.2 pF coupling MIMs pass that slope into vbb, whose source impedance is the
+replica's 1/gm plus the 200 ohm filter. With less replica current vbb sat 1.4 % low at
+200 ns at ff_cold (bench tran, scratch copy), outside 1 % until 202 ns.
+Fix: the vbi filter at 100 ohm (two 200 ohm units in parallel) and 2 pF, the same 0.8 GHz
+corner, so the input gates charge sooner: 190 ns at 160 uA, 191 ns at 155 uA, run B.
+servo_margin 0.814 at ff_cold (0.845 before).
+
+## vca under its window at the fast crossings with poly low
+Cause: vca is a cascode finger's Vgs on a res_high_po drop carrying icas; fast devices
+lower the first term and poly low the second. At ff with R and C low it read 1.145 V
+(85 C, 1.71 V) and 1.148 V (-40 C, 1.89 V), window 1.2 to 1.4 V; over the eight corners it
+spans 1.145 to 1.336 V, make crossings, 2026-12-25. A shift of the drop cannot meet both
+edges. Not fixed: it needs a drop that does not follow the poly corner; listed as pending.
+
+## s11_hi -9.84 dB at ss, 85 C, 1.71 V with R and C high
+Cause: the input is high and capacitive there: 151.5 - 66.1j ohm differential (129.3 -
+41.2j at tt). 6.7 % more input current (the servo's reference tap moved up two 200 ohm
+units, scratch copy) moved it to 149.7 - 65.1j ohm, -9.97 dB. Not fixed: the match is set
+in the input stage's feedback resistor, load and input MIM; listed as pending.
