@@ -8,8 +8,9 @@ simulated. The table gives the fix and the run or test that covers it today.
 A row that says "not covered yet" names the part that is still to be built; its item is
 on the pending list (signoff/pending).
 
-Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the schematic
-(2026-12-25), the run that the README's results table names.
+Figures quoted here come from run B, ``signoff run signoff/nitrel.toml -j 2`` on the
+schematic (2026-12-25), the run that the README's results table names, or from the first
+``make crossings`` (2026-12-25), which wrote the page "Nitrel at the crossings".
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,10 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - serious
      - Design point of at least 15 dB at tt after every loss, a budget from tt to ss_hot,
        ss_hot locked with R and C low.
-     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run A). The
-       extracted run comes with the drawn core; the crossing with R and C high is not run
-       yet.
+     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run B). The
+       extracted run comes with the drawn core. At the crossing with R and C high (ss,
+       85 C, 1.71 V) the gain is 13.5 dB, but s11_hi misses there (-9.84 dB), make
+       crossings; listed as pending.
    * - DR2
      - The input pair's Vds follows vdd while a fixed replica's does not, so its current
        and gain move with the supply.
@@ -37,8 +39,8 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
        current at a ratio of iref. With the current held, gm and output resistance still
        followed the drain (0.85 dB at ff_cold), so the pair uses L = 0.18 um and vca has
        no term in vdd.
-     - Bench supply at every corner (row supply_gain; 0.38 dB at tt, 0.44 dB at ff_cold,
-       run A). A supply run of nitrel_inp alone was not made.
+     - Bench supply at every corner (row supply_gain; 0.37 dB at tt, 0.44 dB at ff_cold,
+       run B). A supply run of nitrel_inp alone was not made.
    * - DR3
      - The budget formula assumes a matched input and leaves out the coupling network,
        cascode node and output conductance, up to 1 dB high.
@@ -52,7 +54,9 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - Filter corners of 8 MHz or more, icas of 0.3 mA, a settled check before every
        measurement window.
      - Benches tran (row settled, every corner), idd and modes print the settling of vbi,
-       vba, vbb and vca. The run with iref 1 us late is not made yet.
+       vba, vbb and vca. Bench late_iref, run by make crossings only, brings iref 1 us
+       after the supply: the lines settle 139 to 191 ns after it and the tone gains 11.3 to
+       17.9 dB at the four corners of the configuration.
    * - DR5
      - Segment B's cascode saw vdd plus the swing (2.02 V) in the low range.
      - moderate
@@ -119,8 +123,9 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - moderate
      - The servo's output (so) and the replica's gate line (sg) are separate ports of
        the core, joined in the top, so the loop bench opens the servo there.
-     - Bench loop (row servo_margin, every corner; least abs(1 + T) 0.85 at ff_cold, phase
-       margin 57 to 72 degrees, run A).
+     - Bench loop (row servo_margin, every corner; least abs(1 + T) 0.81 at ff_cold, run B; the phase
+       margins of 57 to 72 degrees are from run A, before the vbi filter became 100 ohm
+       and 2 pF).
    * - R4
      - The only stress figures came from a -25 dBm tone in the high range, far below
        the swing of +5 dBm out.
@@ -136,3 +141,13 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
        core as its cell.
      - Not covered yet: the model and the layout are not built. The rule is in the model's
        pending item.
+   * - L2
+     - Each stage copies one replica finger (100:1 and 48:1), so the high-range supply
+       current over mismatch at tt read 48.7 mA mean + 3 sigma (40 samples), over 48 mA.
+     - moderate
+     - The PMOS mirror's diode at twice the area and current (its largest term), the output
+       replicas at 155 uA (the output pair's current 9 % lower), the vbi filter at 100 ohm
+       so that vbb still settles in time. More replica fingers were not used: each carries
+       its unit current, over the bias block's 1 mA.
+     - Row idd_hi_mismatch (10 samples at tt, mean + 3 sigma, 44.06 mA, run B); 40 samples
+       give 45.31 mA. The sigma of each device group is in the failure notes.
