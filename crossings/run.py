@@ -25,6 +25,16 @@ PAGE = "doc/crossings.md"
 NAME = "nitrel_crossings"
 
 CROSSINGS = ["x_ss_cold_hv", "x_ff_hot_lv", "x_ss_hot_rch", "x_ff_cold_rcl"]
+# why each crossing, and its R and C (the same words as the configuration's comments)
+WHY = {
+    "x_ss_cold_hv": "slow and cold at the high end of the supply; R and C high, as at ss_cold, so "
+                    "only the supply moves from a corner of the configuration, and vca stands "
+                    "highest (its drop follows the poly): the top edge of its window",
+    "x_ff_hot_lv": "fast and hot at the low end of the supply; R and C low: fast devices' small Vgs "
+                   "and poly low give the lowest vca, and the tank detuned upward",
+    "x_ss_hot_rch": "passives against transistors: ss_hot with R and C high",
+    "x_ff_cold_rcl": "passives against transistors: ff_cold with R and C low",
+}
 # each block's shortest bench: the bias lines (nitrel_bias, nitrel_cas), the small-signal
 # rows of the input and output pairs, both feedback loops, start-up and function, current
 BENCHES = ["bias", "sp", "loop", "tran", "idd"]
@@ -165,11 +175,12 @@ def page(results, corners, started, tree):
              "- Netlists: the schematic of every block (no layout is drawn yet); no mismatch.",
              f"- Each run: `signoff sim {CONFIG} BENCH --corner CORNER --samples 0`.", "",
              "## Corners", "",
-             "| corner | process | vdd (V) | temp (C) | res | cap |", "|---|---|---|---|---|---|"]
+             "| corner | process | vdd (V) | temp (C) | res | cap | why |", "|---|---|---|---|---|---|---|"]
     for name in CROSSINGS + LATE_CORNERS:
         c = corners[name]
+        why = WHY.get(name, "a corner of the sign-off configuration, for the late reference")
         lines.append(f"| {name} | {c['process']} | {c['vdd']} | {c['temp']} | {c.get('res', 'typical')} | "
-                     f"{c.get('cap', 'typical')} |")
+                     f"{c.get('cap', 'typical')} | {why} |")
     lines += ["", "## Rows at the crossings", "",
               "Each cell is the figure that `signoff sim` judged at that corner, with its limit. "
               "`signoff sim` judges a row at the corner it is asked for even where the configuration "
@@ -194,6 +205,8 @@ def main():
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     try:
         corners = corners_of(CONFIG)
+        if set(WHY) != set(CROSSINGS):
+            raise CrossingError("every crossing needs its reason in WHY, and only those")
         for name in CROSSINGS + LATE_CORNERS:
             if name not in corners:
                 raise CrossingError(f"{CONFIG} has no corner {name}")
