@@ -27,9 +27,11 @@ xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 
 * shunt feedback
-* 185 ohm: Rin near 50 ohm with the output gates as load; more gain costs match
-xrfp dp rfp vss sky130_fd_pr__res_high_po w=5.73 l=1.95
-xrfn dn rfn vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+* 166 ohm: Rin near 50 ohm with the output gates as load. At 185 ohm S11 read -9.8 dB at
+* ss, 85 C with R and C high (make crossings), where the input sits high and capacitive;
+* 166 ohm gives -10.8 dB there and costs 0.5 dB of gain.
+xrfp dp rfp vss sky130_fd_pr__res_high_po w=5.73 l=1.65
+xrfn dn rfn vss sky130_fd_pr__res_high_po w=5.73 l=1.65
 * 2.5 pF DC block, 14 ohm at 4.5 GHz: small, because the gate sees it times (1 + A)
 xcfp rfp fp sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xcfn rfn fn sky130_fd_pr__cap_mim_m3_1 w=35 l=35

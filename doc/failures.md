@@ -237,5 +237,8 @@ edges. Not fixed: it needs a drop that does not follow the poly corner; listed a
 ## s11_hi -9.84 dB at ss, 85 C, 1.71 V with R and C high
 Cause: the input is high and capacitive there: 151.5 - 66.1j ohm differential (129.3 -
 41.2j at tt). 6.7 % more input current (the servo's reference tap moved up two 200 ohm
-units, scratch copy) moved it to 149.7 - 65.1j ohm, -9.97 dB. Not fixed: the match is set
-in the input stage's feedback resistor, load and input MIM; listed as pending.
+units, scratch copy) moved it to 149.7 - 65.1j ohm, -9.97 dB.
+Fix: the shunt feedback resistor from 185 to 166 ohm (l = 1.65 um), which lowers the real
+part at every corner. Schematic, `signoff sim crossings/nitrel_crossings.toml sp`: -10.83 dB
+at that crossing, -14.66 dB at tt; gain 0.5 dB lower (15.19 dB at tt, 10.79 dB at ss_hot).
+Feedback resistors of 1.8, 1.65 and 1.5 um were tried: -10.31, -10.83 and -11.42 dB there.
