@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check venv clean
+.PHONY: all sim test check venv clean layout
 
 all: check
 
@@ -27,12 +27,21 @@ sim: venv
 	signoff sim signoff/nitrel.toml tran --corner tt
 	signoff sim signoff/nitrel.toml idd --corner tt
 
+# Drawn output core: GDS and the wiring resistances for bench wires, in build/layout/
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/nitrel_out.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep '^nitrel_out:' build/layout.log
+	@test -s build/layout/nitrel_out.gds && test -s build/layout/wires.txt
+
 # Tests of the measurement code
 test: venv
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 # Tests, then sign-off of every configuration; OPEN passes only with every miss listed
-check: test
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
