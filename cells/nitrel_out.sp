@@ -6,8 +6,15 @@
 * Sized in proportion to each segment's gate capacitance, so A and B see the same drive
 xcap gp gap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcan gn gan sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcbp gp gbp sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xcbn gn gbn sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+* B's 46 um square is drawn as 2 x 2 units of 23 um (the kit's MIM stops at 30 um)
+xcbp1 gp gbp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcbp2 gp gbp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcbp3 gp gbp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcbp4 gp gbp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcbn1 gn gbn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcbn2 gn gbn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcbn3 gn gbn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xcbn4 gn gbn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * gate bias
 * 5 kohm: no DC current; with the line filter it keeps 4.5 GHz off the bias lines
@@ -37,12 +44,4 @@ xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42
 xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* wire loads, estimated
-* Drain and gate buses across the 100-finger rows until the core is drawn
-cwop outp vss 30f
-cwon outn vss 30f
-cwgap gap vss 5f
-cwgan gan vss 5f
-cwgbp gbp vss 10f
-cwgbn gbn vss 10f
 .ends nitrel_out
