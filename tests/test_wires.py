@@ -1,0 +1,75 @@
+"""Tests of bench wires' netlist edit (benches/wires.py) on tests/cases/wires_core.spice"""
+
+import pytest
+
+from benches import wires
+
+from conftest import CASES
+
+OHMS = {"xctp_top": 0.01, "xctp_bottom": 0.02, "xctn_top": 0.03, "xctn_bottom": 0.04,
+        "source_p": 0.05, "source_n": 0.06, "drain_p": 0.07, "drain_n": 0.08}
+
+
+def core():
+    return (CASES / "wires_core.spice").read_text().splitlines()
+
+
+def device(lines, name):
+    return next(line.split() for line in lines if line.split()[:1] == [name])
+
+
+def resistor(lines, node):
+    words = next(line.split() for line in lines if line.startswith(f"rw_{node} "))
+    return words[1], words[2], float(words[3])
+
+
+def test_each_resistance_lands_at_its_terminal():
+    lines = wires.wire(core(), OHMS)
+    # tuning MIMs: each plate behind its own resistor to its net
+    assert device(lines, "X9")[1:3] == ["xctp_top", "xctp_bottom"]
+    assert device(lines, "X10")[1:3] == ["xctn_top", "xctn_bottom"]
+    assert resistor(lines, "xctp_top") == ("outp", "xctp_top", 0.01)
+    assert resistor(lines, "xctp_bottom") == ("outn", "xctp_bottom", 0.02)
+    assert resistor(lines, "xctn_top") == ("outn", "xctn_top", 0.03)
+    assert resistor(lines, "xctn_bottom") == ("outp", "xctn_bottom", 0.04)
+    # sources of the CS devices, whichever end the extraction lists first
+    assert device(lines, "X1")[1:4] == ["xap", "gap", "src_p"]
+    assert device(lines, "X4")[1:4] == ["xbp", "gbp", "src_p"]
+    assert device(lines, "X3")[1:4] == ["src_n", "gbn", "xbn"]
+    assert device(lines, "X6")[1:4] == ["xan", "gan", "src_n"]
+    assert resistor(lines, "src_p") == ("vss", "src_p", 0.05)
+    assert resistor(lines, "src_n") == ("vss", "src_n", 0.06)
+    # drains of the cascodes
+    assert device(lines, "X0")[1:4] == ["drn_p", "vca", "xap"]
+    assert device(lines, "X2")[1:4] == ["xbn", "vca", "drn_n"]
+    assert resistor(lines, "drn_p") == ("outp", "drn_p", 0.07)
+    assert resistor(lines, "drn_n") == ("outn", "drn_n", 0.08)
+    # bodies, the dummy, the coupling MIM and the extracted capacitors stay as they were
+    assert device(lines, "X8")[1:5] == ["vss"] * 4
+    assert device(lines, "X11")[1:3] == ["gp", "gap"]
+    assert "C0 outp outn 70f" in lines
+    # one marked resistor for each terminal group, inside the subcircuit
+    marks = [i for i, line in enumerate(lines) if line == wires.MARK]
+    assert len(marks) == 8
+    assert all(lines[i + 1].startswith("rw_") for i in marks)
+    assert lines[-1] == ".ends"
+
+
+def test_missing_device_fails():
+    lines = [line for line in core() if not line.startswith("X10 ")]
+    with pytest.raises(wires.WiresError, match="xctn_top"):
+        wires.wire(lines, OHMS)
+
+
+def test_missing_resistance_file_fails(tmp_path):
+    with pytest.raises(wires.WiresError, match="missing"):
+        wires.read_wires(tmp_path / "wires.txt")
+
+
+def test_resistance_file_is_read(tmp_path):
+    path = tmp_path / "wires.txt"
+    path.write_text("# comment\nsource_p = 0.039\n\ndrain_p = 3.2e-1\n")
+    assert wires.read_wires(path) == {"source_p": 0.039, "drain_p": 0.32}
+    path.write_text("source_p 0.039\n")
+    with pytest.raises(wires.WiresError, match="unreadable"):
+        wires.read_wires(path)
