@@ -8,8 +8,9 @@
 #   array      4 rows x 54 columns of unit stacks, each a CS finger under its cascode finger
 #              (nfet_01v8, W 4, L 0.15); columns 0, 1, 52, 53 are dummies tied to vss.
 #              P and N alternate in a checkerboard; A and B units are spread so that
-#              each group's centroid lies at the array centre (printed below).
-#   rows       M2 gate tracks | CS row under the vss band (M2, M3) | M2 mid-node tracks |
+#              each group's centroid lies within 0.06 column of the array centre (printed).
+#   rows       M2 gate tracks | CS row under the vss band (M2, M3) | M2 mid-node tracks over
+#              a substrate tie |
 #              cascode row under the outn and outp bands (M2, M3) | vca bar (M1)
 #   edges      M1 verticals join each net's tracks across rows (P nets left, N right),
 #              inside a substrate-tie guard ring; the vss bands go up to one M4 plane
@@ -168,6 +169,11 @@ for {set r 0} {$r < $NR} {incr r} {
     R m2 $XL [expr {$yb + 12.5}] $XR [expr {$yb + 14.15}]
     R m3 $XL [expr {$yb + 10.45}] 63.5 [expr {$yb + 12.2}]
     R m3 -10.5 [expr {$yb + 12.5}] $XR [expr {$yb + 14.15}]
+    # substrate tie across the row between the CS and cascode rows (no n-diffusion more
+    # than 15 um from a tap, LU.2), joined to the guard ring on li
+    R psd -5.8 [expr {$yb + 8.2}] [expr {2 * $XC + 5.8}] [expr {$yb + 8.8}]
+    R li -5.8 [expr {$yb + 8.2}] [expr {2 * $XC + 5.8}] [expr {$yb + 8.8}]
+    R psc -5.6 [expr {$yb + 8.4}] [expr {2 * $XC + 5.6}] [expr {$yb + 8.6}]
     # vca bar across the row, into both vca verticals
     M m1 [expr {[vx 0] - 0.2}] [expr {$yb + 14.46}] $XC [expr {$yb + 14.69}]
     # tracks: P from its left vertical to the array's end, N mirrored
