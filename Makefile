@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check venv clean layout
+.PHONY: all sim test check venv clean layout layout-png
 
 all: check
 
@@ -35,6 +35,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/nitrel_out.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep '^nitrel_out:' build/layout.log
 	@test -s build/layout/nitrel_out.gds && test -s build/layout/wires.txt
+
+# The committed PNG of the layout (generated), with a Python that has the klayout module
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # Tests of the measurement code
 test: venv
