@@ -1,17 +1,18 @@
 # Nitrel output core nitrel_out, drawn with the kit's device generators.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/nitrel_out.tcl
-# Writes build/layout/nitrel_out.mag and .gds, and build/layout/wires.txt: the series
+# Writes build/layout/nitrel_out.gds and build/layout/wires.txt (generated): the series
 # resistances of the tuning MIMs' plate connections and of each side's source and drain
 # straps, from the drawn geometry and the kit's sheet and via resistances.
 #
 # Floorplan (um, x right, y up; side P left, side N right, mirrored about x = XC):
 #   array      4 rows x 54 columns of unit stacks, each a CS finger under its cascode finger
 #              (nfet_01v8, W 4, L 0.15); columns 0, 1, 52, 53 are dummies tied to vss.
-#              P and N alternate in a checkerboard; A and B units are spread so that
-#              each group's centroid lies within 0.06 column of the array centre (printed).
-#   rows       M2 gate tracks | CS row under the vss band (M2, M3) | M2 mid-node tracks over
-#              a substrate tie |
-#              cascode row under the outn and outp bands (M2, M3) | vca bar (M1)
+#              P and N alternate in a checkerboard, odd columns mirrored; A and B units
+#              are spread so that each group's centroid lies within 0.06 column of the
+#              array centre (printed).
+#   rows       M2 gate tracks | CS row under the vss band (M2, M3) | M2 mid-node tracks
+#              over a substrate tie | cascode row under the outn and outp bands (M2, M3) |
+#              vca bar (M1)
 #   edges      M1 verticals join each net's tracks across rows (P nets left, N right),
 #              inside a substrate-tie guard ring; the vss bands go up to one M4 plane
 #   out        each side's out bands run out to its M3 strap; the straps carry the
@@ -22,7 +23,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
 file mkdir $out
-
 
 proc R {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
@@ -104,7 +104,6 @@ foreach g {ap an bp bn} {
             if {"[seg $r $c][side $r $c]" eq $g} { incr n; set sx [expr {$sx + $c}]; set sy [expr {$sy + $r}] }
         }
     }
-    set count($g) $n
     puts [format "nitrel_out: group %s %d units, centroid offset %+.3f columns %+.3f rows" \
         $g $n [expr {$sx / $n - 26.5}] [expr {$sy / $n - 1.5}]]
 }
@@ -117,23 +116,34 @@ set ycs 5.0                  ;# CS origin: diffusion 3.155 to 7.155
 set ycas 12.455              ;# cascode origin: diffusion 10.3 to 14.3
 # left edge verticals: vca, x_ap, x_bp, g_ap, g_bp (the right side mirrors with n)
 proc vx {j} { expr {-1.3 - 0.8 * $j} }
-set vnet {vca ap bp ap bp}
 set XL -0.5
 set XR [expr {$NC - 0.5}]
 set YT [expr {$NR * $H}]
 
+# a rect (or via1) from x + m*a to x + m*b: m = -1 mirrors a column about its centre
+proc RM {layer x m a b y1 y2} {
+    set u [expr {$x + $m * $a}]; set v [expr {$x + $m * $b}]
+    R $layer [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2
+}
+proc VM {x m a b y1 y2} {
+    set u [expr {$x + $m * $a}]; set v [expr {$x + $m * $b}]
+    V1 [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2
+}
 for {set r 0} {$r < $NR} {incr r} {
     set yb [expr {$r * $H}]
     for {set c 0} {$c < $NC} {incr c} {
         set x [expr {$c * $PX}]
         set s [side $r $c]
         set g [seg $r $c]
+        # odd columns mirrored: neighbours face drain to drain and source to source, so
+        # no drain sits beside the other side's cascode source (common-mode feedback)
+        set m [expr {$c % 2 == 0 ? 1 : -1}]
         place $CS $x [expr {$yb + $ycs}]
         if {$g eq "d"} {
             # dummy column: gate on its own strips; the cascode dummy's gate at the bottom
             place $CS $x [expr {$yb + $ycas - 0.31}]
             R m1 [expr {$x - 0.38}] [expr {$yb + 2.765}] [expr {$x + 0.38}] [expr {$yb + 14.3}]
-            V1 [expr {$x + 0.06}] [expr {$yb + 3.4}] [expr {$x + 0.38}] [expr {$yb + 6.9}]
+            VM $x $m 0.06 0.38 [expr {$yb + 3.4}] [expr {$yb + 6.9}]
         } else {
             place $CAS $x [expr {$yb + $ycas}]
             set k [dict get $trk $g$s]
@@ -141,26 +151,26 @@ for {set r 0} {$r < $NR} {incr r} {
             set yg [expr {$yb + [lindex $yG $k]}]
             R m1 [expr {$x - 0.145}] [expr {$yg - 0.06}] [expr {$x + 0.145}] [expr {$yb + 2.995}]
             V1 [expr {$x - 0.145}] $yg [expr {$x + 0.145}] [expr {$yg + 0.3}]
-            # mid node: CS right strip up, bar, cascode left strip down; via to its track
+            # mid node: CS drain strip up, bar, cascode source strip down; via to its track
             set ym [expr {$yb + [lindex $yX $k]}]
-            R m1 [expr {$x + 0.105}] [expr {$yb + 7.0}] [expr {$x + 0.335}] [expr {$yb + 10.1}]
+            RM m1 $x $m 0.105 0.335 [expr {$yb + 7.0}] [expr {$yb + 10.1}]
             R m1 [expr {$x - 0.335}] [expr {$yb + 9.8}] [expr {$x + 0.335}] [expr {$yb + 10.1}]
-            R m1 [expr {$x - 0.335}] [expr {$yb + 9.8}] [expr {$x - 0.105}] [expr {$yb + 10.45}]
-            V1 [expr {$x + 0.06}] $ym [expr {$x + 0.38}] [expr {$ym + 0.3}]
+            RM m1 $x $m -0.335 -0.105 [expr {$yb + 9.8}] [expr {$yb + 10.45}]
+            VM $x $m 0.06 0.38 $ym [expr {$ym + 0.3}]
             # drain to its side's band: outp upper, outn lower
             if {$s eq "p"} {
-                V1 [expr {$x + 0.06}] [expr {$yb + 12.6}] [expr {$x + 0.38}] [expr {$yb + 14.05}]
+                VM $x $m 0.06 0.38 [expr {$yb + 12.6}] [expr {$yb + 14.05}]
             } else {
-                V1 [expr {$x + 0.06}] [expr {$yb + 10.55}] [expr {$x + 0.38}] [expr {$yb + 12.1}]
+                VM $x $m 0.06 0.38 [expr {$yb + 10.55}] [expr {$yb + 12.1}]
             }
         }
         # CS source to the vss band
-        V1 [expr {$x - 0.38}] [expr {$yb + 3.4}] [expr {$x - 0.06}] [expr {$yb + 6.9}]
+        VM $x $m -0.38 -0.06 [expr {$yb + 3.4}] [expr {$yb + 6.9}]
         # vss band M2 to M3 to the M4 plane; out bands M2 to M3
-        R via2 [expr {$x + 0.0}] [expr {$yb + 3.45}] [expr {$x + 0.4}] [expr {$yb + 6.85}]
-        R via3 [expr {$x - 0.46}] [expr {$yb + 3.45}] [expr {$x - 0.06}] [expr {$yb + 6.85}]
-        R via2 [expr {$x - 0.45}] [expr {$yb + 10.5}] [expr {$x - 0.05}] [expr {$yb + 12.15}]
-        R via2 [expr {$x - 0.45}] [expr {$yb + 12.55}] [expr {$x - 0.05}] [expr {$yb + 14.1}]
+        RM via2 $x $m 0.0 0.4 [expr {$yb + 3.45}] [expr {$yb + 6.85}]
+        RM via3 $x $m -0.4 -0.05 [expr {$yb + 3.45}] [expr {$yb + 6.85}]
+        RM via2 $x $m -0.4 -0.05 [expr {$yb + 10.5}] [expr {$yb + 12.15}]
+        RM via2 $x $m -0.4 -0.05 [expr {$yb + 12.55}] [expr {$yb + 14.1}]
     }
     # vss band (M2, M3), out bands (M2 over the array, M3 out to the straps)
     R m2 $XL [expr {$yb + 3.3}] $XR [expr {$yb + 7.0}]
@@ -350,7 +360,7 @@ set nside 100
 set r_mcon [via mcon 0.17 3.88]
 # source: mcon, via1 0.32 x 3.5, M2 band across 0.42 um, via2 0.4 x 3.4, M3 across, via3
 set r_src_f [expr {$r_mcon + [via m2c 0.32 3.5] + [sq m2 0.42 3.5] + [via m3c 0.4 3.4] \
-    + [sq m3 0.46 3.4] + [via via3 0.4 3.4]}]
+    + [sq m3 0.46 3.4] + [via via3 0.35 3.4]}]
 # the vss plane, current spread over its height, collected along its width
 set r_plane [expr {[sq m4 [expr {$YT + 2.4}] [expr {$XR - $XL}]] / 3.0}]
 set res(source_p) [expr {$r_src_f / $nside + $r_plane}]
@@ -359,7 +369,7 @@ set res(source_n) $res(source_p)
 # then the row bands (M2 and M3 over the array, M3 alone out to the strap) and the strap
 foreach s {p n} hv {1.45 1.55} hb {1.65 1.75} {
     set r_f [expr {$r_mcon + [sq m1 [expr {(4.0 - $hv) / 2.0}] 0.23] + [via m2c 0.32 $hv] \
-        + [sq m2 0.47 $hb] + [via m3c 0.4 [expr {$hb - 0.1}]]}]
+        + [sq m2 0.47 $hb] + [via m3c 0.35 [expr {$hb - 0.1}]]}]
     set r_band [expr {([sq2 m2 m3 [expr {$XR - $XL}] $hb] / 3.0 + [sq m3 [expr {$XL - $sx2}] $hb]) / $NR}]
     set ws [expr {$sx2 - $sx1}]
     set r_strap [expr {[sq m3 $H $ws] * (1 + 4 + 9) / 16.0 \
