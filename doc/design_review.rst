@@ -9,7 +9,8 @@ A row that says "not covered yet" names the part that is still to be built; its 
 on the pending list (signoff/pending).
 
 Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the schematic
-(2026-12-25), the run that the README's results table names.
+(2026-12-25), the run that the README's results table names, and from run B,
+``signoff run signoff/nitrel_out.toml -j 2`` on the drawn core (2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,8 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - serious
      - Design point of at least 15 dB at tt after every loss, a budget from tt to ss_hot,
        ss_hot locked with R and C low.
-     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run A). The
-       extracted run comes with the drawn core; the crossing with R and C high is not run
+     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run A; 10.74 dB
+       with the drawn core extracted, run B). The crossing with R and C high is not run
        yet.
    * - DR2
      - The input pair's Vds follows vdd while a fixed replica's does not, so its current
@@ -72,7 +73,9 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
        would go unchecked.
      - serious
      - The drawn core gets its own configuration of kind analog.
-     - Not covered yet: the layout is not built.
+     - signoff/nitrel_out.toml: DRC, netgen LVS and capacitance extraction of
+       layout/nitrel_out.tcl's core, and row gain_hi on it at every corner; its fault
+       layout_p_to_n (one unit finger of side P wired to side N) fails lvs (run B).
    * - DR8
      - The tuning fault could not fail a row, and faults were left out of the CPU budget.
      - serious
@@ -113,7 +116,11 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - serious
      - The drawn core must be simulated with marked series resistances computed from its
        drawn source, drain and MIM wiring, where the flow extracts no resistance.
-     - Not covered yet: the layout is not built. The rule is in its pending item.
+     - Bench wires of signoff/nitrel_out.toml, at every corner (row gain_wires): the
+       layout script's computed resistances (0.035 to 0.038 ohm a tuning-MIM plate,
+       0.039 ohm of source and 0.31 to 0.32 ohm of drain strap a side) cost 0.12 to
+       0.13 dB; least 10.62 dB at ss_hot (run B). tests/test_wires.py tests the netlist
+       edit.
    * - R3
      - The vbi replica needs a servo loop whose stability nothing checked.
      - moderate

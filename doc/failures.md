@@ -172,3 +172,70 @@ ss_cold, run A. The vba replica then carries 158 uA at ss_cold, 7 % under 170 uA
 Cause: segment B's cascode sources jump when its CS devices switch, and the cascode gates
 push that charge into vca's 11.6 pF.
 Fix: 14 pF of MIM on vca: 8.8 mV, bench modes, run A.
+
+## Layout: the generated transistors had no metal
+Cause: the layout script switched Magic to micron units before it called the kit's
+device generators, which draw in Magic's internal units. The generated nfet came out with
+its diffusion and poly but no contacts to metal 1, so no drawn wire reached a device:
+netgen saw 432 transistors on 1318 nets against the schematic's 16.
+Fix: layout/nitrel_out.tcl generates every device first and sets micron units only for
+its own drawing. LVS matched (`signoff extract signoff/nitrel_out.toml nitrel_out`).
+
+## Layout: the top cell lost its name
+Cause: `save` with a path renamed the cell to that path, so the GDS held no cell
+nitrel_out and signoff's extraction stopped.
+Fix: the script writes the GDS from inside build/layout/ under the cell's own name.
+
+## Layout: the kit's MIM array failed DRC
+Cause: cap_mim_m3_1 drawn by its generator as a 2 x 2 array (nx, ny) of 23 um units broke
+Magic's rules where the units meet (capm.5, MIM to via3; met4.2 and met4.5b, metal 4
+spacing); a 4 x 1 array failed too, and ny without nx drew a single unit.
+Fix: segment B's 46 um coupling MIMs are four single 23 um units placed by the script on
+one metal-3 sheet (the bottom plates) with their top plates bridged on metal 4, the via
+strips outward; the schematic lists the same four units.
+
+## Layout: via and spacing rules on the first draw
+Cause: via1 drawn as wide as a 0.23 um finger strip or a track, with no metal beyond it
+(via.5a, met2.5); the outp and outn metal-3 bands 0.2 um apart (met3.2); metal 3 under a
+tuning MIM's top-plate strap 0.77 um from its capm (capm.11, 1.34 um).
+Fix: metal 1 drawn 0.06 um beyond every via1, tracks 0.06 um past their verticals, the
+bands 0.3 um apart, the strap's metal 3 pulled back to 1.4 um from the capm. Magic's rules
+and the kit's KLayout deck then found nothing.
+
+## Layout: n-diffusion too far from a tap (LU.2)
+Cause: the guard ring alone left the array's inner fingers up to 30 um from a substrate
+tap; Magic's full rules, which signoff runs, flag 340 places (the KLayout deck does not
+check LU.2).
+Fix: a p-tap strip on li across every row, between the CS and cascode rows, joined to the
+guard ring. signoff run signoff/nitrel_out.toml: drc passed.
+
+## Extracted core oscillated in common mode at 24.6 GHz
+Cause: with the first drawn core in signoff/nitrel.toml, bench tran read up to 2.62 V
+across an output device at ss_cold (limit 1.98 V, rows stress_tran, settled, tran_vs_ac
+and, in bench modes, vca_excursion failed too): outp and outn swung 2.7 V p-p together at
+24.6 GHz from 170 ns on. Bench sp cannot see it, since K and mu are those of the
+differential two-port. In the checkerboard each cascode drain strip sat 0.33 um beside the
+next column's cascode source strip, which belongs to the other side: about 140 fF from the
+drains to the other side's mid nodes, on top of 190 fF to their own, feedback across the
+cascodes. In scratch copies of the extracted netlist at ss_cold, taking out either the
+cross-side or the same-side drain-to-mid capacitors ended the oscillation; 10 pF on vca
+inside the core did not.
+Fix: odd columns mirrored, so that neighbours face drain to drain and source to source;
+the drains' capacitance to the other side's mid nodes fell to 33 fF. Bench tran: 1.41 V
+and settled at 195 ns at ss_cold, 1.50 V and 143 ns at tt. The margin is not known: no
+bench measures the core's common-mode stability, and halving the feedback was enough.
+
+## Extraction detunes the output tank (open)
+Cause: with the core extracted, the high-range gain at tt fell from 15.95 dB (schematic
+as drawn, `signoff sim signoff/nitrel.toml sp --corner tt --schematic`) to 13.15 dB, against
+the 0.5 dB that the budget gives extraction. The tank sees about 0.3 pF more differential
+capacitance than the estimated wire loads gave: Magic extracts 55 fF between the plates of
+each 25 um tuning MIM on top of its device model (a lone generated MIM shows the same
+55 fF), the array's interleaved drains and bands add about 130 fF across outp-outn, and the
+bands, straps and drain junctions about 115 fF to vss a side. At ss_hot, where the MIMs are
+11.5 % low, the extra capacitance pulls the tank towards 4.5 GHz: 10.74 dB extracted
+against 11.29 dB in run A (schematic with its estimated wire loads).
+Not fixed: every row of signoff/nitrel_out.toml is met at every corner (run B: least
+10.74 dB, ss_hot; with the wiring resistances 10.62 dB), S11 is -10.37 dB at ss_cold (limit
+-10 dB), and the tuning MIM is left at the schematic's size. Retuning the tank for the
+drawn parasitics (a smaller tuning MIM) is the designer's choice.
