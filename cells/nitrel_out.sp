@@ -25,19 +25,24 @@ xran vba gan vss sky130_fd_pr__res_high_po w=0.69 l=10
 xrbp vbb gbp vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 xrbn vbb gbn vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 
+* Junction areas as drawn: each finger is a unit of its own (4 x 0.29 um of drain and of
+* source diffusion, 8.58 um of perimeter each), in the core's common-centroid array.
+* The array's 16 dummy fingers have every terminal on vss; LVS drops them, so they are
+* not listed here.
+
 * segment A, always on
 * 27 of 100 fingers sets the 10 dB range step; 170 uA a finger
-xmap xap gap vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
-xman xan gan vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
-xmcap outp vca xap vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
-xmcan outn vca xan vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=16.24 as=16.24 pd=16.24 ps=20.82
+xmap xap gap vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66
+xman xan gan vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66
+xmcap outp vca xap vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66
+xmcan outn vca xan vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66
 
 * segment B, high range only
 * 73 fingers; off at its CS gate in the low range, its cascode stays at vca
-xmbp xbp gbp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
-xmbn xbn gbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
-xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
-xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=42.92 as=42.92 pd=42.92 ps=47.50
+xmbp xbp gbp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
+xmbn xbn gbn vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
+xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
+xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
 
 * drain tuning capacitors
 * Anti-parallel pair, so each drain sees one top and one bottom plate

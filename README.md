@@ -81,13 +81,13 @@ the core extracted, against the schematic as drawn:
 
 | Corner | Schematic | Extracted | With the wiring resistances (bench wires) | Change |
 |---|---|---|---|---|
-| tt | 15.95 dB | 13.15 dB | 13.02 dB | -0.13 dB |
+| tt | 15.79 dB | 13.15 dB | 13.02 dB | -0.13 dB |
 | ss_hot | | 10.74 dB | 10.62 dB | -0.12 dB |
 | ss_cold | | 12.53 dB | 12.41 dB | -0.12 dB |
 | ff_cold | | 14.70 dB | 14.56 dB | -0.13 dB |
 
 The schematic figure is from `signoff sim signoff/nitrel.toml sp --corner tt --schematic`.
-Extraction costs 2.8 dB at tt, far over the 0.5 dB of the budget: the tank sees about
+Extraction costs 2.6 dB at tt, far over the 0.5 dB of the budget: the tank sees about
 0.3 pF more than the estimated wire loads gave (Nitrel design failures, "Extraction detunes the
 output tank"). signoff/nitrel.toml now judges its rows on nitrel_out with the core
 extracted. Run C, `signoff run signoff/nitrel.toml -j 2` (2026-12-25) with the drawn core:

@@ -226,13 +226,14 @@ and settled at 195 ns at ss_cold, 1.50 V and 143 ns at tt. The margin is not kno
 bench measures the core's common-mode stability, and halving the feedback was enough.
 
 ## Extraction detunes the output tank (open)
-Cause: with the core extracted, the high-range gain at tt fell from 15.95 dB (schematic
-as drawn, `signoff sim signoff/nitrel.toml sp --corner tt --schematic`) to 13.15 dB, against
-the 0.5 dB that the budget gives extraction. The tank sees about 0.3 pF more differential
+Cause: with the core extracted, the high-range gain at tt fell from 15.79 dB (the
+schematic as drawn, with the drawn junction areas: `signoff sim signoff/nitrel.toml sp
+--corner tt --schematic`) to 13.15 dB, against the 0.5 dB that the budget gives
+extraction. The tank sees about 0.3 pF more differential
 capacitance than the estimated wire loads gave: Magic extracts 55 fF between the plates of
 each 25 um tuning MIM on top of its device model (a lone generated MIM shows the same
 55 fF), the array's interleaved drains and bands add about 130 fF across outp-outn, and the
-bands, straps and drain junctions about 115 fF to vss a side. At ss_hot, where the MIMs are
+bands and straps about 115 fF to vss a side. At ss_hot, where the MIMs are
 11.5 % low, the extra capacitance pulls the tank towards 4.5 GHz: 10.74 dB extracted
 against 11.29 dB in run A (schematic with its estimated wire loads).
 Not fixed: every row of signoff/nitrel_out.toml is met at every corner (run B: least
