@@ -11,6 +11,9 @@ on the pending list (signoff/pending).
 Figures quoted here come from run B, ``signoff run signoff/nitrel.toml -j 2`` on the
 schematic (2026-12-25), the run that the README's results table names, or from the first
 ``make crossings`` (2026-12-25), which wrote the page "Nitrel at the crossings".
+Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the schematic
+(2026-12-25), the run that the README's results table names, and from run B,
+``signoff run signoff/nitrel_out.toml -j 2`` on the drawn core (2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -31,6 +34,9 @@ schematic (2026-12-25), the run that the README's results table names, or from t
        extracted run comes with the drawn core. At the crossing with R and C high (ss,
        85 C, 1.71 V) the gain is 13.5 dB, but s11_hi misses there (-9.84 dB), make
        crossings; listed as pending.
+     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run A; 10.74 dB
+       with the drawn core extracted, run B). The crossing with R and C high is not run
+       yet.
    * - DR2
      - The input pair's Vds follows vdd while a fixed replica's does not, so its current
        and gain move with the supply.
@@ -76,7 +82,9 @@ schematic (2026-12-25), the run that the README's results table names, or from t
        would go unchecked.
      - serious
      - The drawn core gets its own configuration of kind analog.
-     - Not covered yet: the layout is not built.
+     - signoff/nitrel_out.toml: DRC, netgen LVS and capacitance extraction of
+       layout/nitrel_out.tcl's core, and row gain_hi on it at every corner; its fault
+       layout_p_to_n (one unit finger of side P wired to side N) fails lvs (run B).
    * - DR8
      - The tuning fault could not fail a row, and faults were left out of the CPU budget.
      - serious
@@ -117,7 +125,11 @@ schematic (2026-12-25), the run that the README's results table names, or from t
      - serious
      - The drawn core must be simulated with marked series resistances computed from its
        drawn source, drain and MIM wiring, where the flow extracts no resistance.
-     - Not covered yet: the layout is not built. The rule is in its pending item.
+     - Bench wires of signoff/nitrel_out.toml, at every corner (row gain_wires): the
+       layout script's computed resistances (0.035 to 0.038 ohm a tuning-MIM plate,
+       0.039 ohm of source and 0.31 to 0.32 ohm of drain strap a side) cost 0.12 to
+       0.13 dB; least 10.62 dB at ss_hot (run B). tests/test_wires.py tests the netlist
+       edit.
    * - R3
      - The vbi replica needs a servo loop whose stability nothing checked.
      - moderate
