@@ -4,5 +4,6 @@
 
 .include ../cells/nitrel_bias.sp
 .include ../cells/nitrel_cas.sp
+.include ../cells/nitrel_dec.sp
 .include ../cells/nitrel_inp.sp
 .include sp.sp

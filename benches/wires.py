@@ -21,7 +21,7 @@ from measure.wrdata import WrdataError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WIRES = os.path.join(ROOT, "build", "layout", "wires.txt")
-BLOCKS = ["cells/nitrel_bias.sp", "cells/nitrel_cas.sp", "cells/nitrel_inp.sp",
+BLOCKS = ["cells/nitrel_bias.sp", "cells/nitrel_cas.sp", "cells/nitrel_dec.sp", "cells/nitrel_inp.sp",
           "cells/nitrel.sp", "balun/balun_seg.sp"]
 MARK = "* wires: series resistance from layout/nitrel_out.tcl"
 
@@ -33,7 +33,7 @@ iref 0 iref 100u
 rirefsrc iref 0 100meg
 vrng rngs 0 {{vdd}}
 rrng rngs rng 1k
-xdut vdd 0 inp inn rfout iref rng nitrel
+xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
 v2 inn 0 dc 0 ac 1 portnum 2 z0 50
 v3 rfout 0 dc 0 ac 1 portnum 3 z0 50

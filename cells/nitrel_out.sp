@@ -45,8 +45,11 @@ xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
 
 * drain tuning capacitors
-* Anti-parallel pair, so each drain sees one top and one bottom plate
-xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* Anti-parallel pair, so each drain sees one top and one bottom plate. 24 um, not the 25 um
+* of the estimate: the drawn core adds 0.3 pF across the tank, which put its peak at
+* 4.27 GHz at tt; 24 um sets it between the cap corners (ss_hot 0.1 dB lower, tt and the
+* cap-high corners 1 to 1.5 dB higher, extracted).
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 .ends nitrel_out

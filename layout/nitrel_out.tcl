@@ -60,7 +60,11 @@ set nf [dict create w 4 l 0.15 nf 1 guard 0]
 # CS finger, gate contact at the bottom; cascode finger, gate contact at the top
 set CS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 0 botc 1]
 set CAS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 1 botc 0]
-set C25 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 25 l 25]
+# tuning MIMs: 24 um centres the extracted tank between the cap corners (25 um left it
+# at 4.27 GHz at tt); TH is half a side, for the straps drawn round them
+set TW 24.0
+set TH [expr {$TW / 2.0}]
+set CT [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $TW l $TW]
 set C28 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28 l 28]
 set C23 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23 l 23]
 set R10 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 10 guard 0]
@@ -238,33 +242,33 @@ lab vss m4 10 20 12 22
 # ---------------------------------------------------------------- out straps and tuning MIMs
 # M3 straps beside the ring, M3 and M4 in the MIM region
 set sx1 -16.0; set sx2 -6.5
-set yM1 [expr {$YT + 2.5 + 12.7}]
-set yM2 [expr {$yM1 + 25.4 + 2.0}]
-set ytop [expr {$yM2 + 12.7}]
+set yM1 [expr {$YT + 2.5 + ($TH + 0.20)}]
+set yM2 [expr {$yM1 + ($TW + 0.4) + 2.0}]
+set ytop [expr {$yM2 + ($TH + 0.20)}]
 M m3 $sx1 0 $sx2 $ytop
-M m4 $sx1 [expr {$yM1 - 12.7}] $sx2 $ytop
-M via3 [expr {$sx1 + 0.3}] [expr {$yM1 - 12.4}] [expr {$sx2 - 0.3}] [expr {$ytop - 0.3}]
+M m4 $sx1 [expr {$yM1 - ($TH + 0.20)}] $sx2 $ytop
+M via3 [expr {$sx1 + 0.3}] [expr {$yM1 - ($TH - 0.10)}] [expr {$sx2 - 0.3}] [expr {$ytop - 0.3}]
 # lower MIM: top plate outp (xctp), bottom plate outn on the right
-place $C25 $XC $yM1
+place $CT $XC $yM1
 # upper MIM, the mirror: top plate outn (xctn), bottom plate outp on the left
-place $C25 $XC $yM2 h
+place $CT $XC $yM2 h
 # lower MIM top plate to the outp strap in M4 with M3 under it
-R m4 $sx2 [expr {$yM1 - 12.3}] [expr {$XC - 12.9}] [expr {$yM1 + 12.3}]
-R m3 $sx2 [expr {$yM1 - 12.3}] [expr {$XC - 14.65}] [expr {$yM1 + 12.3}]
-R via3 [expr {$sx2 + 0.3}] [expr {$yM1 - 12.0}] [expr {$XC - 14.95}] [expr {$yM1 + 12.0}]
+R m4 $sx2 [expr {$yM1 - ($TH - 0.20)}] [expr {$XC - ($TH + 0.40)}] [expr {$yM1 + ($TH - 0.20)}]
+R m3 $sx2 [expr {$yM1 - ($TH - 0.20)}] [expr {$XC - ($TH + 2.15)}] [expr {$yM1 + ($TH - 0.20)}]
+R via3 [expr {$sx2 + 0.3}] [expr {$yM1 - ($TH - 0.50)}] [expr {$XC - ($TH + 2.45)}] [expr {$yM1 + ($TH - 0.50)}]
 # lower MIM bottom plate to the outn strap in M3, with M4 from its via strip
-R m3 [expr {$XC + 13.0}] [expr {$yM1 - 12.7}] [expr {2 * $XC - $sx2}] [expr {$yM1 + 12.7}]
-R m4 [expr {$XC + 12.93}] [expr {$yM1 - 12.7}] [expr {2 * $XC - $sx2}] [expr {$yM1 + 12.7}]
-R via3 [expr {$XC + 14.3}] [expr {$yM1 - 12.4}] [expr {2 * $XC - $sx2 - 0.3}] [expr {$yM1 + 12.4}]
+R m3 [expr {$XC + ($TH + 0.50)}] [expr {$yM1 - ($TH + 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM1 + ($TH + 0.20)}]
+R m4 [expr {$XC + ($TH + 0.43)}] [expr {$yM1 - ($TH + 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM1 + ($TH + 0.20)}]
+R via3 [expr {$XC + ($TH + 1.80)}] [expr {$yM1 - ($TH - 0.10)}] [expr {2 * $XC - $sx2 - 0.3}] [expr {$yM1 + ($TH - 0.10)}]
 # upper MIM: the mirror image
-R m4 [expr {$XC + 12.9}] [expr {$yM2 - 12.3}] [expr {2 * $XC - $sx2}] [expr {$yM2 + 12.3}]
-R m3 [expr {$XC + 14.65}] [expr {$yM2 - 12.3}] [expr {2 * $XC - $sx2}] [expr {$yM2 + 12.3}]
-R via3 [expr {$XC + 14.95}] [expr {$yM2 - 12.0}] [expr {2 * $XC - $sx2 - 0.3}] [expr {$yM2 + 12.0}]
-R m3 $sx2 [expr {$yM2 - 12.7}] [expr {$XC - 13.0}] [expr {$yM2 + 12.7}]
-R m4 $sx2 [expr {$yM2 - 12.7}] [expr {$XC - 12.93}] [expr {$yM2 + 12.7}]
-R via3 [expr {$sx2 + 0.3}] [expr {$yM2 - 12.4}] [expr {$XC - 14.3}] [expr {$yM2 + 12.4}]
-lab outp m4 [expr {$sx1 + 1}] [expr {$yM1 + 13.2}] [expr {$sx1 + 3}] [expr {$yM1 + 14.2}]
-lab outn m4 [expr {2 * $XC - $sx1 - 3}] [expr {$yM1 + 13.2}] [expr {2 * $XC - $sx1 - 1}] [expr {$yM1 + 14.2}]
+R m4 [expr {$XC + ($TH + 0.40)}] [expr {$yM2 - ($TH - 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM2 + ($TH - 0.20)}]
+R m3 [expr {$XC + ($TH + 2.15)}] [expr {$yM2 - ($TH - 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM2 + ($TH - 0.20)}]
+R via3 [expr {$XC + ($TH + 2.45)}] [expr {$yM2 - ($TH - 0.50)}] [expr {2 * $XC - $sx2 - 0.3}] [expr {$yM2 + ($TH - 0.50)}]
+R m3 $sx2 [expr {$yM2 - ($TH + 0.20)}] [expr {$XC - ($TH + 0.50)}] [expr {$yM2 + ($TH + 0.20)}]
+R m4 $sx2 [expr {$yM2 - ($TH + 0.20)}] [expr {$XC - ($TH + 0.43)}] [expr {$yM2 + ($TH + 0.20)}]
+R via3 [expr {$sx2 + 0.3}] [expr {$yM2 - ($TH - 0.10)}] [expr {$XC - ($TH + 1.80)}] [expr {$yM2 + ($TH - 0.10)}]
+lab outp m4 [expr {$sx1 + 1}] [expr {$yM1 + ($TH + 0.70)}] [expr {$sx1 + 3}] [expr {$yM1 + ($TH + 1.70)}]
+lab outn m4 [expr {2 * $XC - $sx1 - 3}] [expr {$yM1 + ($TH + 0.70)}] [expr {2 * $XC - $sx1 - 1}] [expr {$yM1 + ($TH + 1.70)}]
 
 # ---------------------------------------------------------------- coupling MIMs and gate bias
 # gate exits on M2 through row 0's CS region: g_bp low, g_ap high (N mirrored)
@@ -379,10 +383,10 @@ foreach s {p n} hv {1.45 1.55} hb {1.65 1.75} {
 }
 # tuning MIMs: each plate spreads to one edge (a third of a square), then its extension
 # to the strap (M3 and M4 joined) and the via3 array between them
-set r_top [expr {[sq m4 1 1] / 3.0 + [sq2 m3 m4 [expr {$XC - 14.65 - $sx2}] 24.6] \
-    + [sq m4 [expr {14.65 - 13.035}] 24.6] + [via via3 [expr {$XC - 14.95 - $sx2 - 0.3}] 24.0]}]
-set r_bot [expr {[sq m3 1 1] / 3.0 + [sq2 m3 m4 [expr {2 * $XC - $sx2 - ($XC + 13.43)}] 25.4] \
-    + [via via3 [expr {2 * $XC - $sx2 - 0.3 - ($XC + 14.3)}] 24.8]}]
+set r_top [expr {[sq m4 1 1] / 3.0 + [sq2 m3 m4 [expr {$XC - ($TH + 2.150) - $sx2}] [expr {$TW - 0.4}]] \
+    + [sq m4 [expr {($TH + 2.150) - ($TH + 0.535)}] [expr {$TW - 0.4}]] + [via via3 [expr {$XC - ($TH + 2.450) - $sx2 - 0.3}] [expr {$TW - 1.0}]]}]
+set r_bot [expr {[sq m3 1 1] / 3.0 + [sq2 m3 m4 [expr {2 * $XC - $sx2 - ($XC + ($TH + 0.930))}] [expr {$TW + 0.4}]] \
+    + [via via3 [expr {2 * $XC - $sx2 - 0.3 - ($XC + ($TH + 1.800))}] [expr {$TW - 0.2}]]}]
 # the upper MIM mirrors the lower one
 foreach m {xctp xctn} {
     set res(${m}_top) $r_top
