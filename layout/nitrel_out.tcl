@@ -65,6 +65,10 @@ set CAS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 1 b
 set TW 24.0
 set TH [expr {$TW / 2.0}]
 set CT [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $TW l $TW]
+# the upper MIM (xctn) is the lower one's mirror, of the same side TWU; TU is its half side
+set TWU $TW
+set TU [expr {$TWU / 2.0}]
+set CU [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $TWU l $TWU]
 set C28 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28 l 28]
 set C23 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23 l 23]
 set R10 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 10 guard 0]
@@ -243,15 +247,15 @@ lab vss m4 10 20 12 22
 # M3 straps beside the ring, M3 and M4 in the MIM region
 set sx1 -16.0; set sx2 -6.5
 set yM1 [expr {$YT + 2.5 + ($TH + 0.20)}]
-set yM2 [expr {$yM1 + ($TW + 0.4) + 2.0}]
-set ytop [expr {$yM2 + ($TH + 0.20)}]
+set yM2 [expr {$yM1 + $TH + $TU + 0.4 + 2.0}]
+set ytop [expr {$yM2 + ($TU + 0.20)}]
 M m3 $sx1 0 $sx2 $ytop
 M m4 $sx1 [expr {$yM1 - ($TH + 0.20)}] $sx2 $ytop
 M via3 [expr {$sx1 + 0.3}] [expr {$yM1 - ($TH - 0.10)}] [expr {$sx2 - 0.3}] [expr {$ytop - 0.3}]
 # lower MIM: top plate outp (xctp), bottom plate outn on the right
 place $CT $XC $yM1
 # upper MIM, the mirror: top plate outn (xctn), bottom plate outp on the left
-place $CT $XC $yM2 h
+place $CU $XC $yM2 h
 # lower MIM top plate to the outp strap in M4 with M3 under it
 R m4 $sx2 [expr {$yM1 - ($TH - 0.20)}] [expr {$XC - ($TH + 0.40)}] [expr {$yM1 + ($TH - 0.20)}]
 R m3 $sx2 [expr {$yM1 - ($TH - 0.20)}] [expr {$XC - ($TH + 2.15)}] [expr {$yM1 + ($TH - 0.20)}]
@@ -261,12 +265,12 @@ R m3 [expr {$XC + ($TH + 0.50)}] [expr {$yM1 - ($TH + 0.20)}] [expr {2 * $XC - $
 R m4 [expr {$XC + ($TH + 0.43)}] [expr {$yM1 - ($TH + 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM1 + ($TH + 0.20)}]
 R via3 [expr {$XC + ($TH + 1.80)}] [expr {$yM1 - ($TH - 0.10)}] [expr {2 * $XC - $sx2 - 0.3}] [expr {$yM1 + ($TH - 0.10)}]
 # upper MIM: the mirror image
-R m4 [expr {$XC + ($TH + 0.40)}] [expr {$yM2 - ($TH - 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM2 + ($TH - 0.20)}]
-R m3 [expr {$XC + ($TH + 2.15)}] [expr {$yM2 - ($TH - 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM2 + ($TH - 0.20)}]
-R via3 [expr {$XC + ($TH + 2.45)}] [expr {$yM2 - ($TH - 0.50)}] [expr {2 * $XC - $sx2 - 0.3}] [expr {$yM2 + ($TH - 0.50)}]
-R m3 $sx2 [expr {$yM2 - ($TH + 0.20)}] [expr {$XC - ($TH + 0.50)}] [expr {$yM2 + ($TH + 0.20)}]
-R m4 $sx2 [expr {$yM2 - ($TH + 0.20)}] [expr {$XC - ($TH + 0.43)}] [expr {$yM2 + ($TH + 0.20)}]
-R via3 [expr {$sx2 + 0.3}] [expr {$yM2 - ($TH - 0.10)}] [expr {$XC - ($TH + 1.80)}] [expr {$yM2 + ($TH - 0.10)}]
+R m4 [expr {$XC + ($TU + 0.40)}] [expr {$yM2 - ($TU - 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM2 + ($TU - 0.20)}]
+R m3 [expr {$XC + ($TU + 2.15)}] [expr {$yM2 - ($TU - 0.20)}] [expr {2 * $XC - $sx2}] [expr {$yM2 + ($TU - 0.20)}]
+R via3 [expr {$XC + ($TU + 2.45)}] [expr {$yM2 - ($TU - 0.50)}] [expr {2 * $XC - $sx2 - 0.3}] [expr {$yM2 + ($TU - 0.50)}]
+R m3 $sx2 [expr {$yM2 - ($TU + 0.20)}] [expr {$XC - ($TU + 0.50)}] [expr {$yM2 + ($TU + 0.20)}]
+R m4 $sx2 [expr {$yM2 - ($TU + 0.20)}] [expr {$XC - ($TU + 0.43)}] [expr {$yM2 + ($TU + 0.20)}]
+R via3 [expr {$sx2 + 0.3}] [expr {$yM2 - ($TU - 0.10)}] [expr {$XC - ($TU + 1.80)}] [expr {$yM2 + ($TU - 0.10)}]
 lab outp m4 [expr {$sx1 + 1}] [expr {$yM1 + ($TH + 0.70)}] [expr {$sx1 + 3}] [expr {$yM1 + ($TH + 1.70)}]
 lab outn m4 [expr {2 * $XC - $sx1 - 3}] [expr {$yM1 + ($TH + 0.70)}] [expr {2 * $XC - $sx1 - 1}] [expr {$yM1 + ($TH + 1.70)}]
 
