@@ -4,8 +4,9 @@
 .include ../balun/balun_seg.sp
 
 .param vdd = 1.8
-* -10 dBm available: at least +5 dBm out in the high range at the most-gain corner
-.param vemf = {sqrt(8 * 100 * 1e-3 * 10 ** (-10 / 10))}
+* -6 dBm available: at least +5 dBm out in the high range at the most-gain corner, with the
+* core extracted (-10 dBm gave +3.8 dBm there, -8 dBm +4.9 dBm)
+.param vemf = {sqrt(8 * 100 * 1e-3 * 10 ** (-6 / 10))}
 .param f0 = 4.5e9
 .param tup = 20n
 * 0 for the power-up transient, 1 for the operating point of the settled circuit

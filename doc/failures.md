@@ -242,6 +242,13 @@ Fix: the shunt feedback resistor from 185 to 166 ohm (l = 1.65 um), which lowers
 part at every corner. Schematic, `signoff sim crossings/nitrel_crossings.toml sp`: -10.83 dB
 at that crossing, -14.66 dB at tt; gain 0.5 dB lower (15.19 dB at tt, 10.79 dB at ss_hot).
 Feedback resistors of 1.8, 1.65 and 1.5 um were tried: -10.31, -10.83 and -11.42 dB there.
+With the drawn core extracted it misses again: -9.08 dB at that crossing (make crossings,
+2026-12-25), because the extracted gate nodes load the input stage. In copies with the
+core extracted (`signoff sim crossings/nitrel_crossings.toml sp`), feedback resistors of
+1.5 and 1.4 um with the input MIM at 56 um (6.3 pF) read -10.0 and -10.38 dB there, and
+9.94 and 9.73 dB of gain at ss_hot (10.17 dB as kept). Not kept: the larger gate node
+would slow the bias lines, which settle in 194.8 ns of 200 at ff_cold, and 0.38 dB is no
+margin. Listed as pending.
 
 ## Layout: the generated transistors had no metal
 Cause: the layout script switched Magic to micron units before it called the kit's
@@ -295,18 +302,34 @@ the drains' capacitance to the other side's mid nodes fell to 33 fF. Bench tran:
 and settled at 195 ns at ss_cold, 1.50 V and 143 ns at tt. The margin is not known: no
 bench measures the core's common-mode stability, and halving the feedback was enough.
 
-## Extraction detunes the output tank (open)
+## Extraction detunes the output tank and loads the input stage
 Cause: with the core extracted, the high-range gain at tt fell from 15.79 dB (the
 schematic as drawn, with the drawn junction areas: `signoff sim signoff/nitrel.toml sp
 --corner tt --schematic`) to 13.15 dB, against the 0.5 dB that the budget gives
-extraction. The tank sees about 0.3 pF more differential
-capacitance than the estimated wire loads gave: Magic extracts 55 fF between the plates of
-each 25 um tuning MIM on top of its device model (a lone generated MIM shows the same
-55 fF), the array's interleaved drains and bands add about 130 fF across outp-outn, and the
-bands and straps about 115 fF to vss a side. At ss_hot, where the MIMs are
-11.5 % low, the extra capacitance pulls the tank towards 4.5 GHz: 10.74 dB extracted
-against 11.29 dB in run A (schematic with its estimated wire loads).
-Not fixed: every row of signoff/nitrel_out.toml is met at every corner (run B: least
-10.74 dB, ss_hot; with the wiring resistances 10.62 dB), S11 is -10.37 dB at ss_cold (limit
--10 dB), and the tuning MIM is left at the schematic's size. Retuning the tank for the
-drawn parasitics (a smaller tuning MIM) is the designer's choice.
+extraction. Two parts, found by deleting groups of extracted capacitors from a copy of the
+extracted netlist (feedback resistor at 166 ohm, tt, 12.52 dB extracted): without the
+capacitors on outp and outn the tank peaks at 4.50 GHz again (13.88 dB), without those on
+the output gates the peak rises from 13.64 to 14.99 dB, and without any 15.30 dB, the
+schematic's figure; the drawn junction areas cost under 0.1 dB. The tank sees about
+0.3 pF more differential capacitance than the estimated wire loads gave: Magic extracts
+55 fF between the plates of each 25 um tuning MIM on top of its device model (a lone
+generated MIM shows the same 55 fF, so this part may be counted twice), the array's
+interleaved drains and bands add about 130 fF across outp-outn, and the bands and straps
+about 115 fF to vss a side. The gate nodes carry about 0.15 to 0.2 pF a side of plate and
+wiring capacitance, which loads the input stage's 200 ohm drains.
+Fix: the tuning MIMs at 24 um (from 25), which centres the extracted tank between the cap
+corners. With the extracted netlist's MIMs resized (same copies), the gain at 4.5 GHz read
+25, 24, 23.5 and 23 um: tt 12.52, 13.48, 13.71, 13.75 dB; ss_hot 10.27, 10.19, 9.91,
+9.52 dB; ss_cold 11.93, 13.47, 14.15, 14.73 dB; ff_cold 14.04, 15.54, 16.19, 16.73 dB.
+24 um keeps the least-gain corner (ss_hot, MIMs 11.5 % low) within 0.1 dB and gives
+1 to 1.5 dB back everywhere else; a smaller MIM would centre tt but detune ss_hot. The
+gate-node loading is not mended: it costs about 1.3 dB and needs a smaller coupling network
+or a shorter gate route.
+
+
+## Stress drive short of +5 dBm with the core extracted
+Cause: bench stress's drive (-10 dBm available) was set on the schematic. With the core
+extracted the high range gives +3.8 dBm out at ff_cold, so row stress_full no longer saw
+the swing of +5 dBm (`signoff sim signoff/nitrel.toml stress --corner ff_cold`); at
+-8 dBm available it gave +4.87 dBm (12.9 dB of large-signal gain) and 1.82 V of stress.
+Fix: -6 dBm available.
