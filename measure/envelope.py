@@ -14,6 +14,7 @@ import math
 import numpy as np
 
 from measure.rf import MeasureError
+from measure.settle import _series
 
 __all__ = ["window_envelope", "envelope_ratio", "worst"]
 
@@ -24,28 +25,13 @@ GRID_POINTS = 4096
 TREND_ORDER = 3
 
 
-def _waveform(t, v, what):
-    try:
-        time = np.asarray(t, dtype=float)
-        value = np.asarray(v, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{what}: not a real array ({error})") from None
-    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
-        raise MeasureError(f"{what}: time and value must be equal one-dimensional arrays of four points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError(f"{what}: holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{what}: time does not increase strictly")
-    return time, value
-
-
 def window_envelope(t, v, start, stop, max_step, what="v"):
     """RMS of v about its least-squares cubic over start to stop.
 
     Every time step that touches the window must be at most max_step, so a mode of the
     frequency the caller has in mind is resolved; a coarser grid raises.
     """
-    time, value = _waveform(t, v, what)
+    time, value = _series(t, v, what, least=4)
     if not start < stop:
         raise MeasureError(f"{what}: window {start:.6g} to {stop:.6g} s is empty")
     if start < time[0] or stop > time[-1]:

@@ -9,11 +9,14 @@ from measure.rf import MeasureError
 __all__ = ["settle_time", "value_at", "window_peak", "device_stress"]
 
 
-def _series(t, v, what):
-    time = np.asarray(t, dtype=float)
-    value = np.asarray(v, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError(f"{what}: time and value must be equal one-dimensional arrays of two points or more")
+def _series(t, v, what, least=2):
+    try:
+        time = np.asarray(t, dtype=float)
+        value = np.asarray(v, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what}: not a real array ({error})") from None
+    if time.ndim != 1 or time.shape != value.shape or time.size < least:
+        raise MeasureError(f"{what}: time and value must be equal one-dimensional arrays of {least} points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasureError(f"{what}: holds nan or inf")
     if np.any(np.diff(time) <= 0):
