@@ -37,7 +37,9 @@ set wr_vecnames
 set numdgt = 15
 save v(rfout) v(ep) v(en) i(vsup) v(iref) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xcore.vbb)
 + v(xdut.xcore.vca) v(xdut.xcore.dp) v(xdut.xcore.dn)
-tran 1p 1332n 0 2p uic
+* 5 ps steps, 44 a cycle of the tone: at 2 ps the 1.33 us run outlasted 30 minutes with the
+* core extracted, and the gain here only has to show that the tone arrives
+tran 1p 1332n 0 5p uic
 
 let vout = v(rfout)
 let vemf = v(ep) - v(en)
