@@ -8,12 +8,11 @@ simulated. The table gives the fix and the run or test that covers it today.
 A row that says "not covered yet" names the part that is still to be built; its item is
 on the pending list (signoff/pending).
 
-Figures quoted here come from run B, ``signoff run signoff/nitrel.toml -j 2`` on the
-schematic (2026-12-25), the run that the README's results table names, or from the first
-``make crossings`` (2026-12-25), which wrote the page "Nitrel at the crossings".
-Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the schematic
-(2026-12-25), the run that the README's results table names, and from run B,
-``signoff run signoff/nitrel_out.toml -j 2`` on the drawn core (2026-12-25).
+Three reviews are kept here: the review of the plan (DR1 to DR10 and the logic row), the
+second review of the plan (R1 to R5), and the review of the first built design with the
+review of the plan changed after it (L1 to L6, P1 to P5). Figures quoted here come from
+run C, ``.ci/run`` (``make check``) in a clean clone on 2026-12-25, with the output core
+drawn and extracted and the other blocks schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +29,10 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - serious
      - Design point of at least 15 dB at tt after every loss, a budget from tt to ss_hot,
        ss_hot locked with R and C low.
-     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run B). The
-       extracted run comes with the drawn core. At the crossing with R and C high (ss,
-       85 C, 1.71 V) the gain is 13.5 dB, but s11_hi misses there (-9.84 dB), make
-       crossings; listed as pending.
-     - Bench sp at ss_hot prints gain_hi_db (11.3 dB on the schematic, run A; 10.74 dB
-       with the drawn core extracted, run B). The crossing with R and C high is not run
-       yet.
+     - Bench sp at every corner with the core extracted (row gain_hi, 10.17 dB least at
+       ss_hot; gain_hi_mismatch 9.79 dB least, run C). At the crossing with R and C high
+       (ss, 85 C, 1.71 V) the gain is 10.58 dB, but s11_hi misses there (-9.08 dB, make
+       crossings); listed as pending.
    * - DR2
      - The input pair's Vds follows vdd while a fixed replica's does not, so its current
        and gain move with the supply.
@@ -45,8 +41,8 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
        current at a ratio of iref. With the current held, gm and output resistance still
        followed the drain (0.85 dB at ff_cold), so the pair uses L = 0.18 um and vca has
        no term in vdd.
-     - Bench supply at every corner (row supply_gain; 0.37 dB at tt, 0.44 dB at ff_cold,
-       run B). A supply run of nitrel_inp alone was not made.
+     - Bench supply at every corner (row supply_gain; 0.45 dB at ff_cold with the core
+       extracted, run C). A supply run of nitrel_inp alone was not made.
    * - DR3
      - The budget formula assumes a matched input and leaves out the coupling network,
        cascode node and output conductance, up to 1 dB high.
@@ -60,9 +56,10 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - Filter corners of 8 MHz or more, icas of 0.3 mA, a settled check before every
        measurement window.
      - Benches tran (row settled, every corner), idd and modes print the settling of vbi,
-       vba, vbb and vca. Bench late_iref, run by make crossings only, brings iref 1 us
-       after the supply: the lines settle 139 to 191 ns after it and the tone gains 11.3 to
-       17.9 dB at the four corners of the configuration.
+       vba, vbb and vca (row settled, 194.8 ns at ff_cold, run C). Bench late_iref, run by
+       make crossings only, brings iref 1 us after the supply: on the schematic the lines
+       settled 139 to 191 ns after it and the tone gained 11.3 to 17.9 dB at the four
+       corners of the configuration (first make crossings); {LATE}
    * - DR5
      - Segment B's cascode saw vdd plus the swing (2.02 V) in the low range.
      - moderate
@@ -84,12 +81,14 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - The drawn core gets its own configuration of kind analog.
      - signoff/nitrel_out.toml: DRC, netgen LVS and capacitance extraction of
        layout/nitrel_out.tcl's core, and row gain_hi on it at every corner; its fault
-       layout_p_to_n (one unit finger of side P wired to side N) fails lvs (run B).
+       layout_p_to_n (one unit finger of side P wired to side N) fails lvs (run C).
    * - DR8
      - The tuning fault could not fail a row, and faults were left out of the CPU budget.
      - serious
      - The tuning fault is aimed at p1db and gain_hi, the range fault at gain_step.
-     - Not covered yet: the model and the fault entries are not built.
+     - Faults range_pin_ignored (gain_step) and tuning_mim_doubled_gain (the upper tuning
+       MIM at twice its area in the layout and the schematic, gain_hi) are caught in run C.
+       The tuning fault's entry aimed at p1db comes with the model.
    * - DR9
      - il_seg passes by 0.001 dB if k or Q are read off a rounded netlist.
      - moderate
@@ -125,34 +124,49 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
      - serious
      - The drawn core must be simulated with marked series resistances computed from its
        drawn source, drain and MIM wiring, where the flow extracts no resistance.
-     - Bench wires of signoff/nitrel_out.toml, at every corner (row gain_wires): the
-       layout script's computed resistances (0.035 to 0.038 ohm a tuning-MIM plate,
-       0.039 ohm of source and 0.31 to 0.32 ohm of drain strap a side) cost 0.12 to
-       0.13 dB; least 10.62 dB at ss_hot (run B). tests/test_wires.py tests the netlist
-       edit.
+     - Bench wires of signoff/nitrel_out.toml, at every corner (row gain_wires): {WIRES}
+       tests/test_wires.py tests the netlist edit.
    * - R3
      - The vbi replica needs a servo loop whose stability nothing checked.
      - moderate
      - The servo's output (so) and the replica's gate line (sg) are separate ports of
        the core, joined in the top, so the loop bench opens the servo there.
-     - Bench loop (row servo_margin, every corner; least abs(1 + T) 0.81 at ff_cold, run B; the phase
-       margins of 57 to 72 degrees are from run A, before the vbi filter became 100 ohm
-       and 2 pF).
+     - Bench loop (row servo_margin, every corner; least abs(1 + T) 0.814 at ff_cold,
+       run C). The phase margins of 57 to 72 degrees were read before the vbi filter
+       became 100 ohm and 2 pF, and were not read again.
    * - R4
      - The only stress figures came from a -25 dBm tone in the high range, far below
        the swing of +5 dBm out.
      - serious
-     - A transient at ff_cold with the drive of -10 dBm available (+5 dBm or more out in
-       the high range), in both ranges.
-     - Bench stress (rows stress_full and stress_drive at ff_cold).
+     - A transient at ff_cold with the drive that gives +5 dBm or more out in the high
+       range (-6 dBm available with the core extracted), in both ranges.
+     - Bench stress (rows stress_full, 1.85 V, and stress_drive, +5.58 dBm, at ff_cold,
+       run C).
    * - R5
      - Row model_gain can be met against the schematic while the model sits 0.8 dB above
        the extracted core.
      - moderate
      - The model bench's comparison run must use the extracted core, and its row name the
        core as its cell.
-     - Not covered yet: the model and the layout are not built. The rule is in the model's
-       pending item.
+     - Not covered yet: the model is not built. The rule is in the model's pending item;
+       the core is drawn and extracted.
+   * - L1
+     - With vss behind one 1 nH bond the amplifier oscillated at about 1.7 GHz in common
+       mode with no input; the class-A pseudo-differential stages returned all their
+       current through one pin, and K of the differential two-port could not see it.
+     - serious
+     - Split grounds (vssi for the input pair and the bias blocks, vsso for the output pair)
+       and nitrel_dec, 98 pF of MOS capacitance behind 3.2 ohm of res_high_po from vdd to
+       vsso, which keeps the output stage's RF current on chip and damps the bond
+       resonance. The split alone still oscillated with coupled bonds.
+     - Bench pkg at every corner, both ranges, 0.5, 1 and 2 nH with coupled bonds (rows
+       pkg_quiet_0n5, pkg_quiet_1n0, pkg_quiet_2n0; worst envelope ratio 1.3e-3 at 0.5 nH, ss_cold,
+       run C). The bench was first proven on the one-vss design: 0.993 at 1 nH and 1.037
+       at 0.5 nH flagged, 0.005 at 0.3 nH passed, tt (failure notes). Fault
+       pkg_damping_left_out fails pkg_quiet_2n0. Bench pkgsp gives gain, S11, K and mu
+       with the 1 nH package (rows pkg_gain_hi, pkg_s11_hi, pkg_s11_lo, pkg_k). K of the
+       common-mode input two-port was not built: with a symmetric balun its S21 tends to
+       0 and its K says nothing (case P3).
    * - L2
      - Each stage copies one replica finger (100:1 and 48:1), so the high-range supply
        current over mismatch at tt read 48.7 mA mean + 3 sigma (40 samples), over 48 mA.
@@ -161,5 +175,76 @@ Figures quoted here come from run A, ``signoff run signoff/nitrel.toml`` on the 
        replicas at 155 uA (the output pair's current 9 % lower), the vbi filter at 100 ohm
        so that vbb still settles in time. More replica fingers were not used: each carries
        its unit current, over the bias block's 1 mA.
-     - Row idd_hi_mismatch (10 samples at tt, mean + 3 sigma, 44.06 mA, run B); 40 samples
-       give 45.31 mA. The sigma of each device group is in the failure notes.
+     - Row idd_hi_mismatch (10 samples at tt, mean + 3 sigma, 43.98 mA, run C). The
+       sigma of each device group is in the failure notes. gain_hi_mismatch holds at
+       ss_hot (9.79 dB least, run C).
+   * - L3
+     - gain_hi and gain_step were judged on the typical samples alone, so the least-gain
+       corner never reached the table.
+     - serious (lock)
+     - The locked rows hold every corner; gain_hi_mismatch (10 samples at ss_hot) and
+       gain_step_mismatch (10 samples at tt) are locked rows; the project's own
+       servo_margin row went when the lock took it.
+     - The sign-off table of run C shows gain_hi at all four corners (10.17 dB least,
+       ss_hot) and both mismatch rows.
+   * - L4
+     - Of 14 slips planted in measure/, the tests missed a band minimum that drops the
+       upper edge point, the voltage run accepted as the current run, and a repeated
+       vector name in a wrdata header.
+     - moderate
+     - A test for each.
+     - tests/test_rf.py (least value on the first and on the last point of the band),
+       tests/test_loop.py (the voltage run given twice must fail), tests/test_wrdata.py
+       (tests/cases/tone_repeated_name.dat must fail). Each of the three slips, planted
+       in a copy of measure/, fails its new test; the other eleven were not planted again.
+   * - L5
+     - Bench sp sampled 20 points a decade, so a narrow dip of K or mu between points
+       was not seen.
+     - moderate
+     - 100 points a decade from 0.1 to 20 GHz in both ranges, and the exact 4.5 GHz point.
+     - Benches sp, pkgsp and wires.
+   * - L6
+     - The README's table quoted the typical samples' least gain as the worst, and did
+       not say where the table lands or how long a run takes.
+     - minor
+     - The README's results follow the sign-off table with the worst corner named, and
+       give the table's place and the run's time.
+     - README, "Results".
+   * - P1
+     - With the balun's return on vss, the load current crossed the vss bond (0.63 dB at
+       1 nH) and put 4.5 GHz on the input pair's ground.
+     - serious
+     - The secondary returns through its own pin rfgnd, part of the RF reference in every
+       bench.
+     - Bench pkgtone puts rfgnd behind its own 1 nH bond beside vdd and prints the cost
+       (row rfgnd_cost, printed: -0.17 to 0.98 dB, run C).
+   * - P2
+     - Bonds without mutual inductance flatter a split ground.
+     - serious
+     - Neighbouring bonds couple with k = 0.4 in the README's pad order (vssi beside
+       vsso); the fix rests on the damped decoupling, not on the split alone.
+     - Bench pkg (coupled bonds). At k = 0.5 the worst envelope ratio read 0.00092 at
+       ff_cold on the schematic (``--at kbond=0.5``); not repeated with the core extracted.
+   * - P3
+     - K and mu of the terminated two-port cannot see a mode of the vss node, and a
+       largest-swing figure cannot tell growth from decay.
+     - serious
+     - The envelope ratio of rfout and of each on-chip supply node between a late and an
+       earlier window after a current kick into each ground pin, on a 10 ps grid.
+     - measure/envelope.py with tests/test_envelope.py (decaying and growing rings, both
+       orders, a coarse grid and a garbled input refused); the proof on the one-vss
+       design (L1).
+   * - P4
+     - More replica fingers cannot close the current budget without breaking the bias
+       block's 1 mA.
+     - moderate
+     - Less output current (see L2).
+     - Rows idd_hi_mismatch and bias_current (0.946 mA at tt, run C).
+   * - P5
+     - Resistances added at the core's ports cannot stand for the per-side wiring or the
+       tuning MIMs' plates.
+     - moderate
+     - Capacitance stays the extraction; the layout script computes the wiring
+       resistances from the drawn geometry, and bench wires inserts them at those
+       devices' terminals in the extracted netlist.
+     - Bench wires (row gain_wires, every corner; see R2).

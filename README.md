@@ -7,119 +7,187 @@ selected by a static pin. It runs from the sensor's 1.71 to 1.89 V supply from -
 Its balun is the segmented winding of "On-Chip RF Transformer Performance Improvement
 Technique": the wide windings are split into three parallel interleaved segments, which
 raises the coupling coefficient to 0.72 while Q falls only slightly (sections "On-Chip
-Transformer Performance Improvement Techniques" and "Simulation Results"). The balun is a lumped coupled-inductor model outside the drawn core.
+Transformer Performance Improvement Techniques" and "Simulation Results"). The balun is a
+lumped coupled-inductor model outside the drawn core.
 
 ```
                  vdd                                   vdd (balun centre tap)
                   |                                       |
  inp --||--+--[ nitrel_inp ]--dp--+--||-- A gates --[ nitrel_out ]--outp--+ balun_seg +--rfout-- 50 ohm
- inn --||--+  CS pair, Rf     dn--+--||-- B gates    cascode CS  --outn--+ (lumped)  +--vss
+ inn --||--+  CS pair, Rf     dn--+--||-- B gates    cascode CS  --outn--+ (lumped)  +--rfgnd
             fp/fn = gp/gn  ^ vbi            ^ vba  ^ vbb  ^ vca   (A+B, Ctune)
-                           |                |      |      |
+            (vssi)         |                |      |      |       (vsso)
  iref -->[ nitrel_bias ]---+----------------+      |      |
  rng  -->  mirrors, vbi servo, replicas -----------+      |      vbb = vba level if rng = 1, 0 V if rng = 0
               |                                           |
               +-- icas -->[ nitrel_cas ]-- vca (MIM-decoupled, always on)
+
+ vdd --[ nitrel_dec ]-- vsso      damped on-chip decoupling of the output stage
 ```
+
+The input pair and the bias blocks return through vssi, the output pair and the
+decoupling through vsso, and the balun's secondary through rfgnd.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from run B:
-`signoff run signoff/nitrel.toml -j 2` on 2026-12-25, ngspice 45 with the kit's models, at
-the four corners of the configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low;
-Every figure in this table is from the schematic, from run A, made before the output core
-was drawn:
-`signoff run signoff/nitrel.toml` on 2026-12-25, ngspice 45 with the kit's models, at the
-four corners of the configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low;
-ss_cold: 1.71 V, -40 C, R and C high; ff_cold: 1.89 V, -40 C, R and C high) and ten
-fixed-seed mismatch samples at ss_hot (gain) and tt (range step, supply current). None
-comes from the model or from an extracted layout.
+Every figure below is from run C: `.ci/run` (so `make check`) in a clean clone on
+2026-12-25, ngspice 45 with the kit's models, at the four corners of the configuration (tt:
+1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low; ss_cold: 1.71 V, -40 C, R and C high;
+ff_cold: 1.89 V, -40 C, R and C high), with ten fixed-seed mismatch samples where a row
+asks for them. The output core nitrel_out is drawn and simulated extracted (capacitance
+only); the other blocks are simulated from their schematics, with estimated wire loads.
+None comes from the model. The sign-off command writes the whole table to
+`build/signoff/nitrel/spec/table.md` (and `build/signoff/nitrel_out/spec/table.md` for the
+drawn core); `make check` took {ci_time} of wall time on 8 cores.
 
-| Row | Limit | Figure (worst) | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| gain_hi, high-range gain at 4.5 GHz | at least 7 dB (extracted) | 11.34 dB | ss_hot |
-| gain_hi_mismatch, the same over mismatch | at least 7 dB (extracted) | 10.99 dB | ss_hot, 10 samples |
-| gain_step, high minus low range | 8.5 to 11.5 dB | 10.32 to 10.58 dB | every corner |
-| gain_step_mismatch | 8.5 to 11.5 dB | 10.14 to 10.55 dB | tt, 10 samples |
-| s11_hi, input reflection, high range | at most -10 dB (extracted) | -12.63 dB | ss_cold |
-| s11_lo, input reflection, low range | at most -10 dB (extracted) | -13.77 dB | ss_hot |
-| supply_gain, gain over 1.71 to 1.89 V | at most 0.6 dB (extracted) | 0.44 dB | ff_cold |
-| k_hi, least Rollett K, 0.1 to 20 GHz | above 1 (extracted) | 72 | ff_cold |
-| k_lo, least Rollett K, low range | above 1 (extracted) | 790 | ff_cold |
+| gain_hi, high-range gain at 4.5 GHz (core extracted) | at least 7 dB | 10.17 dB | ss_hot |
+| gain_hi_mismatch, the same, 10 mismatch samples at ss_hot | at least 7 dB | 9.79 dB | ss_hot, sample 1 of 10 |
+| gain_step, high minus low range | 8.5 to 11.5 dB | 10.46 to 10.58 dB | every corner |
+| gain_step_mismatch, the same, 10 mismatch samples at tt | 8.5 to 11.5 dB | 10.20 to 10.63 dB | 10 samples |
+| s11_hi, input reflection, high range (core extracted) | at most -10 dB | -11.44 dB | ss_cold |
+| s11_lo, input reflection, low range (core extracted) | at most -10 dB | -13.47 dB | ss_hot |
+| supply_gain, gain change over 1.71 to 1.89 V (core extracted) | at most 0.6 dB | 0.45 dB | ff_cold |
+| k_hi, least Rollett K, 0.1 to 20 GHz, high range (core extracted) | above 1 | 31.3 | ff_cold |
+| k_lo, least Rollett K, low range (core extracted) | above 1 | 78.9 | ff_cold |
 | idd_hi, high-range supply current | at most 48 mA at tt | 41.8 mA | tt |
-| function, transient gain from power-up | at least 7 dB | 11.32 dB | ss_hot |
-| function_modes, gain after a range round trip | at least 7 dB | 15.63 dB | tt |
-| loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.918 | ff_cold |
+| function, transient gain from power-up | at least 7 dB | 10.15 dB | ss_hot |
+| function_modes, gain after a range round trip | at least 7 dB | 13.47 dB | tt |
+| loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.914 | ff_cold |
 | servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.814 | ff_cold |
-| p1db, p1db_stretch, model_gain | model rows | not built | |
+| p1db, p1db_stretch, model_gain, gain_seg_model, gain_plain_model | model rows | not built | |
 | il_seg, il_plain | balun bench | not built | |
 
-The configuration also holds rows of the project's own, all met in run B: the high-range
-supply current over ten mismatch samples at tt, mean + 3 sigma (44.06 mA, limit 48 mA), the
-bias lines settled within 200 ns of power-up (191 ns, ff_cold), the transient gain within
-0.3 dB of the AC gain of the same circuit (0.16 dB, ff_cold), the output devices' largest
-terminal voltage at -25 dBm (1.57 V) and at +6.2 dBm out in both ranges at ff_cold (1.86 V,
-limit 1.98 V), vca's and vba's change at a range edge (7.8 mV and 3.4 mV, limit 10 mV), vbb
-settled after a range edge (98 ns), the bias and cascode-bias currents (0.95 mA and
-0.28 mA) and vca's window (1.22 to 1.32 V). Forty samples of the same bench at tt give
-41.44 mA mean, sigma 1.29 mA, mean + 3 sigma 45.31 mA (`signoff sim signoff/nitrel.toml idd
---corner tt --samples 40`).
+The configuration also holds rows of the project's own, all met in run C:
 
-Outside CI, `make crossings` runs each block's shortest bench at four further corners that
-the specification's ranges allow and with iref arriving 1 us after the supply, and writes
-the page "Nitrel at the crossings". In its first run vca's window and
-s11_hi missed at three crossings; both are listed in `signoff/pending`.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| idd_hi_mismatch, supply current, 10 samples at tt, mean + 3 sigma | at most 48 mA | 43.98 mA | tt, 10 samples |
+| settled, bias lines within 1 % after power-up | at most 200 ns | 194.8 ns | ff_cold |
+| tran_vs_ac, transient against AC gain | at most 0.3 dB | 0.16 dB | ff_cold |
+| stress_tran, largest device voltage, -25 dBm tone | at most 1.98 V | 1.55 V | ff_cold |
+| stress_full, largest device voltage at +5 dBm out, both ranges | at most 1.98 V | 1.85 V | ff_cold |
+| stress_drive, output power of that run | at least 5 dBm | 5.58 dBm | ff_cold |
+| vca_excursion, vca moved by a range edge | at most 10 mV | 7.8 mV | tt |
+| vba_excursion, vba moved by a range edge | at most 10 mV | 5.2 mV | tt |
+| range_settle, vbb settled after a range edge | at most 200 ns | 105 ns | tt |
+| bias_current, bias block current | at most 1 mA | 0.946 mA | tt |
+| cas_current, cascode-bias current | at most 0.5 mA | 0.283 mA | tt |
+| vca_window, cascode gate voltage | 1.2 to 1.4 V | 1.224 to 1.319 V | every corner |
+| pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 1.3e-3 | ss_cold |
+| pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 3.1e-4 | ss_cold |
+| pkg_quiet_2n0, the same, 2 nH bonds | at most 0.5 | 8.3e-5 | ss_cold |
+| pkg_gain_hi, high-range gain on the 1 nH package | at least 7 dB | 10.12 dB | ss_hot |
+| pkg_s11_hi, S11, high range, 1 nH package | at most -10 dB | -11.44 dB | ss_cold |
+| pkg_s11_lo, S11, low range, 1 nH package | at most -10 dB | -13.46 dB | ss_hot |
+| pkg_k, least K, both ranges, 1 nH package | above 1 | 31.6 | ff_cold |
+| pkg_mu, least mu, both ranges, 1 nH package (printed) | none | 1.047 | ss_hot |
+| rfgnd_cost, gain lost to a 1 nH bond on rfgnd (printed) | none | -0.17 to 0.98 dB | every corner |
 
 What is not built yet, and each row not met, is listed in `signoff/pending`; `make check`
-prints it. The whole `signoff run` took 2 min 22 s of wall time on two cores.
+prints it. Open now: the model and its rows (p1db, model_gain, the stretch rows), the balun
+bench (il_seg, il_plain), the tuning fault's entry aimed at p1db, the datasheet, and two
+misses at the crossings (below).
+
+Outside CI, `make crossings` runs each block's shortest bench at four further corners that
+the specification's ranges allow (slow and cold at 1.89 V; fast and hot at 1.71 V; ss_hot
+with R and C high; ff_cold with R and C low) and with iref arriving 1 us after the supply,
+and writes the page "Nitrel at the crossings" (doc/crossings.md). With the core extracted,
+s11_hi misses at ss, 85 C, 1.71 V with R and C high ({x_s11} dB), and vca's window at the
+two fast crossings with poly low ({x_vca_lo} and {x_vca_lo2} V against 1.2 V); every other
+row run there is met. Both are in `signoff/pending`, with the attempts in doc/failures.md.
+
+## Package
+
+Nitrel is bonded beside the sensor's logic, so every supply and ground pin is assumed to
+reach the board through its own bond wire of 1 nH and 0.1 ohm, and the design is also
+checked at 0.5 and 2 nH. Neighbouring bonds couple with k = 0.4. The pads are placed in
+this order along one edge:
+
+| Position | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| Pad | iref | rng | inp | inn | vssi | vsso | vdd | rfgnd | rfout |
+
+vssi and vsso sit side by side, so the output stage's current couples onto the input
+stage's ground (M = 0.4 nH at 1 nH). The RF pins (inp, inn, rfout, rfgnd) must be taken to
+the board's RF ground as by a ground-signal-ground probe. If rfgnd is bonded like a supply
+pin, its 1 nH costs up to 1 dB of gain (bench pkgtone). iref and rng carry no RF current
+and are not modelled as bonds.
+
+On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance
+(forty nfet_01v8 units of 2.45 pF), each unit behind its own 128 ohm res_high_po, so the
+array has 3.2 ohm in series. It keeps the output stage's RF current on chip, and its
+resistance damps the resonance of the capacitance with the bonds (330 to 650 MHz) to a
+Q of about 1. The other capacitors to ground are those of the bias lines (vca 14 pF, the
+vbi, vba and vbb filters) on vssi. The substrate between the two ground domains is
+estimated at 20 ohm.
+
+In run C (the core extracted, the other blocks schematic, the four corners) the amplifier
+stays quiet on this package. After a 5 mA kick into each ground pin, the envelope of
+rfout, vdd, vssi, vsso and vca 43 ns later is at most 1.3e-3 of its first value (0.5 nH,
+ss_cold), against a bar of 0.5; an oscillation that holds reads about 1. With 1 nH bonds
+the high-range gain is 10.12 dB at ss_hot, 0.05 dB under the ideal supply's, S11 is at
+most -11.44 dB (high range, ss_cold) and -13.46 dB (low range, ss_hot), K is at least
+31.6 (ff_cold) and mu at least 1.047. rfgnd's own bond costs 0.14 dB at tt and 0.98 dB at
+ss_hot, and gives up to 0.17 dB back at the cold corners. With the coupling at the top of
+its range (k = 0.5) the worst envelope ratio was 0.00092 at ff_cold on the schematic
+(`signoff sim signoff/nitrel.toml pkg --corner ff_cold --samples 0 --at kbond=0.5`, before
+the core was drawn); that case was not run again with the core extracted.
+
+You can run the package benches at one corner like this:
+
+```
+signoff sim signoff/nitrel.toml pkg --corner tt --samples 0     # envelope decay after a ground kick
+signoff sim signoff/nitrel.toml pkgsp --corner tt --samples 0   # gain, S11, K and mu with 1 nH bonds
+signoff sim signoff/nitrel.toml pkgtone --corner tt --samples 0 # gain lost to rfgnd's bond
+```
 
 ## Drawn output core
 
-`layout/nitrel_out.tcl` draws nitrel_out with the kit's Magic generators
-(doc/nitrel_out_layout.png, generated by layout/plot_layout.py): 206 x 116 um. Its array
-is 4 rows of 54 unit stacks, each a CS finger under its cascode finger (W 4 um, L 0.15 um),
-with two dummy columns at each end; side P and N alternate in a checkerboard mirrored about
-the vertical axis, with odd columns mirrored so that no drain sits beside the other side's
-cascode source, and segment A's 27 units a side are spread among B's 73 so that each
-group's centroid lies within 0.06 column of the centre. Each row has its vss band, its
-outp and outn bands and a substrate tie; one metal-4 plane takes vss, a guard ring ties
-the substrate. The anti-parallel tuning MIMs (25 um) sit above the array, each the mirror
-of the other; the coupling MIMs (A 28 um, B four 23 um units) and gate-bias resistors sit
-beside it. The script also computes the wiring's series resistance from the drawn
-geometry: 0.038 and 0.035 ohm at each tuning MIM's top and bottom plate, 0.039 ohm of
-source strap a side and 0.32 and 0.31 ohm of drain strap (P, N).
+`layout/nitrel_out.tcl` draws nitrel_out with the kit's Magic generators; `make layout`
+writes build/layout/nitrel_out.gds and the computed wiring resistances (build/layout/wires.txt).
+The core measures 206 x 116 um (doc/nitrel_out_layout.png, generated by
+layout/plot_layout.py).
 
-Run B, `signoff run signoff/nitrel_out.toml -j 2` (2026-12-25): SIGNOFF PASS. DRC (the
-kit's KLayout deck and Magic's full rules), netgen LVS and capacitance extraction pass; the
-layout fault (one unit finger of side P wired to side N) fails lvs. High-range gain with
-the core extracted, against the schematic as drawn:
+![nitrel_out layout](doc/nitrel_out_layout.png)
 
-| Corner | Schematic | Extracted | With the wiring resistances (bench wires) | Change |
-|---|---|---|---|---|
-| tt | 15.79 dB | 13.15 dB | 13.02 dB | -0.13 dB |
-| ss_hot | | 10.74 dB | 10.62 dB | -0.12 dB |
-| ss_cold | | 12.53 dB | 12.41 dB | -0.12 dB |
-| ff_cold | | 14.70 dB | 14.56 dB | -0.13 dB |
+Its array is 4 rows of 54 unit stacks, each a CS finger under its cascode finger (W 4 um,
+L 0.15 um), with two dummy columns at each end. Side P and side N alternate in a
+checkerboard mirrored about the vertical axis, and the odd columns are mirrored so that no
+drain sits beside the other side's cascode source. Segment A's 27 units a side are spread
+among B's 73, so each group's centroid lies within 0.06 column of the centre. Each row has
+its vss band, its outp and outn bands and a substrate tie, one metal-4 plane takes vss, and
+a guard ring ties the substrate. The anti-parallel tuning MIMs (24 um) sit above the array,
+each the mirror of the other. The coupling MIMs (A 28 um, B four 23 um units) and the
+gate-bias resistors sit beside it. The script computes the wiring's series resistance from
+the drawn geometry: {r_top} and {r_bot} ohm at each tuning MIM's top and bottom plate,
+{r_src} ohm of source strap a side, and {r_dp} and {r_dn} ohm of drain strap (P, N).
 
-The schematic figure is from `signoff sim signoff/nitrel.toml sp --corner tt --schematic`.
-Extraction costs 2.6 dB at tt, far over the 0.5 dB of the budget: the tank sees about
-0.3 pF more than the estimated wire loads gave (Nitrel design failures, "Extraction detunes the
-output tank"). signoff/nitrel.toml now judges its rows on nitrel_out with the core
-extracted. Run C, `signoff run signoff/nitrel.toml -j 2` (2026-12-25) with the drawn core:
-gain_hi 10.74 dB least (ss_hot), gain_step 10.44 to 10.54 dB, s11_hi -10.37 dB worst
-(ss_cold), s11_lo -12.27 dB worst, supply_gain 0.45 dB worst (ff_cold), K 32 least
-(k_hi, ff_cold), idd_hi 44.5 mA, all met; rows settled (201.4 ns at ff_cold) and
-stress_drive (2.85 dBm) are not met and stand in the pending list. Ten mismatch samples:
-gain_hi_mismatch 9.92 to 11.12 dB at ss_hot, gain_step_mismatch 10.09 to 10.60 dB at tt.
+In run C, `signoff run signoff/nitrel_out.toml` ends {out_verdict}: DRC (the kit's KLayout
+deck and Magic's full rules), netgen LVS and capacitance extraction pass, and the layout
+fault (one unit finger of side P wired to side N) fails lvs. High-range gain at 4.5 GHz:
+
+| Corner | Schematic as drawn | Extracted | With the wiring resistances (bench wires) |
+|---|---|---|---|
+{core_rows}
+
+The schematic column is from `signoff sim signoff/nitrel.toml sp --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 --schematic` on the same tree. The drawn core adds about 0.3 pF across the
+tank and about 0.15 to 0.2 pF on each output gate, which loads the input stage. The tuning
+MIMs were cut from 25 to 24 um to centre the extracted tank between the cap corners, which
+is why the schematic alone now peaks high at ss_hot. The gate loading (about 1.3 dB) is not
+mended (Nitrel design failures, "Extraction detunes the output tank and loads the input
+stage").
 
 ## Commands
 
 ```
-make sim      # the whole amplifier at tt: S-parameters, the tone transient, supply current
-make check    # the tests, then signoff run on every configuration in signoff/
-make crossings  # outside CI: the benches at the crossing corners and with iref late; rewrites the crossings page
-make layout   # the drawn output core: build/layout/nitrel_out.gds and wires.txt
-make check    # the tests, the layout, then signoff run on every configuration in signoff/
+make sim        # the whole amplifier at tt: S-parameters, the tone transient, supply current
+make layout     # the drawn output core: build/layout/nitrel_out.gds and wires.txt
+make check      # the tests, the layout, then signoff run on every configuration in signoff/
+make crossings  # outside CI: the benches at the crossing corners and with iref late; rewrites doc/crossings.md
+make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout module
 ```
 
 `.ci/run` installs what CI needs and calls `make check`. It needs no HOME.
@@ -148,50 +216,6 @@ make check    # the tests, the layout, then signoff run on every configuration i
 | rfgnd | supply | return of the balun's secondary, the RF reference beside rfout |
 | iref | input | 100 uA reference current into the pin |
 | rng | input | static range select: vdd for the high range, 0 V for the low range |
-
-## Package
-
-Nitrel is bonded beside the sensor's logic, so every supply and ground pin is assumed to
-reach the board through its own bond wire of 1 nH and 0.1 ohm, and the design is also
-checked at 0.5 and 2 nH. Neighbouring bonds couple with k = 0.4. The pads are placed in
-this order along one edge:
-
-| Position | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
-|---|---|---|---|---|---|---|---|---|---|
-| Pad | iref | rng | inp | inn | vssi | vsso | vdd | rfgnd | rfout |
-
-vssi and vsso sit side by side, so the output stage's current couples onto the input
-stage's ground (M = 0.4 nH at 1 nH). The RF pins (inp, inn, rfout, rfgnd) must be taken to
-the board's RF ground as by a ground-signal-ground probe. If rfgnd is bonded like a supply
-pin, its 1 nH costs about 0.6 dB of gain (bench pkgtone). iref and rng carry no RF current
-and are not modelled as bonds.
-
-On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance
-(forty nfet_01v8 units of 2.45 pF), each unit behind its own 128 ohm res_high_po, so the
-array has 3.2 ohm in series. It keeps the output stage's RF current on chip, and its
-resistance damps the resonance of the capacitance with the bonds (330 to 650 MHz) to a
-Q of about 1. The other capacitors to ground are those of the bias lines (vca 14 pF, the
-vbi, vba and vbb filters) on vssi. The substrate between the two ground domains is
-estimated at 20 ohm.
-
-In run B (`signoff run signoff/nitrel.toml -j 2` on 2026-12-25, schematic, the four
-corners) the amplifier stays quiet on this package. After a 5 mA kick into each ground
-pin, the envelope of rfout, vdd, vssi, vsso and vca 44 ns later is at most 0.0019 of its
-first value (0.5 nH, ss_cold), against a bar of 0.5; an oscillation that holds reads
-about 1. With 1 nH bonds the high-range gain is 11.25 dB at ss_hot, 0.04 dB under the
-ideal supply's, S11 is at most -12.61 dB (high range, ss_cold) and -13.76 dB (low range,
-ss_hot), K is at least 68.9 (ff_cold) and mu at least 1.047. rfgnd's own bond costs
-0.59 dB at tt and 1.46 dB at ss_hot, and gives 0.14 to 0.16 dB back at the cold corners.
-With the coupling at the top of its range (`signoff sim signoff/nitrel.toml pkg --corner
-ff_cold --samples 0 --at kbond=0.5`) the worst envelope ratio is 0.00092.
-
-You can run the package benches at one corner like this:
-
-```
-signoff sim signoff/nitrel.toml pkg --corner tt --samples 0     # envelope decay after a ground kick
-signoff sim signoff/nitrel.toml pkgsp --corner tt --samples 0   # gain, S11, K and mu with 1 nH bonds
-signoff sim signoff/nitrel.toml pkgtone --corner tt --samples 0 # gain lost to rfgnd's bond
-```
 
 ## Files
 
