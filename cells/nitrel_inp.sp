@@ -29,7 +29,8 @@ xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 * shunt feedback
 * 166 ohm: Rin near 50 ohm with the output gates as load. At 185 ohm S11 read -9.8 dB at
 * ss, 85 C with R and C high (make crossings), where the input sits high and capacitive;
-* 166 ohm gives -10.8 dB there and costs 0.5 dB of gain.
+* 166 ohm gave -10.8 dB there on the schematic and costs 0.5 dB of gain. With the output
+* core extracted its gate wiring loads these drains, and the crossing reads -9.1 dB again.
 xrfp dp rfp vss sky130_fd_pr__res_high_po w=5.73 l=1.65
 xrfn dn rfn vss sky130_fd_pr__res_high_po w=5.73 l=1.65
 * 2.5 pF DC block, 14 ohm at 4.5 GHz: small, because the gate sees it times (1 + A)

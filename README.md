@@ -38,7 +38,7 @@ asks for them. The output core nitrel_out is drawn and simulated extracted (capa
 only); the other blocks are simulated from their schematics, with estimated wire loads.
 None comes from the model. The sign-off command writes the whole table to
 `build/signoff/nitrel/spec/table.md` (and `build/signoff/nitrel_out/spec/table.md` for the
-drawn core); `make check` took {ci_time} of wall time on 8 cores.
+drawn core); `make check` took 45 min 44 s of wall time on 8 cores.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -87,15 +87,18 @@ The configuration also holds rows of the project's own, all met in run C:
 
 What is not built yet, and each row not met, is listed in `signoff/pending`; `make check`
 prints it. Open now: the model and its rows (p1db, model_gain, the stretch rows), the balun
-bench (il_seg, il_plain), the tuning fault's entry aimed at p1db, the datasheet, and two
-misses at the crossings (below).
+bench (il_seg, il_plain), the tuning fault's entry aimed at p1db, the datasheet, a bench
+of the drawn core's common-mode stability margin, and two misses at the crossings (below).
+The four planted faults that exist (range pin ignored, one tuning MIM at twice its area,
+the decoupling left out, one unit finger of side P wired to side N) each fail their row or
+check in run C.
 
 Outside CI, `make crossings` runs each block's shortest bench at four further corners that
 the specification's ranges allow (slow and cold at 1.89 V; fast and hot at 1.71 V; ss_hot
 with R and C high; ff_cold with R and C low) and with iref arriving 1 us after the supply,
 and writes the page "Nitrel at the crossings" (doc/crossings.md). With the core extracted,
-s11_hi misses at ss, 85 C, 1.71 V with R and C high ({x_s11} dB), and vca's window at the
-two fast crossings with poly low ({x_vca_lo} and {x_vca_lo2} V against 1.2 V); every other
+s11_hi misses at ss, 85 C, 1.71 V with R and C high (-9.08 dB), and vca's window at the
+two fast crossings with poly low (1.145 and 1.148 V against 1.2 V); every other
 row run there is met. Both are in `signoff/pending`, with the attempts in doc/failures.md.
 
 ## Package
@@ -161,22 +164,26 @@ its vss band, its outp and outn bands and a substrate tie, one metal-4 plane tak
 a guard ring ties the substrate. The anti-parallel tuning MIMs (24 um) sit above the array,
 each the mirror of the other. The coupling MIMs (A 28 um, B four 23 um units) and the
 gate-bias resistors sit beside it. The script computes the wiring's series resistance from
-the drawn geometry: {r_top} and {r_bot} ohm at each tuning MIM's top and bottom plate,
-{r_src} ohm of source strap a side, and {r_dp} and {r_dn} ohm of drain strap (P, N).
+the drawn geometry: 0.039 and 0.036 ohm at each tuning MIM's top and bottom plate,
+0.039 ohm of source strap a side, and 0.32 and 0.31 ohm of drain strap (P, N).
 
-In run C, `signoff run signoff/nitrel_out.toml` ends {out_verdict}: DRC (the kit's KLayout
+In run C, `signoff run signoff/nitrel_out.toml` ends SIGNOFF PASS: DRC (the kit's KLayout
 deck and Magic's full rules), netgen LVS and capacitance extraction pass, and the layout
 fault (one unit finger of side P wired to side N) fails lvs. High-range gain at 4.5 GHz:
 
 | Corner | Schematic as drawn | Extracted | With the wiring resistances (bench wires) |
 |---|---|---|---|
-{core_rows}
+| tt | 14.74 dB | 13.51 dB | 13.37 dB (-0.14 dB) |
+| ss_hot | 9.72 dB | 10.17 dB | 10.05 dB (-0.12 dB) |
+| ss_cold | 16.63 dB | 13.53 dB | 13.40 dB (-0.13 dB) |
+| ff_cold | 18.46 dB | 15.60 dB | 15.45 dB (-0.15 dB) |
 
 The schematic column is from `signoff sim signoff/nitrel.toml sp --corner tt,ss_hot,ss_cold,ff_cold
 --samples 0 --schematic` on the same tree. The drawn core adds about 0.3 pF across the
 tank and about 0.15 to 0.2 pF on each output gate, which loads the input stage. The tuning
-MIMs were cut from 25 to 24 um to centre the extracted tank between the cap corners, which
-is why the schematic alone now peaks high at ss_hot. The gate loading (about 1.3 dB) is not
+MIMs were cut from 25 to 24 um to centre the extracted tank between the cap corners, so
+the schematic without the drawn capacitance now resonates above 4.5 GHz, most at ss_hot
+(MIMs low). The gate loading (about 1.3 dB) is not
 mended (Nitrel design failures, "Extraction detunes the output tank and loads the input
 stage").
 
@@ -225,10 +232,11 @@ make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout 
 | layout/ | the Magic script of the drawn output core, and the script of its PNG |
 | balun/ | the segmented and plain balun models |
 | benches/ | ngspice decks and their post-processing scripts |
-| measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress) |
+| measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick) |
 | tests/ | pytest tests of the measurement code and of bench wires' netlist edit; `tests/cases` holds the networks they use, `tests/faults` the planted bugs |
+| crossings/ | the configuration of the crossing corners and the script that writes the crossings page |
 | signoff/ | the configurations (the amplifier, and the drawn core), the locked limits and the pending list |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures, the crossings page and the layout's PNG |
 
 ## Design notes
 
@@ -242,5 +250,12 @@ The blocks follow the plan, with these changes, each found in simulation and rec
   slew on a 40 uA tail.
 - vca is a cascode finger's Vgs on a fixed drop, with no term in vdd. The input pair uses
   L = 0.18 um. Both keep supply_gain under 0.6 dB at ff_cold.
-- vbb has its own replica, shunted to vss in the low range, so a range edge does not
+- vbb has its own replica, shunted to ground in the low range, so a range edge does not
   disturb vba.
+- The balun's secondary returns through its own pin rfgnd, and the grounds are split
+  (vssi, vsso) with damped decoupling (nitrel_dec) on vsso: with one vss behind a 1 nH
+  bond the first build oscillated in common mode at about 1.7 GHz.
+- The output replicas carry 155 uA, not 170 uA, and the PMOS mirror's diode is twice as
+  large, so the supply current's mean + 3 sigma over mismatch stays under 48 mA.
+- The shunt feedback resistor is 166 ohm, not 185 ohm, for S11 at ss, 85 C with R and C
+  high, and the tuning MIMs are 24 um, not 25 um, for the drawn core's extra 0.3 pF.

@@ -1,10 +1,16 @@
 # Nitrel design failures
 
 Each entry is a failure met while designing, with its cause and fix. Figures come from
-schematic runs of the named bench at the typical corner unless another corner is named,
-and from scratch copies of the benches and operating-point decks at the four corners of the
-configuration (ngspice 45, the kit's models). No mismatch run, crossing or extraction
-stands behind them.
+runs of the named bench at the typical corner unless another corner is named, from scratch
+copies of the benches and operating-point decks (ngspice 45, the kit's models), or from
+these whole runs, all on 2026-12-25:
+
+| Run | Command | What was simulated |
+|---|---|---|
+| A | `signoff run signoff/nitrel.toml` | the first build, every block schematic, one vss |
+| B1 | `signoff run signoff/nitrel.toml -j 2` | schematic, after the package fix (split grounds, nitrel_dec), before the supply-current change |
+| B2 | `signoff run signoff/nitrel.toml -j 2` | schematic, after the supply-current change, before the package fix |
+| C | `.ci/run` in a clean clone | nitrel_out drawn and extracted, the other blocks schematic |
 
 ## Input load 44 % high
 Cause: res_high_po has a head resistance of about 73 ohm at w = 5.73 um on top of its
@@ -193,7 +199,7 @@ but no decoupling, and vssi's bond beside vsso's with k = 0.4, the same bench st
 1.16 at 1 nH at ff_cold with no substrate path between the grounds, and 1.21 at 2 nH with
 a 20 ohm estimate of it: the mutual inductance put the output's current back on vssi.
 Fix: the split, plus nitrel_dec from vdd to vsso (98 pF of MOS capacitance behind 3.2 ohm
-of res_high_po), which keeps the output's RF current off the bonds. Run B: envelope ratio
+of res_high_po), which keeps the output's RF current off the bonds. Run B1: envelope ratio
 at most 0.0019 at every corner, both ranges, 0.5 to 2 nH with coupled bonds.
 
 ## Supply current over mismatch: mean + 3 sigma 48.7 mA at tt
@@ -210,7 +216,7 @@ cascode bias, input pair and output pair together under 0.1 mA.
 Fix: the PMOS mirror's diode at 16 fingers and 80 uA (fingers split to 2 um, the same
 current density), the NMOS sink under it at four fingers, and the output replicas at
 155 uA (31 fingers, 9 % under 170 uA). Forty samples: 41.44 mA mean, sigma 1.29 mA, mean +
-3 sigma 45.31 mA; the four sets of ten read 44.06 to 46.66 mA; the row 44.06 mA, run B.
+3 sigma 45.31 mA; the four sets of ten read 44.06 to 46.66 mA; the row 44.06 mA, run B2.
 Group sigmas after it (30 samples): vbb replica 0.91, vba replica 0.42, PMOS mirror 0.51
 (diode 0.40), NMOS mirror 0.26, servo 0.36 mA. At 160 uA one set of ten read 47.7 mA, too
 close. A second vbb replica finger would halve its variance but costs 155 uA, over the
@@ -224,7 +230,7 @@ and segment B's 4.2 pF coupling MIMs pass that slope into vbb, whose source impe
 replica's 1/gm plus the 200 ohm filter. With less replica current vbb sat 1.4 % low at
 200 ns at ff_cold (bench tran, scratch copy), outside 1 % until 202 ns.
 Fix: the vbi filter at 100 ohm (two 200 ohm units in parallel) and 2 pF, the same 0.8 GHz
-corner, so the input gates charge sooner: 190 ns at 160 uA, 191 ns at 155 uA, run B.
+corner, so the input gates charge sooner: 190 ns at 160 uA, 191 ns at 155 uA, run B2.
 servo_margin 0.814 at ff_cold (0.845 before).
 
 ## vca under its window at the fast crossings with poly low
