@@ -1,18 +1,18 @@
 Nitrel design review
 ====================
 
-The plan was reviewed before any circuit was designed, from the specification and the
-plan alone. Each finding below is a failing case shown by reading and calculation. A
-second review of the plan added cases R1 to R5, found the same way with nothing
-simulated. The table gives the fix and the run or test that covers it today.
-A row that says "not covered yet" names the part that is still to be built; its item is
-on the pending list (signoff/pending).
+Four reviews are kept here. The plan was reviewed before any circuit was designed, from
+the specification and the plan alone (DR1 to DR10 and the logic row), and a second review
+of the plan added R1 to R5; both worked by reading and calculation. The first built design
+was then reviewed by simulation, run at points outside the lock and put behind a package
+(L1 to L6), and the plan changed after it was reviewed once more by reading (P1 to P5).
+The table gives the fix and the run or test that covers each case today. A row that says
+"not covered yet" names the part that is still to be built; its item is on the pending
+list (signoff/pending).
 
-Three reviews are kept here: the review of the plan (DR1 to DR10 and the logic row), the
-second review of the plan (R1 to R5), and the review of the first built design with the
-review of the plan changed after it (L1 to L6, P1 to P5). Figures quoted here come from
-run C, ``.ci/run`` (``make check``) in a clean clone on 2026-12-25, with the output core
-drawn and extracted and the other blocks schematic, unless a row names another run.
+Figures quoted here come from run C, ``.ci/run`` (``make check``) in a clean clone on
+2026-12-25, with the output core drawn and extracted and the other blocks schematic,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,9 @@ drawn and extracted and the other blocks schematic, unless a row names another r
        vba, vbb and vca (row settled, 194.8 ns at ff_cold, run C). Bench late_iref, run by
        make crossings only, brings iref 1 us after the supply: on the schematic the lines
        settled 139 to 191 ns after it and the tone gained 11.3 to 17.9 dB at the four
-       corners of the configuration (first make crossings); {LATE}
+       corners of the configuration (first make crossings). With the core extracted,
+       ``signoff sim crossings/nitrel_crossings.toml late_iref`` at the same four corners
+       gave 139 to 195 ns and 10.17 to 15.39 dB (2026-12-25).
    * - DR5
      - Segment B's cascode saw vdd plus the swing (2.02 V) in the low range.
      - moderate
@@ -124,7 +126,10 @@ drawn and extracted and the other blocks schematic, unless a row names another r
      - serious
      - The drawn core must be simulated with marked series resistances computed from its
        drawn source, drain and MIM wiring, where the flow extracts no resistance.
-     - Bench wires of signoff/nitrel_out.toml, at every corner (row gain_wires): {WIRES}
+     - Bench wires of signoff/nitrel_out.toml, at every corner (row gain_wires): the
+       layout script's computed resistances (0.036 to 0.039 ohm a tuning-MIM plate,
+       0.039 ohm of source and 0.31 to 0.32 ohm of drain strap a side) cost 0.12 to
+       0.15 dB; least 10.05 dB at ss_hot (run C).
        tests/test_wires.py tests the netlist edit.
    * - R3
      - The vbi replica needs a servo loop whose stability nothing checked.
