@@ -172,7 +172,7 @@ def page(results, corners, started, tree):
              f"- Run: {started} (UTC), tree {tree}.",
              f"- Configuration: {CONFIG}, which includes signoff/nitrel.toml and adds the crossing "
              "corners and the late-reference bench; `make check` does not read it.",
-             "- Netlists: the schematic of every block (no layout is drawn yet); no mismatch.",
+             "- Netlists: the output core nitrel_out drawn and extracted (capacitance only, as signoff/nitrel.toml names its layout), the other blocks from their schematics; no mismatch.",
              f"- Each run: `signoff sim {CONFIG} BENCH --corner CORNER --samples 0`.", "",
              "## Corners", "",
              "| corner | process | vdd (V) | temp (C) | res | cap | why |", "|---|---|---|---|---|---|---|"]
