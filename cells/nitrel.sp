@@ -26,6 +26,16 @@ cwbn outn vsso 15f
 * substrate between the two ground domains' taps, estimated
 * 20 ohm; bench pkg also passed at ff_cold with this path open and with it shorted
 rsub vssi vsso 20
+
+* common-mode damper at the drains
+* The drains' common mode rings with the balun halves' leakage inductance near 26 GHz,
+* damped only by the core: the first drawn core oscillated there, and the mirrored one
+* kept a damping ratio of 0.010 (bench corecm). Differential current cancels at cmd, so
+* the tank sees only the MIMs' 0.13 pF a side; R at the kit's least length, near the
+* MIM pair's reactance at 26 GHz, takes the most conductance.
+xcdp outp cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcdn outn cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrcd cmd vsso vsso sky130_fd_pr__res_high_po w=5.73 l=0.5
 .ends nitrel_open
 
 .subckt nitrel vdd vssi vsso inp inn rfout rfgnd iref rng

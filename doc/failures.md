@@ -308,6 +308,23 @@ the drains' capacitance to the other side's mid nodes fell to 33 fF. Bench tran:
 and settled at 195 ns at ss_cold, 1.50 V and 143 ns at tt. The margin is not known: no
 bench measures the core's common-mode stability, and halving the feedback was enough.
 
+## Output common mode lightly damped near 26 GHz
+Cause: the mirrored core stopped the 24.6 GHz oscillation, but by an unknown margin. Bench
+corecm (AC current into both drains, damping ratio of the parallel resonance seen there)
+read 0.010 at ss_hot and ss_cold, 0.012 at tt and 0.017 at ff_cold in the high range: the
+drains' capacitance rings with the balun halves' common-mode leakage inductance, and only
+the core damps it. The same bench on the first drawn core (layout of commit d3d6d30, in a
+scratch clone) read -0.004 at ss_cold and -0.002 at tt, so it flags the core that
+oscillated. A damping ratio of 0.010 is a Q of 50, 0.014 above that core.
+Fix: a common-mode damper in the top, outside the drawn core: an 8 um MIM from each drain
+to one node and res_high_po at its least length (l = 0.5 um) from there to vsso.
+Differential current cancels at that node. Least damping ratio 0.037 at ss_cold (0.042
+at tt); gain_hi 10.28 dB at ss_hot (was 10.17) and 13.26 dB at tt (was 13.51), as the
+tank sees 0.13 pF more a side; S11, K, mu, loop margins and supply_gain within 0.05 of
+their earlier figures (`signoff sim` of sp, loop, supply, pkgsp and corecm at the four
+corners, core extracted). Drain MIMs of 10 and 12 um gained no damping (0.043) and cost
+up to 0.65 dB at tt. Row core_cm_damping holds at least 0.02 at every corner.
+
 ## Extraction detunes the output tank and loads the input stage
 Cause: with the core extracted, the high-range gain at tt fell from 15.79 dB (the
 schematic as drawn, with the drawn junction areas: `signoff sim signoff/nitrel.toml sp
