@@ -320,9 +320,8 @@ Fix: a common-mode damper in the top, outside the drawn core: an 8 um MIM from e
 to one node and res_high_po at its least length (l = 0.5 um) from there to vsso.
 Differential current cancels at that node. Least damping ratio 0.037 at ss_cold (0.042
 at tt); gain_hi 10.28 dB at ss_hot (was 10.17) and 13.26 dB at tt (was 13.51), as the
-tank sees 0.13 pF more a side; S11, K, mu, loop margins and supply_gain within 0.05 of
-their earlier figures (`signoff sim` of sp, loop, supply, pkgsp and corecm at the four
-corners, core extracted). Drain MIMs of 10 and 12 um gained no damping (0.043) and cost
+tank sees 0.13 pF more a side. Every row of benches sp, loop, supply, pkgsp and corecm
+was met at the four corners (`signoff sim`, core extracted). Drain MIMs of 10 and 12 um gained no damping (0.043) and cost
 up to 0.65 dB at tt. Row core_cm_damping holds at least 0.02 at every corner.
 
 ## Extraction detunes the output tank and loads the input stage
