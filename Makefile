@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check crossings venv clean layout layout-png
+.PHONY: all sim test check crossings venv clean layout layout-png touchstone
 
 all: check
 
@@ -59,6 +59,11 @@ check: test layout
 # crossings and the late-reference deck; writes doc/crossings.md. Not part of check.
 crossings: venv
 	python3 crossings/run.py
+
+# The amplifier's S-parameters for system simulation, each range and corner, in
+# build/touchstone/: the three-port (.s3p) and the differential-input two-port (.s2p)
+touchstone: venv layout
+	python3 touchstone/run.py
 
 clean:
 	rm -rf build
