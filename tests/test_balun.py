@@ -65,6 +65,7 @@ def test_eta_max_both_forms():
 
 
 def test_il_min_falls_with_k_and_q():
+    print("IL_min at k 0.72 against 0.49, and at Qp 12 against 10.44")
     assert il_min_db(0.72, 10.44, 11.13) < il_min_db(0.49, 10.44, 11.13)
     assert il_min_db(0.72, 12.0, 11.13) < il_min_db(0.72, 10.44, 11.13)
 
@@ -111,6 +112,7 @@ def test_windings_refuse(change, message):
 def test_capacitive_winding_refused():
     z = pair_z(1.3e-9, 0.8e-9, 6.0, 17.0, 0.35)
     z[1, 1] = z[1, 1].real - 1j * abs(z[1, 1].imag)
+    print(f"Z22 = {z[1, 1]:.4f} ohm (capacitive) must be refused")
     with pytest.raises(ZParamError, match="winding 2 is not inductive"):
         windings(z)
 
@@ -175,6 +177,7 @@ def test_missing_file_refused(tmp_path):
 
 
 def test_other_port_count_refused():
+    print("extracting tests/cases/sp_nan_field.dat, not a .s2p file: must be refused")
     with pytest.raises(ZParamError, match="named .s2p"):
         extract(CASES / "sp_nan_field.dat")
 

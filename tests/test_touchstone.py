@@ -89,6 +89,7 @@ def test_garbled_sweep_refused(tmp_path, name):
 def test_missing_points_refused(spice, tmp_path):
     directory, _, _ = attenuator(spice)
     shutil.copy(directory / "sp_atten.dat", tmp_path / "sp_hi_sweep.dat")
+    print(f"converting {tmp_path} with no sp_hi_points.dat: must be refused")
     with pytest.raises(MeasureError, match="not found"):
         load_range(str(tmp_path), "hi")
 
@@ -100,6 +101,7 @@ def test_missing_points_refused(spice, tmp_path):
     ([1e9], np.zeros((2, 3, 3))),
 ])
 def test_writer_refuses_bad_input(tmp_path, freq, s3):
+    print(f"writing S of shape {np.shape(s3)} at {freq} Hz: must be refused")
     with pytest.raises(MeasureError):
         write_three_port(freq, s3, str(tmp_path), "bad", ["bad"])
     with pytest.raises(MeasureError):
