@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check crossings venv clean layout layout-png
+.PHONY: all sim test check crossings venv clean layout layout-png plots
 
 all: check
 
@@ -59,6 +59,13 @@ check: test layout
 # crossings and the late-reference deck; writes doc/crossings.md. Not part of check.
 crossings: venv
 	python3 crossings/run.py
+
+# Datasheet plots and results from a sign-off run: make plots RUN="run D" SIGNOFF=build/signoff/nitrel
+# Needs the run's model figures and build/p1db (make p1db); PARTS="gain results" makes only those.
+SIGNOFF ?= build/signoff/nitrel
+plots: venv
+	@test -n "$(RUN)" || { echo 'make plots needs the run'"'"'s name, e.g. make plots RUN="run D"'; exit 2; }
+	$(PYTHON) doc/plots.py --run "$(RUN)" --signoff $(SIGNOFF) $(PARTS)
 
 clean:
 	rm -rf build
