@@ -1,0 +1,213 @@
+# Nitrel datasheet
+
+Nitrel is a 4.5 GHz differential driver amplifier for the transmit path of a UWB ranging
+sensor on SKY130. You drive it from a 100 ohm differential source, and it delivers the
+signal single-ended into 50 ohm through a 1:1 transformer balun. A static pin selects one
+of two output ranges 10 dB apart. It runs from the sensor's 1.8 V supply (1.71 to 1.89 V)
+from -40 to 85 C. The specification limits its high-range supply current to 48 mA at the
+typical corner and asks for at least 7 dB of gain at the worst corner with the drawn
+output core extracted.
+
+Two nfet_01v8 stages make the gain. The input stage is a common-source pair with
+resistive shunt feedback, matched to 100 ohm differential. The output stage is a cascode
+common-source pair split into two segments: segment A is always on, segment B only in the
+high range. Its drains drive the primary of a segmented balun, whose wide windings are
+split into three parallel interleaved segments for a higher coupling coefficient (k 0.72)
+at little cost in Q. The balun is a lumped coupled-inductor model (Lp 0.46 nH, Ls 0.45 nH,
+Qp 10.44, Qs 11.13) and is not part of the drawn core. A cascode mirror fed by the
+reference current biases every line, so each current is a ratio of iref.
+
+## Ports
+
+| Pad | Port | Direction | Function |
+|---|---|---|---|
+| 1 | iref | input | reference current, 100 uA into the pin |
+| 2 | rng | input | range select, a static CMOS level: vdd for the high range, 0 V for the low range |
+| 3 | inp | input | RF input, positive side; 100 ohm differential with inn |
+| 4 | inn | input | RF input, negative side |
+| 5 | vssi | ground | return of the input pair and the bias lines |
+| 6 | vsso | ground | return of the output pair and of the on-chip decoupling |
+| 7 | vdd | supply | 1.71 to 1.89 V, also the balun's centre tap |
+| 8 | rfgnd | ground | return of the balun's secondary, the RF reference beside rfout |
+| 9 | rfout | output | single-ended RF output into 50 ohm |
+
+inp and inn are coupled on chip through a 4 pF MIM each, so you can drive them at any DC
+level. rfout reaches rfgnd at DC through the secondary winding. The pads sit along one
+edge in the order of the table.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.71 to 1.89 V |
+| Temperature | -40 to 85 C |
+| Reference current iref | 100 uA into the pin, from a source that complies down to 0.7 V |
+| Range pin rng | vdd (high range) or 0 V (low range), static |
+| Source | 100 ohm differential at inp, inn |
+| Load | 50 ohm from rfout to rfgnd |
+| Frequency | 4.5 GHz; UWB channel 3 (4492.8 MHz centre, 499.2 MHz wide) |
+
+The results were simulated at the four corners of the sign-off configuration: tt (1.8 V, 27 C), ss_hot
+(1.71 V, 85 C, R and C low, where the gain is least), ss_cold (1.71 V, -40 C, R and C high,
+the least headroom) and ff_cold (1.89 V, -40 C, R and C high, the most gain and the least
+stability margin).
+
+## Package
+
+Nitrel is bonded beside the sensor's clocked logic, so its supply and grounds are not
+ideal. The design assumes that every DC supply and ground pin (vdd, vssi, vsso) reaches
+the board through its own bond wire of 1 nH and 0.1 ohm, and it is also checked with
+bonds of 0.5 and 2 nH. Neighbouring bonds couple with k = 0.4, in the pad order given
+under Ports. At 1 nH, vssi and vsso side by side share a mutual inductance of 0.4 nH, so
+part of the output stage's current appears on the input stage's ground.
+
+Bond vssi and vsso separately. Only that case was simulated, and with one shared ground
+pin the first build oscillated in common mode at about 1.7 GHz (Nitrel design failures,
+"Common-mode oscillation on a package").
+
+The RF pins (inp, inn, rfout, rfgnd) must reach the board's RF ground as they would with a
+ground-signal-ground probe. If you bond rfgnd like a supply pin, its inductance costs gain
+(row rfgnd_cost in the results). iref and rng carry no RF current and were not modelled as
+bonds.
+
+On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance: forty
+nfet_01v8 units of 2.45 pF, each behind its own 128 ohm res_high_po, which gives 3.2 ohm in
+series for the whole array. It keeps the output stage's RF current on chip, and its
+resistance damps the resonance of the capacitance with the bonds (330 to 650 MHz) to a Q
+of about 1. The bias lines' capacitors (vca 14 pF, and the vbi, vba and vbb filters)
+return to vssi. The substrate between the two ground domains is estimated at 20 ohm.
+
+With this package the amplifier must stay quiet. Bench pkg kicks each ground pin with 5 mA
+after power-up and compares the envelope of rfout, vdd, vssi, vsso and vca in a late
+window with an early one (rows pkg_quiet_0n5, pkg_quiet_1n0 and pkg_quiet_2n0; an
+oscillation that holds reads about 1). Bench pkgsp repeats the gain, S11 and K rows with
+the 1 nH bonds (rows pkg_gain_hi, pkg_s11_hi, pkg_s11_lo, pkg_k and pkg_mu).
+
+## Range pin and reference current
+
+Tie rng to vdd for the high range or to 0 V for the low range. The pin drives one small
+inverter in the bias block, which in the low range shunts segment B's gate line to ground,
+so you can drive it from any logic on the same supply. Only segment B's gate line moves on
+a range edge. The cascode gate and segment A's line stay put (rows vca_excursion and
+vba_excursion), and the new range has settled within the time of row range_settle. Change
+the range between transmissions, not during one.
+
+Feed iref with 100 uA into the pin. The pin sinks it into an NMOS diode to vssi and sat at
+0.75 to 0.79 V over the four corners in run C (bench bias, printed figure iref_v). Every
+current of the amplifier is a ratio of iref, so an error in iref moves the supply current
+and the gain with it. The bias lines settle within the time of row settled after the
+supply and iref are up. iref may also arrive later than the supply: with iref 1 us late
+the lines settled 139 to 195 ns after it at the four corners, with the core extracted
+(bench late_iref, page "Nitrel at the crossings", 2026-12-25). Start transmitting only
+after the lines have settled.
+
+## Results
+
+The table is generated from the sign-off run's figures, one row for each row of the
+configuration. Worst is the least value of a row with a lower limit, the greatest of a row
+with an upper limit, and the range over corners and samples otherwise. Netlist tells
+whether the figure comes from the model or from transistors, and which blocks were
+extracted. Status is the sign-off command's verdict on the row. An open row is listed in
+signoff/pending with its reason, and a stretch row is printed and gates nothing. The table
+and the plots below are generated by doc/plots.py (`make plots RUN="..."`) from the run's
+folder, so they are remade from a later run as a whole.
+
+<!-- generated by doc/plots.py (make plots) from the run's values.csv: results; do not edit -->
+Every figure below is from run C, which ended SIGNOFF OPEN. Transistor rows ran with nitrel_out extracted (capacitance only) and the other blocks from their schematics with estimated wire loads; model rows come from the Python model.
+
+Rows of the specification:
+
+| Row | What | Limit | Worst | Where | Netlist | Status | Run |
+|---|---|---|---|---|---|---|---|
+| gain_hi | high-range transducer gain at 4.5 GHz, 100 ohm differential source to 50 ohm single-ended load through the segmented balun | at least 7 dB | 10.17 dB | ss_hot | nitrel_out extracted | met | run C |
+| gain_hi_mismatch | high-range transducer gain at 4.5 GHz with fixed-seed mismatch, every sample | at least 7 dB | 9.794 dB | ss_hot sample 1 | nitrel_out extracted | met | run C |
+| gain_step | high-range gain minus low-range gain at 4.5 GHz: 10 dB within 1.5 dB, every corner | 8.5 to 11.5 dB | 10.46 to 10.58 dB | tt to ss_hot | nitrel_out extracted | met | run C |
+| gain_step_mismatch | range step with fixed-seed mismatch at the typical corner, every sample (segment B's share matters) | 8.5 to 11.5 dB | 10.2 to 10.63 dB | tt sample 10 to tt sample 4 | nitrel_out extracted | met | run C |
+| s11_hi | differential input reflection at 4.5 GHz, high range, 100 ohm reference | at most -10 dB | -11.44 dB | ss_cold | nitrel_out extracted | met | run C |
+| s11_lo | differential input reflection at 4.5 GHz, low range, 100 ohm reference | at most -10 dB | -13.47 dB | ss_hot | nitrel_out extracted | met | run C |
+| supply_gain | high-range gain at 4.5 GHz, largest minus smallest over supplies 1.71, 1.80 and 1.89 V | at most 0.6 dB | 0.4529 dB | ff_cold | nitrel_out extracted | met | run C |
+| k_hi | smallest Rollett K from 0.1 to 20 GHz, high range (K above 1) | at least 1 | 31.27 | ff_cold | nitrel_out extracted | met | run C |
+| k_lo | smallest Rollett K from 0.1 to 20 GHz, low range (K above 1) | at least 1 | 78.89 | ff_cold | nitrel_out extracted | met | run C |
+| p1db | high-range output 1 dB compression point into 50 ohm, from the model | at least 2 dBm | not measured in run C |  | model | open, in signoff/pending | run C |
+| idd_hi | high-range quiescent current into vdd, from a transient after power-up | at most 48 mA | 41.77 mA | tt | nitrel_out extracted | met | run C |
+| p1db_stretch | stretch goal of the specification: output P1dB of at least +5 dBm, from the model | at least 5 dBm | not measured in run C |  | model | stretch, printed | run C |
+| model_gain | model's high-range gain at 4.5 GHz against the transistors with the drawn core extracted, simulated in the same run at the same corner, absolute difference | at most 0.5 dB | not measured in run C |  | model against nitrel_out extracted | open, in signoff/pending | run C |
+| il_seg | minimum insertion loss of the segmented balun from the specification's k and Q (1.1161 dB, stated as 1.12 dB) | 1.115 to 1.125 dB | not measured in run C |  | model | open, in signoff/pending | run C |
+| il_plain | minimum insertion loss of the plain winding from the specification's k and Q (1.5614 dB, stated as 1.56 dB) | 1.555 to 1.565 dB | not measured in run C |  | model | open, in signoff/pending | run C |
+| gain_seg_model | driver gain at 4.5 GHz with the segmented balun, from the model (printed for comparison) | none, printed | not measured in run C |  | model | stretch, printed | run C |
+| gain_plain_model | driver gain at 4.5 GHz with the plain winding and its tuning capacitance rescaled to 4.5 GHz, from the model (printed for comparison) | none, printed | not measured in run C |  | model | stretch, printed | run C |
+| function | whole circuit from a supply ramp: a 4.5 GHz tone from the 100 ohm source reaches the 50 ohm load with at least 7 dB gain | at least 7 dB | 10.15 dB | ss_hot | nitrel_out extracted | met | run C |
+| function_modes | whole circuit: high-range gain after a round trip through the low range, range pin switched with real edges | at least 7 dB | 13.47 dB | tt | nitrel_out extracted | met | run C |
+| loop_margin | stability of the shunt-feedback input pair: smallest \|1 + T\| over 10 MHz to 50 GHz, loop opened at the feedback return, differential and common mode, both ranges | at least 0.5 | 0.9135 | ff_cold | nitrel_out extracted | met | run C |
+| servo_margin | stability of the vbi replica's servo amplifier: smallest \|1 + T\| from 1 kHz to 50 GHz, loop opened at the servo's output | at least 0.5 | 0.8138 | ff_cold | nitrel_out extracted | met | run C |
+
+The project's own rows:
+
+| Row | What | Limit | Worst | Where | Netlist | Status | Run |
+|---|---|---|---|---|---|---|---|
+| settled | slowest bias line (vbi, vba, vbb, vca) within 1 % of its final value, after the supply and reference ramp | at most 200 ns | 194.8 ns | ff_cold | nitrel_out extracted | met | run C |
+| tran_vs_ac | transient gain against the same circuit's small-signal gain at 4.5 GHz, absolute difference | at most 0.3 dB | 0.1617 dB | ff_cold | nitrel_out extracted | met | run C |
+| stress_tran | largest \|Vds\|, \|Vgs\| or \|Vgd\| of any output device, high range, idle and with the -25 dBm tone | at most 1.98 V | 1.546 V | ff_cold | nitrel_out extracted | met | run C |
+| stress_full | largest \|Vds\|, \|Vgs\| or \|Vgd\| of any output device in both ranges with the drive that gives +5 dBm in the high range | at most 1.98 V | 1.851 V | ff_cold | nitrel_out extracted | met | run C |
+| stress_drive | high-range output power of the stress run | at least 5 dBm | 5.583 dBm | ff_cold | nitrel_out extracted | met | run C |
+| vca_excursion | largest change of vca after either range edge | at most 10 mV | 7.77 mV | tt | nitrel_out extracted | met | run C |
+| vba_excursion | largest change of vba after either range edge | at most 10 mV | 5.163 mV | tt | nitrel_out extracted | met | run C |
+| range_settle | vbb settled after either range edge | at most 200 ns | 104.5 ns | tt | nitrel_out extracted | met | run C |
+| bias_current | current of the bias block from vdd, high range, with the icas it sources and without the reference current | at most 1 mA | 0.9459 mA | tt | nitrel_out extracted | met | run C |
+| cas_current | current of the cascode-gate bias, drawn through icas | at most 0.5 mA | 0.2834 mA | tt | nitrel_out extracted | met | run C |
+| vca_window | cascode gate voltage | 1.2 to 1.4 V | 1.224 to 1.319 V | ss_hot to ss_cold | nitrel_out extracted | met | run C |
+| pkg_quiet_0n5 | no self-oscillation with 0.5 nH coupled bonds: envelope of rfout, vdd, vssi, vsso and vca 44 to 59 ns after a ground kick over that of 1 to 16 ns, worst node and range | at most 0.5 | 0.001327 | ss_cold | nitrel_out extracted | met | run C |
+| pkg_quiet_1n0 | no self-oscillation with 1 nH coupled bonds: envelope ratio as in pkg_quiet_0n5, worst node and range | at most 0.5 | 3.12e-04 | ss_cold | nitrel_out extracted | met | run C |
+| pkg_quiet_2n0 | no self-oscillation with 2 nH coupled bonds: envelope ratio as in pkg_quiet_0n5, worst node and range | at most 0.5 | 8.33e-05 | ss_cold | nitrel_out extracted | met | run C |
+| pkg_gain_hi | high-range transducer gain at 4.5 GHz with vdd, vssi and vsso behind 1 nH coupled bonds | at least 7 dB | 10.12 dB | ss_hot | nitrel_out extracted | met | run C |
+| pkg_s11_hi | differential input reflection at 4.5 GHz, high range, on the 1 nH package | at most -10 dB | -11.44 dB | ss_cold | nitrel_out extracted | met | run C |
+| pkg_s11_lo | differential input reflection at 4.5 GHz, low range, on the 1 nH package | at most -10 dB | -13.46 dB | ss_hot | nitrel_out extracted | met | run C |
+| pkg_k | smallest Rollett K of the differential two-port from 0.1 to 20 GHz at 100 points a decade, both ranges, on the 1 nH package | at least 1 | 31.64 | ff_cold | nitrel_out extracted | met | run C |
+| pkg_mu | smallest mu of the differential two-port from 0.1 to 20 GHz, both ranges, on the 1 nH package (printed) | none, printed | 1.047 to 1.047 | ss_hot to ff_cold | nitrel_out extracted | stretch, printed | run C |
+| rfgnd_cost | tone gain lost when rfgnd is put behind its own 1 nH bond, beside vdd (printed) | none, printed | -0.1742 to 0.9763 dB | ss_cold to ss_hot | nitrel_out extracted | stretch, printed | run C |
+| idd_hi_mismatch | high-range quiescent current into vdd over fixed-seed mismatch, mean + 3 sigma | at most 48 mA | 43.98 mA | tt, 3sigma of 10 samples | nitrel_out extracted | met | run C |
+<!-- end of generated results -->
+
+Outside the configuration's corners, the page "Nitrel at the crossings" (make crossings,
+2026-12-25, core extracted) records two misses: s11_hi of -9.08 dB at ss, 85 C, 1.71 V with
+R and C high, and vca below its 1.2 V window (1.145 and 1.148 V) at the two fast corners
+with poly low. Both stay open in signoff/pending.
+
+![Gain and input match](nitrel_gain.png)
+
+The gain is the transducer gain from the 100 ohm differential source to the 50 ohm load,
+and S11 the differential input reflection, in both ranges at each corner (bench sp, ideal
+supply).
+
+![K and mu](nitrel_stability.png)
+
+Rollett K and mu of the differential two-port from 0.1 to 20 GHz, both ranges.
+
+![Gain across channel 3](nitrel_channel.png)
+
+The gain across UWB channel 3 at the points of bench sp's sweep (100 a decade and 4.5 GHz),
+joined by lines.
+
+## Segmented against plain winding
+
+The plain single-trace winding (0.66 nH, 0.55 nH, Q 10.87 and 11.73, k 0.49) is the
+comparison case. The model runs it with the tuning capacitance rescaled to resonate at
+4.5 GHz. The output stage is class A and current-limited, so its gain follows the
+primary's parallel resistance R_P at resonance and its output power follows the drain swing
+that a given current makes. The plain winding's higher R_P gives more small-signal gain.
+The segmented winding gives more output power for the same drain swing, and its smaller
+swing keeps the cascode saturated at the cold slow corner. Neither reaches the efficiency
+that its minimum insertion loss promises, because 50 ohm is far from the balun's optimum
+load, so eta stays below 1/IL_min.
+
+<!-- generated by doc/plots.py (make plots) from the model's figures: windings; do not edit -->
+Not generated yet: run C has no model figures, so make plots stops before it writes this part.
+<!-- end of generated windings -->
+
+## Layout
+
+The output core nitrel_out (the output pair, its coupling and tuning MIMs and gate-bias
+resistors) is drawn as a common-centroid array of 206 x 116 um and simulated extracted.
+The other blocks and the balun are simulated from their schematics.
+
+![nitrel_out layout](nitrel_out_layout.png)
