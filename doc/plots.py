@@ -406,10 +406,10 @@ def results_table(config, values, report, run):
         + ("Transistor rows ran with " + ", ".join(drawn) + " extracted (capacitance only) and "
            "the other blocks from their schematics with estimated wire loads" if drawn
            else "Transistor rows ran on the schematics")
-        + "; model rows come from the Python model.",
+        + ". Model rows come from the Python model.",
     ]
     for own, title in ((False, "Rows of the specification"), (True, "The project's own rows")):
-        lines += ["", f"{title}:", "",
+        lines += ["", f"### {title}", "",
                   "| Row | What | Limit | Worst | Where | Netlist | Status | Run |",
                   "|---|---|---|---|---|---|---|---|"]
         for row in (row for row in config["rows"] if row["own"] == own):
