@@ -197,7 +197,7 @@ drain swing across the primary's parallel resistance R_P at resonance, and the b
 a fraction eta of that power to the 50 ohm load. For a given current, the plain winding's
 higher R_P gives more small-signal gain. For a given drain swing, the segmented winding's
 lower R_P and higher eta deliver more power, and its smaller swing keeps the cascode
-saturated at the cold slow corner, so the segmented winding gives the higher P1dB. Neither
+saturated at ss_cold, which favours the segmented winding's P1dB. Neither
 winding reaches the efficiency that its minimum insertion loss allows, because 50 ohm is
 far from the balun's optimum load, so eta stays below 1/IL_min.
 
