@@ -195,6 +195,9 @@ make layout     # the drawn output core: build/layout/nitrel_out.gds and wires.t
 make check      # the tests, the layout, then signoff run on every configuration in signoff/
 make crossings  # outside CI: the benches at the crossing corners and with iref late; rewrites doc/crossings.md
 make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout module
+make touchstone # build/touchstone/: S-parameters per range and corner for system simulation
+make p1db       # outside CI: transistor power sweeps against the model's P1dB; see doc/p1db.md
+make plots RUN="run D"  # the datasheet's plots and results table from a sign-off run's folder
 ```
 
 `.ci/run` installs what CI needs and calls `make check`. It needs no HOME.
@@ -208,8 +211,8 @@ make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout 
 - Magic, on PATH, for `make layout` (with the kit's magicrc); the PNG of the layout is
   rendered with a Python that has the klayout module ($PYTHON_EXE here).
 - The SKY130 kit at `$PDK_ROOT/sky130A` (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po).
-- Python 3.11 with venv. `make` installs the packages of `requirements.txt` (numpy, pytest)
-  into `build/venv`.
+- Python 3.11 with venv. `make` installs the packages of `requirements.txt` (numpy, scipy,
+  scikit-rf, matplotlib, pillow, pytest) into `build/venv`.
 
 ## Ports
 
@@ -232,11 +235,13 @@ make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout 
 | layout/ | the Magic script of the drawn output core, and the script of its PNG |
 | balun/ | the segmented and plain balun models |
 | benches/ | ngspice decks and their post-processing scripts |
-| measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick) |
+| measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick, damping of a resonance, Touchstone writing) |
+| model/ | the Python model of the amplifier, the balun's minimum insertion loss and the Z-parameter extraction of k and Q |
+| touchstone/ | the script of `make touchstone` |
 | tests/ | pytest tests of the measurement code and of bench wires' netlist edit; `tests/cases` holds the networks they use, `tests/faults` the planted bugs |
 | crossings/ | the configuration of the crossing corners and the script that writes the crossings page |
 | signoff/ | the configurations (the amplifier, and the drawn core), the locked limits and the pending list |
-| doc/ | the design review, the design failures, the crossings page and the layout's PNG |
+| doc/ | the datasheet and its plot script, the design review, the design failures, the crossings page, the P1dB check and the PNGs |
 
 ## Design notes
 
@@ -259,3 +264,7 @@ The blocks follow the plan, with these changes, each found in simulation and rec
   large, so the supply current's mean + 3 sigma over mismatch stays under 48 mA.
 - The shunt feedback resistor is 166 ohm, not 185 ohm, for S11 at ss, 85 C with R and C
   high, and the tuning MIMs are 24 um, not 25 um, for the drawn core's extra 0.3 pF.
+- A common-mode damper sits at the drains in the top: an 8 um MIM from each drain to one
+  node, and res_high_po from there to vsso. The drains' common mode rings near 26 GHz
+  with the balun halves' leakage inductance; the first drawn core oscillated there, and
+  the mirrored core had a damping ratio of only 0.010 (bench corecm).
