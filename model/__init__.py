@@ -1,0 +1,1 @@
+"""Nitrel's model: gain, compression, supply sensitivity, pair imbalance and noise floor"""
