@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check crossings venv clean layout layout-png
+.PHONY: all sim test check crossings p1db venv clean layout layout-png
 
 all: check
 
@@ -59,6 +59,11 @@ check: test layout
 # crossings and the late-reference deck; writes doc/crossings.md. Not part of check.
 crossings: venv
 	python3 crossings/run.py
+
+# Outside CI: the transistors' power sweep at the four corners against the model's P1dB,
+# the core extracted; writes build/p1db/CORNER.json and doc/p1db.md. Not part of check.
+p1db: venv layout
+	python3 p1db/run.py
 
 clean:
 	rm -rf build
