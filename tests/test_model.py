@@ -386,3 +386,17 @@ def test_read_table_short_or_garbled_raises(tmp_path):
     # the drain as the inner sweep is refused
     with pytest.raises(bench.BenchError):
         bench.read_table(write(tmp_path, "v.dat", table_text(g, d)), np.array([-0.1, 0.1, 0.0]), d, 27, 73)
+
+
+def test_one_point_refuses_another_frequency_or_more_points(tmp_path):
+    good = "frequency y21 y21\n4.500000e+09 4.7e-02 -4.0e-03\n"
+    data = bench.read_wrdata(write(tmp_path, "a.dat", good))
+    assert bench.one_point(data, "y21") == pytest.approx(0.047 - 0.004j)
+    other = bench.read_wrdata(write(tmp_path, "b.dat", good.replace("4.500000e+09", "4.400000e+09")))
+    with pytest.raises(bench.BenchError, match="not"):
+        bench.one_point(other, "y21")
+    two = bench.read_wrdata(write(tmp_path, "c.dat", good + "4.600000e+09 1 1\n"))
+    with pytest.raises(bench.BenchError, match="expected one"):
+        bench.one_point(two, "y21")
+    with pytest.raises(WrdataError):
+        bench.one_point(data, "y22")
