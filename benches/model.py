@@ -18,6 +18,8 @@ extracted when build/layout exists); cells/nitrel.sp and balun/*.sp give the lev
 
 It prints "name = number" lines and writes model.json (the compression curves and the
 printed figures).  Any failed run, missing vector or unreadable value exits non-zero.
+The decks run one after another on one thread, about 50 s of CPU a corner (tone.sp about
+22 s, blocks.sp 14 s).
 """
 
 import json

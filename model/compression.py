@@ -15,7 +15,12 @@ cascode's knee the current, and so I_1, falls: that is the drain-swing limit.  T
 compression is |I_1| over its small-signal value at the same drive.
 
 Input pair.  Its compression is the simulated fundamental at the output gates over the
-source EMF at each available power, over the same ratio at the smallest power.
+source EMF at each available power, over the same ratio at the smallest power.  The tone
+is stepped every 7 cycles, shorter than the gates' bias networks (15 to 22 ns): a step's
+gate bias has not returned to its line.  In a scratch run at ss_hot (2026-12-25) the pair
+read 0.08 dB more compressed at -9 dBm and 0.15 dB more at -7 dBm than after 60 cycles a
+step; the model is the more pessimistic for it.  The output stack's table is DC, so its gates sit on their lines as they do in a
+settled tone.
 
 Output power.  P_out = G_T P_av (compression of the input)^2 (compression of the
 output)^2, and P1dB is P_out where the gain has fallen 1 dB from G_T.

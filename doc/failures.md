@@ -339,3 +339,18 @@ extracted the high range gives +3.8 dBm out at ff_cold, so row stress_full no lo
 the swing of +5 dBm (`signoff sim signoff/nitrel.toml stress --corner ff_cold`); at
 -8 dBm available it gave +4.87 dBm (12.9 dB of large-signal gain) and 1.82 V of stress.
 Fix: -6 dBm available.
+
+## Output P1dB under +2 dBm at the slow corners
+Cause: the model (bench model) and the transistors' power sweep (`make p1db`, 2026-12-25,
+core extracted, 44 ns a power step) give P1dB of +0.01 and +0.66 dBm at ss_hot, +2.03
+and +1.85 dBm at ss_cold, against +2 dBm (tt +2.75 and +3.01, ff_cold +3.86 and
++3.75 dBm). It is not the drain swing: at P1dB each drain swings 0.24 V (ss_hot) to 0.37 V
+(ff_cold), far above the cascode's knee. Both stages compress in class A. The input pair
+(4.8 mA a side into 200 ohm) has lost about 0.5 dB at the amplifier's P1dB at every corner
+(model figure comp_in_at_p1db_db, -0.48 to -0.61 dB), as the second plan review's R1
+warned; the output pair's fundamental loses the rest. ss_hot has the least gain (10.2 dB),
+so its P1dB needs the most drive. The plan's +5 dBm at tt counted only the output pair's
+current limit (17 mA a side into eta R_P).
+Fix: not designed; the circuit is unchanged and row p1db is on the pending list. The
+direction is a more linear input stage (more current, or source degeneration paid for in
+gain), within the supply current left (mean + 3 sigma 43.98 mA of 48 mA, run C).
