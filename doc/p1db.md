@@ -1,0 +1,25 @@
+# Nitrel's P1dB: transistors against the model
+
+Written by `make p1db` (p1db/run.py); do not edit by hand. Run of 2026-12-25 13:18 UTC on commit ea5b8f0, outside CI.
+
+At each corner of the sign-off configuration, bench p1db (benches/p1db.py) drives the
+whole amplifier, high range, nitrel_out extracted, into 50 ohm from a 100 ohm
+differential source with a 4.5 GHz tone stepped up in available power (a small-signal
+reference at -25 dBm, then -15 to -1 dBm in 1 dB steps, 200 cycles (44 ns) a step, the
+fundamental at rfout over the last 8 cycles of each). A step holds two to three time
+constants of the input and output gates' bias networks (about 15 to 22 ns), so each
+step's gate bias has mostly, not wholly, returned to its line after the tone moved it.
+Its P1dB is the output power where the gain has fallen 1 dB from the reference's. The
+model's P1dB is that of bench model at the same corner (the specification's row p1db:
+at least +2 dBm); its input pair's transfer comes from a tone stepped every 7 cycles.
+
+| Corner | Transistors, P1dB | Model, P1dB | Model minus transistors | Transistors, gain at -25 dBm | Model, gain |
+|---|---|---|---|---|---|
+| tt | +3.01 dBm | +2.75 dBm | -0.26 dB | 13.43 dB | 13.73 dB |
+| ss_hot | +0.66 dBm | +0.01 dBm | -0.65 dB | 10.19 dB | 10.29 dB |
+| ss_cold | +1.85 dBm | +2.03 dBm | +0.18 dB | 13.36 dB | 13.72 dB |
+| ff_cold | +3.75 dBm | +3.86 dBm | +0.11 dB | 15.43 dB | 15.84 dB |
+
+Under +2 dBm (transistors or model) at: ss_hot, ss_cold.
+
+The four sweeps took 15 minutes of wall time (signoff sim runs the corners side by side on the cores it is given).
