@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check crossings venv clean layout layout-png touchstone plots
+.PHONY: all sim test check crossings p1db venv clean layout layout-png touchstone plots
 
 all: check
 
@@ -71,6 +71,11 @@ SIGNOFF ?= build/signoff/nitrel
 plots: venv
 	@test -n "$(RUN)" || { echo 'make plots needs the run'"'"'s name, e.g. make plots RUN="run D"'; exit 2; }
 	$(PYTHON) doc/plots.py --run "$(RUN)" --signoff $(SIGNOFF) $(PARTS)
+
+# Outside CI: the transistors' power sweep at the four corners against the model's P1dB,
+# the core extracted; writes build/p1db/CORNER.json and doc/p1db.md. Not part of check.
+p1db: venv layout
+	python3 p1db/run.py
 
 clean:
 	rm -rf build
