@@ -115,6 +115,7 @@ vd2n d2n 0 dc {{vdd}}
 * 3: output stack, drains driven, gates at AC ground
 {bias3}
 xo3 0 g3p g3n vba3 vbb3 vca3 d3p d3n nitrel_out
+xl3 d3p d3n 0 nitrel_drains
 vg3p g3p 0 dc 0
 vg3n g3n 0 dc 0
 vd3p d3p 0 dc {{vdd}} ac 0.5
@@ -311,25 +312,6 @@ def one_point(data, name):
 
 # ---- the block runs ----
 
-def wire_capacitance(path=TOP):
-    """Differential capacitance of the top's estimated wires on outp and outn, farad"""
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    caps = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split("*", 1)[0].split()
-            if len(words) == 4 and words[0][0] in "cC" and words[1] in ("outp", "outn"):
-                match = re.fullmatch(r"([0-9.]+)([fpnu]?)", words[3].lower())
-                if match is None:
-                    raise BenchError(f"{path}: capacitor value {words[3]!r} not read")
-                if words[1] in caps:
-                    raise BenchError(f"{path}: two wire capacitors on {words[1]}")
-                caps[words[1]] = float(match.group(1)) * units.get(match.group(2), 1.0)
-    if set(caps) != {"outp", "outn"}:
-        raise BenchError(f"{path}: wire capacitors on outp and outn not both found")
-    return caps["outp"] * caps["outn"] / (caps["outp"] + caps["outn"])
-
-
 def read_bias(path):
     """vba, vbb and vca from the print lines of blocks.sp"""
     values = {}
@@ -519,18 +501,17 @@ def figures(folder, header, netlist, vdd):
     for b, path in ((seg, SEG), (plain, PLAIN)):
         if abs(b.f0 - F0) > 1e-9 * F0:
             raise BenchError(f"{path}: f0 = {b.f0} Hz, not {F0} Hz")
-    c_wire = wire_capacitance()
     blocks = block_runs(folder, header, netlist, vdd)
     hi, lo = blocks["hi"], blocks["lo"]
 
     # gain, each range and supply; the plain winding's tuning rescaled to resonate it
-    c_hi = gain.C_tank(hi["y22"], F0, c_wire)
+    c_hi = gain.C_tank(hi["y22"], F0)
     c_plain = c_hi * bal.C_res(plain, F0, R_L) / bal.C_res(seg, F0, R_L)
     g_seg = model_gain(hi, seg, c_hi)
     g_plain = model_gain(hi, plain, c_plain)
-    g_lo = model_gain(lo, seg, gain.C_tank(lo["y22"], F0, c_wire))
+    g_lo = model_gain(lo, seg, gain.C_tank(lo["y22"], F0))
     g_supply = [model_gain(blocks[f"hi_{v:.2f}"], seg,
-                           gain.C_tank(blocks[f"hi_{v:.2f}"]["y22"], F0, c_wire)) for v in SUPPLIES]
+                           gain.C_tank(blocks[f"hi_{v:.2f}"]["y22"], F0)) for v in SUPPLIES]
 
     # compression: the input pair's simulated transfer, then the output stack's table
     stack, units = table_run(folder, header, netlist, vdd, hi["bias"])

@@ -1,5 +1,26 @@
 * Nitrel top
 
+* drain loads
+* What the top hangs on the output drains besides the core and the balun, in a cell of its
+* own so the model's output-stack run can load the core with it.
+.subckt nitrel_drains outp outn vss
+
+* wire loads, estimated
+* 100 um of metal 4 from the core's drains to the balun's ports
+cwbp outp vss 15f
+cwbn outn vss 15f
+
+* common-mode damper at the drains
+* The drains' common mode rings with the balun halves' leakage inductance near 26 GHz,
+* damped only by the core: the first drawn core oscillated there, and the mirrored one
+* kept a damping ratio of 0.010 (bench corecm). Differential current cancels at cmd, so
+* the tank sees only the MIMs' 0.13 pF a side; R at the kit's least length, near the
+* MIM pair's reactance at 26 GHz, takes the most conductance.
+xcdp outp cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcdn outn cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xrcd cmd vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+.ends nitrel_drains
+
 * amplifier with its loops open
 * The shunt-feedback loop (fp-gp, fn-gn) and the vbi servo (so-sg) are ports here, so the
 * loop bench can break them; nitrel below closes both.
@@ -19,23 +40,12 @@ xbalun outp outn vdd rfout rfgnd balun_seg
 * inductance brought the output's current back onto vssi.
 xdec vdd vsso nitrel_dec
 
-* wire loads, estimated
-* 100 um of metal 4 from the core's drains to the balun's ports
-cwbp outp vsso 15f
-cwbn outn vsso 15f
+* drain loads outside the core: wires and the common-mode damper
+xdrains outp outn vsso nitrel_drains
+
 * substrate between the two ground domains' taps, estimated
 * 20 ohm; bench pkg also passed at ff_cold with this path open and with it shorted
 rsub vssi vsso 20
-
-* common-mode damper at the drains
-* The drains' common mode rings with the balun halves' leakage inductance near 26 GHz,
-* damped only by the core: the first drawn core oscillated there, and the mirrored one
-* kept a damping ratio of 0.010 (bench corecm). Differential current cancels at cmd, so
-* the tank sees only the MIMs' 0.13 pF a side; R at the kit's least length, near the
-* MIM pair's reactance at 26 GHz, takes the most conductance.
-xcdp outp cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcdn outn cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrcd cmd vsso vsso sky130_fd_pr__res_high_po w=5.73 l=0.5
 .ends nitrel_open
 
 .subckt nitrel vdd vssi vsso inp inn rfout rfgnd iref rng

@@ -49,12 +49,12 @@ def source_division(Z_in, R_S: float = 100.0) -> complex:
     return z / (z + r)
 
 
-def C_tank(y22, f: float, C_wire: float = 0.0) -> float:
-    """Total capacitance across the drains: Im(y22) / w plus the wiring outside the core"""
+def C_tank(y22, f: float) -> float:
+    """Total capacitance across the drains: Im(y22) / w, y22 taken with the top's drain loads"""
     y = _finite(y22, "y22")
     if not f > 0:
         raise ModelError(f"frequency {f!r} is not above zero")
-    return y.imag / (2.0 * math.pi * f) + C_wire
+    return y.imag / (2.0 * math.pi * f)
 
 
 def tank_admittance(g_22: float, C: float, Z_bal, f: float) -> complex:

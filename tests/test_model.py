@@ -144,7 +144,7 @@ def test_gain_output_conductance_lowers_the_gain():
 
 
 def test_tank_capacitance_from_y22():
-    assert gain.C_tank(2.5e-4 + 1j * W0 * 2.8e-12, F0, 7.5e-15) == pytest.approx(2.8075e-12, rel=1e-12)
+    assert gain.C_tank(2.5e-4 + 1j * W0 * 2.8e-12, F0) == pytest.approx(2.8e-12, rel=1e-12)
 
 
 def test_gain_error_in_both_orders():
@@ -321,16 +321,6 @@ def test_noise_garbled_print_raises(tmp_path, text):
 
 
 # ---- bench readers ----
-
-def test_wire_capacitance_of_the_top():
-    # cwbp and cwbn, 15 fF each to vsso: 7.5 fF across the drains
-    assert bench.wire_capacitance() == pytest.approx(7.5e-15, rel=1e-12)
-
-
-def test_wire_capacitance_missing_raises(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.wire_capacitance(write(tmp_path, "top.sp", "cwbp outp vsso 15f\n"))
-
 
 def test_units_per_side_of_an_extracted_core(tmp_path):
     text = (".subckt nitrel_out vss gp gn vba vbb vca outp outn\n"
