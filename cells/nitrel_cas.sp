@@ -2,23 +2,42 @@
 
 .subckt nitrel_cas vdd vss icas vca
 * icas: nitrel_bias sources 300 uA into this cell through a PMOS mirror; it sinks it here.
-* vca is a cascode finger's Vgs on top of a fixed drop, with no term in vdd: a vca that
-* followed vdd moved the CS devices' Vds with the supply and cost 0.16 dB of supply_gain
-* at ff_cold.
+* vca is a long device's Vgs times a ratio of two res_high_po strings, a Vgs multiplier with
+* no term in vdd and none in the poly corner. A cascode replica on 1.1 kohm of poly spanned
+* 1.145 to 1.336 V over the crossings: the short fingers' Vgs and the poly both fell at ff
+* with R low. The CS devices' Vds is now vca less the cascodes' own Vgs.
 
-* cascode replica
-* Two output fingers at 150 uA each, diode-connected: its Vgs tracks the cascodes' own
-xmrep icas icas src vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+* reference device
+* L = 1.5 um at about 9 uA/um, near its zero-temperature-coefficient current: its Vgs
+* spreads 4 % over the eight corners, where the cascodes' 0.15 um fingers spread 14 %
+xmref icas g vss vss sky130_fd_pr__nfet_01v8 l=1.5 w=28 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74
 
-* CS drop
-* About 1.1 kohm: 0.33 V at tt for the CS devices' Vds. It follows the poly corner, so vca
-* spans 1.22 V (ss, 85 C, R low) to 1.31 V (ss, -40 C, R high) in bench bias
-xrdrop src vss vss sky130_fd_pr__res_high_po w=0.69 l=1.35
+* ratio
+* 4 to 9 identical 5 kohm units: vca = 1.44 Vgs, 1.26 to 1.32 V over the eight corners.
+* 20 uA of the 280: the output resistance is 0.8 to 1.1 kohm, and the loop through the
+* tap's 14 kohm and the gate's 0.24 pF keeps over 110 degrees of phase margin.
+xrt1 icas gt1 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrt2 gt1 gt2 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrt3 gt2 gt3 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrt4 gt3 g vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb1 g gb1 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb2 gb1 gb2 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb3 gb2 gb3 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb4 gb3 gb4 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb5 gb4 gb5 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb6 gb5 gb6 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb7 gb6 gb7 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb8 gb7 gb8 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrb9 gb8 vss vss sky130_fd_pr__res_high_po w=0.69 l=10
 
 * filter and decoupling
-* 200 ohm and 14 pF (over 10 pF at the MIM's low corner). At 11.6 pF a range edge moved
-* vca by 11 mV through segment B's cascode gates.
-xrfilt icas vca vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+* 1 kohm and 14 pF (over 10 pF at the MIM's low corner). At 11.6 pF a range edge moved
+* vca by 11 mV through segment B's cascode gates. The multiplier stays off until vca is
+* near its final value, so all of icas charges the MIM: with 200 ohm here vca settled 70 ns
+* sooner, and vbb left its 1 % band only at 199.6 ns at ff_cold (bench tran). The input
+* drains' slow tail pulls vbb down through segment B's MIMs, and a vca still rising lifts
+* the vbb replica against it. 1 kohm keeps the old line's approach: vbb 194.9 ns there.
+xrfilt icas vca vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 xcdec vca vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 
 * wire load, estimated

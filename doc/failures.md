@@ -234,11 +234,47 @@ corner, so the input gates charge sooner: 190 ns at 160 uA, 191 ns at 155 uA, ru
 servo_margin 0.814 at ff_cold (0.845 before).
 
 ## vca under its window at the fast crossings with poly low
-Cause: vca is a cascode finger's Vgs on a res_high_po drop carrying icas; fast devices
+Cause: vca was a cascode finger's Vgs on a res_high_po drop carrying icas; fast devices
 lower the first term and poly low the second. At ff with R and C low it read 1.145 V
 (85 C, 1.71 V) and 1.148 V (-40 C, 1.89 V), window 1.2 to 1.4 V; over the eight corners it
-spans 1.145 to 1.336 V, make crossings, 2026-12-25. A shift of the drop cannot meet both
-edges. Not fixed: it needs a drop that does not follow the poly corner; listed as pending.
+spanned 1.145 to 1.336 V, make crossings, 2026-12-25. A shift of the drop cannot meet both
+edges.
+Tried, each in bench bias at the eight corners (`signoff sim
+crossings/nitrel_crossings.toml bias --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_hot_rch,x_ff_cold_rcl
+--samples 0 -j 2`, then `signoff sim signoff/nitrel.toml bias --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`):
+- A drop that follows the saturation voltage, not the poly: one diode-connected 1.3 um
+  finger at L = 0.15 um and about seven times the cascodes' current density, as in a
+  wide-swing bias. vca 1.209 to 1.403 V, over the window at ss_hot and x_ss_hot_rch: the
+  overdrive it adds grows with slow devices and heat, on top of the threshold's spread.
+  Not kept.
+- A ratio of two res_high_po strings on the cascode replica (a Vgs multiplier, 2 and 4
+  units of 5 kohm, vca = 1.5 Vgs, no drop resistor). No poly term is left, but vca read
+  1.154 to 1.341 V, under the window at ff_cold (1.192 V) and at both fast crossings. The
+  0.15 um fingers' own Vgs spreads 14 % over the eight corners (0.855 to 0.986 V with the
+  source at 0.33 V, scratch operating-point deck), and the ratio scales it. Not kept.
+- The same multiplier on a long device. A sweep of diode-connected nfet_01v8 over L and
+  current density at the eight corners (scratch operating-point deck) showed that the
+  spread belongs to the short channel: at L = 1.5 um and 10 uA/um, near the device's
+  zero-temperature-coefficient current, Vgs spreads 4.4 % (0.897 to 0.938 V). With
+  W = 28 um and 4 to 9 units, vca read 1.260 to 1.316 V. With the 200 ohm filter kept the
+  multiplier, which stays off until vca nears its final value, let icas charge the MIM
+  unshared: vca settled about 70 ns sooner, and bench tran held vbb outside its 1 % band
+  until 199.6 ns at ff_cold (194.8 ns before), because a rising vca had lifted the vbb
+  replica against the input drains' slow pull through segment B's MIMs. A 1.16 kohm
+  filter gave 191.7 ns there, but vca took 211 ns in bench bias at x_ss_hot_rch.
+Fix: the third, with a 1 kohm filter (l = 0.95 um). vca 1.260 to 1.316 V over the eight
+corners, 60 mV inside the window's lower edge and 84 mV inside its upper; 1.280 to 1.295 V
+over 10 mismatch samples at tt (`signoff sim signoff/nitrel.toml bias --corner tt
+--samples 10`). The multiplier's loop, broken at its gate, keeps at least 116 degrees of
+phase margin at the eight corners (scratch loop-gain deck). The CS devices'
+Vds is now vca less the cascodes' own Vgs: 0.339 to 0.420 V over the eight corners, against
+0.290 to 0.396 V before (bench bias with the CS drains printed, scratch copy). Bench tran
+(`signoff sim signoff/nitrel.toml tran --corner ss_cold,ff_cold --samples 0 -j 2`, core
+extracted): settled 188.3 ns at ss_cold and 194.9 ns at ff_cold (vbb), stress_tran 1.52 V.
+Bench sp, same tree, before and after: gain_hi 13.26 and 13.39 dB at tt, 10.28 and 10.84 dB
+at ss_hot, 13.01 and 12.98 dB at ss_cold, 15.10 and 15.14 dB at ff_cold; s11_hi -11.47 dB
+at ss_cold in both. supply_gain 0.45 then 0.44 dB at ff_cold (bench supply).
 
 ## s11_hi -9.84 dB at ss, 85 C, 1.71 V with R and C high
 Cause: the input is high and capacitive there: 151.5 - 66.1j ohm differential (129.3 -
