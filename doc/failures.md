@@ -271,10 +271,27 @@ phase margin at the eight corners (scratch loop-gain deck). The CS devices'
 Vds is now vca less the cascodes' own Vgs: 0.339 to 0.420 V over the eight corners, against
 0.290 to 0.396 V before (bench bias with the CS drains printed, scratch copy). Bench tran
 (`signoff sim signoff/nitrel.toml tran --corner ss_cold,ff_cold --samples 0 -j 2`, core
-extracted): settled 188.3 ns at ss_cold and 194.9 ns at ff_cold (vbb), stress_tran 1.52 V.
-Bench sp, same tree, before and after: gain_hi 13.26 and 13.39 dB at tt, 10.28 and 10.84 dB
-at ss_hot, 13.01 and 12.98 dB at ss_cold, 15.10 and 15.14 dB at ff_cold; s11_hi -11.47 dB
-at ss_cold in both. supply_gain 0.45 then 0.44 dB at ff_cold (bench supply).
+extracted): settled 188.3 ns at ss_cold and 194.9 ns at ff_cold (vbb; 194.8 ns before),
+stress_tran 1.52 V at ff_cold (1.54 V before). Before and after on the same tree, the
+before runs with the previous cell (a scratch copy, and for modes a scratch worktree of
+the previous commit), `signoff sim signoff/nitrel.toml BENCH --samples 0` at the corners
+named:
+
+| Bench, row | Corner | Before | After |
+|---|---|---|---|
+| sp, gain_hi | tt, ss_hot, ss_cold, ff_cold | 13.26, 10.28, 13.01, 15.10 dB | 13.39, 10.84, 12.98, 15.14 dB |
+| sp, s11_hi | ss_cold (worst) | -11.47 dB | -11.47 dB |
+| supply, supply_gain | ff_cold (worst) | 0.45 dB | 0.44 dB |
+| loop, loop_margin and servo_margin | ff_cold (worst) | 0.914, 0.814 | 0.914, 0.814 |
+| modes, vca_excursion | tt | 7.77 mV | 7.95 mV |
+| modes, vba_excursion and range_settle | tt | 5.16 mV, 104.5 ns | 5.05 mV, 103.7 ns |
+| modes, function_modes | tt | 13.22 dB | 13.34 dB |
+
+After only: gain_hi_mismatch 10.42 dB in the worst of 10 samples at ss_hot (bench sp),
+idd_hi 41.73 mA and idd_hi_mismatch 44.29 mA at tt (bench idd, mean + 3 sigma of 10
+samples; 43.98 mA in run C), core_cm_damping 0.037 at ss_cold (bench corecm). Every row
+that benches bias, sp, loop, supply, tran, modes, idd and corecm printed at those corners
+was met. Benches pkg, pkgsp, pkgtone and late_iref were not run again.
 
 ## s11_hi -9.84 dB at ss, 85 C, 1.71 V with R and C high
 Cause: the input is high and capacitive there: 151.5 - 66.1j ohm differential (129.3 -
