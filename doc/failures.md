@@ -291,7 +291,9 @@ After only: gain_hi_mismatch 10.42 dB in the worst of 10 samples at ss_hot (benc
 idd_hi 41.73 mA and idd_hi_mismatch 44.29 mA at tt (bench idd, mean + 3 sigma of 10
 samples; 43.98 mA in run C), core_cm_damping 0.037 at ss_cold (bench corecm). Every row
 that benches bias, sp, loop, supply, tran, modes, idd and corecm printed at those corners
-was met. Benches pkg, pkgsp, pkgtone and late_iref were not run again.
+was met. On the package: pkg_quiet_0n5, _1n0 and _2n0 1.2e-3, 2.8e-4 and 7.6e-5 at ss_cold
+(bench pkg), pkg_gain_hi 10.79 dB at ss_hot and pkg_s11_hi -11.46 dB at ss_cold (bench
+pkgsp, ss_hot and ss_cold only), all met. Benches pkgtone and late_iref were not run again.
 
 ## s11_hi -9.84 dB at ss, 85 C, 1.71 V with R and C high
 Cause: the input is high and capacitive there: 151.5 - 66.1j ohm differential (129.3 -
