@@ -40,7 +40,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(vbi) v(vba) v(vbb) v(vca) v(iref) i(vsup) i(vcasm) i(vicas)
+save v(vbi) v(vba) v(vbb) v(vca) v(iref) i(vsup) i(vcasm) i(vicas) v(xout.xap) v(xout.xbp)
 + @m.xbias.xmrep.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmra.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 1000n 0 0.5n
 
@@ -56,6 +56,7 @@ let ivbi_ua = 1e99
 let ivba_ua = 1e99
 let iref_v = 1e99
 let vbb_end = 1e99
+let cs_vds_v = 1e99
 
 * read the settled high range (350 to 390 ns)
 let ibias_t = -i(vsup) - i(vcasm)
@@ -69,6 +70,8 @@ meas tran vbb_m find v(vbb) at=390n
 meas tran irep_m find @m.xbias.xmrep.msky130_fd_pr__nfet_01v8[id] at=390n
 meas tran irea_m find @m.xbias.xmra.msky130_fd_pr__nfet_01v8[id] at=390n
 meas tran iref_m find v(iref) at=390n
+meas tran vxa_m find v(xout.xap) at=390n
+meas tran vxb_m find v(xout.xbp) at=390n
 * read the low range and the end of the second high range
 meas tran vbblo_m find v(vbb) at=690n
 meas tran vbbend_m find v(vbb) at=990n
@@ -83,9 +86,14 @@ let ivbi_ua = irep_m * 1e6
 let ivba_ua = irea_m * 1e6
 let iref_v = iref_m
 let vbb_end = vbbend_m
+* the output CS devices' Vds, the lesser of segments A and B
+let cs_vds_v = vxa_m
+if vxb_m < vxa_m
+  let cs_vds_v = vxb_m
+end
 
 * check that every measure ran
-foreach name bias_idd_ma cas_idd_ma vca_v vbi_v vba_v vbb_v vbb_lo_v ivbi_ua ivba_ua iref_v vbb_end
+foreach name bias_idd_ma cas_idd_ma vca_v vbi_v vba_v vbb_v vbb_lo_v ivbi_ua ivba_ua iref_v vbb_end cs_vds_v
   if $name > 1e98
     echo "error: measure $name did not run"
     quit 1
@@ -117,6 +125,7 @@ echo "bias_idd_ma = $&bias_idd_ma"
 echo "cas_idd_ma = $&cas_idd_ma"
 echo "iref_v = $&iref_v"
 echo "vca_v = $&vca_v"
+echo "cs_vds_v = $&cs_vds_v"
 echo "vbi_v = $&vbi_v"
 echo "vba_v = $&vba_v"
 echo "vbb_v = $&vbb_v"
