@@ -5,7 +5,7 @@
 * vca is a long device's Vgs times a ratio of two res_high_po strings, a Vgs multiplier with
 * no term in vdd and none in the poly corner. A cascode replica on 1.1 kohm of poly spanned
 * 1.145 to 1.336 V over the crossings: the short fingers' Vgs and the poly both fell at ff
-* with R low. The CS devices' Vds is now vca less the cascodes' own Vgs.
+* with R low. The CS devices' Vds is vca less the cascodes' own Vgs.
 
 * reference device
 * L = 1.5 um at about 9 uA/um, near its zero-temperature-coefficient current: its Vgs
@@ -13,13 +13,17 @@
 xmref icas g vss vss sky130_fd_pr__nfet_01v8 l=1.5 w=28 nf=4 ad=4.06 as=6.09 pd=1.16 ps=15.74
 
 * ratio
-* 4 to 9 identical 5 kohm units: vca = 1.44 Vgs, 1.26 to 1.32 V over the eight corners.
-* 20 uA of the 280: the output resistance is 0.8 to 1.1 kohm, and the loop through the
-* tap's 14 kohm and the gate's 0.24 pF keeps over 110 degrees of phase margin.
+* 6 to 9 identical 5 kohm units: vca = 1.67 Vgs, 1.46 to 1.50 V at the four corners, so the
+* CS devices sit at 0.50 to 0.58 V. The first line held them at 0.29 to 0.40 V, and the
+* output fingers left saturation at their current peaks: P1dB +0.7 dBm at ss_hot.
+* 20 uA of the 280. At 4 to 9 the loop through the tap and the gate's 0.24 pF had over
+* 110 degrees of phase margin (scratch loop-gain deck); it was not rerun at 6 to 9.
 xrt1 icas gt1 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xrt2 gt1 gt2 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xrt3 gt2 gt3 vss sky130_fd_pr__res_high_po w=0.69 l=10
-xrt4 gt3 g vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrt4 gt3 gt4 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrt5 gt4 gt5 vss sky130_fd_pr__res_high_po w=0.69 l=10
+xrt6 gt5 g vss sky130_fd_pr__res_high_po w=0.69 l=10
 xrb1 g gb1 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xrb2 gb1 gb2 vss sky130_fd_pr__res_high_po w=0.69 l=10
 xrb3 gb2 gb3 vss sky130_fd_pr__res_high_po w=0.69 l=10

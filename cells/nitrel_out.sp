@@ -45,11 +45,11 @@ xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
 
 * drain tuning capacitors
-* Anti-parallel pair, so each drain sees one top and one bottom plate. 24 um, not the 25 um
-* of the estimate: the drawn core adds 0.3 pF across the tank, which put its peak at
-* 4.27 GHz at tt; 24 um sets it between the cap corners (ss_hot 0.1 dB lower, tt and the
-* cap-high corners 1 to 1.5 dB higher, extracted).
-xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* Anti-parallel pair, so each drain sees one top and one bottom plate. 23.5 um, not the
+* 25 um of the estimate: the drawn core adds 0.3 pF across the tank and the top's damper
+* 0.06 pF. At 24 um the tank sat at 4.11 GHz at the cap-high corners and 4.55 GHz at
+* ss_hot, and P1dB at ss_cold fell under +2 dBm; 23.5 um shares the detuning between them.
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
 .ends nitrel_out

@@ -294,6 +294,8 @@ that benches bias, sp, loop, supply, tran, modes, idd and corecm printed at thos
 was met. On the package: pkg_quiet_0n5, _1n0 and _2n0 1.2e-3, 2.8e-4 and 7.6e-5 at ss_cold
 (bench pkg), pkg_gain_hi 10.79 dB at ss_hot and pkg_s11_hi -11.46 dB at ss_cold (bench
 pkgsp, ss_hot and ss_cold only), all met. Benches pkgtone and late_iref were not run again.
+Later the multiplier went to 6 to 9 units (vca 1.46 to 1.50 V) for P1dB, and the window
+with it; see "Output P1dB under +2 dBm at the slow corners".
 
 ## s11_hi -9.84 dB at ss, 85 C, 1.71 V with R and C high
 Cause: the input is high and capacitive there: 151.5 - 66.1j ohm differential (129.3 -
@@ -422,6 +424,29 @@ and +1.85 dBm at ss_cold, against +2 dBm (tt +2.75 and +3.01, ff_cold +3.86 and
 warned; the output pair's fundamental loses the rest. ss_hot has the least gain (10.2 dB),
 so its P1dB needs the most drive. The plan's +5 dBm at tt counted only the output pair's
 current limit (17 mA a side into eta R_P).
-Fix: not designed; the circuit is unchanged and row p1db is on the pending list. The
-direction is a more linear input stage (more current, or source degeneration paid for in
-gain), within the supply current left (mean + 3 sigma 43.98 mA of 48 mA, run C).
+An operating-point run (scratch deck, `--schematic`) showed the output CS devices at 0.29 V
+of Vds at ss_hot with 0.18 V of Vdsat, under the plan's 0.4 to 0.6 V: at the current peaks
+the cascode's source fell and the CS fingers left saturation. The tank also sat low, at
+4.11 GHz at the cap-high corners and 4.55 GHz at ss_hot (bench corecm, drain resonance).
+Attempts, each a scratch clone with the core extracted, `signoff sim p1db/nitrel_p1db.toml
+p1db --corner ss_hot,ss_cold` (transistors) and `signoff sim signoff/nitrel.toml model`
+(model), P1dB in dBm at ss_hot and ss_cold:
+
+| Change | Transistors | Model | Not kept because |
+|---|---|---|---|
+| cascode replica's drop 1.1 to 1.8 kohm (l = 1.35 to 2.5 um), tuning MIMs 24 um | +2.55, +2.03 | +1.92 at ss_hot | ss_cold and the model still near +2 dBm |
+| the same drop with the tuning MIMs at 23 um | +2.05, +3.48 | +1.47 at ss_hot | ss_hot fell with the tank moved up |
+| drop 2.0 kohm (l = 2.8 um), tuning MIMs 23.5 um | +2.59, +2.87 | +2.06, +3.15 | vca settled in 200.6 and 208.4 ns at ss_cold and ff_cold (bench tran, row settled 200 ns): the larger drop slows the line |
+| as above with 6.7 % more input-pair current (the servo's reference tap two units lower) | +2.72, +3.03 | +2.37, +3.44 | the input drains' tail held vbb outside its band until 199.3 ns at ff_cold (with the multiplier below) |
+| the long-device Vgs multiplier at 6 to 9, tuning MIMs 24 um | +3.27, +2.23 | +2.99, +2.64 | ss_cold, as with 24 um before |
+
+Fix: vca from the long-device Vgs multiplier at 6 to 9 units (1.46 to 1.50 V; it settles
+faster than a larger drop, as the multiplier stays off until vca is near its final value)
+and the tuning MIMs at 23.5 um. The CS devices sit at 0.50 to 0.58 V (row cs_vds, at
+least 0.4 V). Transistors +3.1 and +3.0 dBm at ss_hot and ss_cold (make p1db); model
++2.44 dBm at ss_hot, its least (bench model, `signoff sim signoff/nitrel.toml model
+--corner tt,ss_hot,ss_cold,ff_cold`). Settled 192.0 ns at ff_cold (bench tran). Row
+vca_window moved from 1.2 to 1.4 V to 1.4 to 1.6 V: the old window held the CS devices
+under the plan's Vds; the new row cs_vds holds the quantity itself. Every row of benches
+sp, loop, supply, bias, corecm and balun was met at the four corners, and of sp, bias,
+loop and corecm at the four crossings except s11_hi at x_ss_hot_rch (-9.06 dB, listed).
