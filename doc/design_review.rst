@@ -6,13 +6,16 @@ the specification and the plan alone (DR1 to DR10 and the logic row), and a seco
 of the plan added R1 to R5; both worked by reading and calculation. The first built design
 was then reviewed by simulation, run at points outside the lock and put behind a package
 (L1 to L6), and the plan changed after it was reviewed once more by reading (P1 to P5).
+Two faults found later by the benches of the drawn core and of the model, not by a
+review, changed the circuit and are kept as C1 and C2.
 The table gives the fix and the run or test that covers each case today. A row that says
 "not covered yet" names the part that is still to be built; its item is on the pending
 list (signoff/pending).
 
 Figures quoted here come from run C, ``.ci/run`` (``make check``) in a clean clone on
 2026-12-25, with the output core drawn and extracted and the other blocks schematic,
-unless a row names another run.
+unless a row names another run. Run D is ``make check`` of the design with the model,
+the common-mode damper and the raised cascode gate, on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +52,10 @@ unless a row names another run.
      - serious
      - The model takes Z_in, the gain to the output gates, y21, y22 and the tank's C from
        block runs at the same corner.
-     - Not covered yet: the model is not built.
+     - Row model_gain at every corner, the transistors with the core extracted (at most
+       0.28 dB, run D); tests/test_model.py
+       (test_gain_by_hand_with_z_in_unlike_the_source,
+       test_gain_source_divides_through_complex_z_in).
    * - DR4
      - Bias lines with a 2 MHz filter were 60 to 110 mV short 200 ns after power-up.
      - serious
@@ -88,15 +94,19 @@ unless a row names another run.
      - The tuning fault could not fail a row, and faults were left out of the CPU budget.
      - serious
      - The tuning fault is aimed at p1db and gain_hi, the range fault at gain_step.
-     - Faults range_pin_ignored (gain_step) and tuning_mim_doubled_gain (the upper tuning
-       MIM at twice its area in the layout and the schematic, gain_hi) are caught in run C.
-       The tuning fault's entry aimed at p1db comes with the model.
+     - Faults range_pin_ignored (gain_step), tuning_mim_doubled_gain (the upper tuning
+       MIM at twice its area in the layout and the schematic, gain_hi) and
+       tuning_mim_doubled_p1db (the same patch, p1db) are caught in run D.
    * - DR9
      - il_seg passes by 0.001 dB if k or Q are read off a rounded netlist.
      - moderate
      - The balun netlists are full-precision .param expressions of Lp, Ls, k and Q with R
        at exactly 4.5 GHz (done).
-     - Not covered yet: the balun bench and its tests come with the model.
+     - Bench balun (rows il_seg 1.1161 dB and il_plain 1.5614 dB, run D);
+       tests/test_balun.py (test_il_min_of_the_specification within 3e-4 dB,
+       test_bench_figures with k and Q of both netlists within 1e-4,
+       test_no_point_at_4g5_refused, the synthetic pair with its ports swapped, garbled
+       and missing Touchstone files).
    * - DR10
      - Reading the available power per half made the transient gain 3 dB high.
      - moderate
@@ -119,7 +129,11 @@ unless a row names another run.
      - The model's compression must use the input pair's simulated large-signal transfer
        into its real load, and P1dB must be checked once against a transistor transient
        at each corner. The input pair runs at 4.8 mA a side.
-     - Not covered yet: the model is not built. The rule is in its pending item.
+     - Bench model: the input stage's stepped tone into the extracted core gives its
+       large-signal transfer (about 0.5 dB of the 1 dB at P1dB). ``make p1db`` (page
+       "Nitrel's P1dB: transistors against the model") checks the model against a
+       transistor power sweep at each corner. Row p1db (least +2.44 dBm at ss_hot,
+       run D). It first missed: see C2.
    * - R2
      - Capacitance-only extraction hides wire resistance: 0.5 ohm in series with the
        tuning MIMs and in each source lead would cost about 1.75 dB.
@@ -153,8 +167,9 @@ unless a row names another run.
      - moderate
      - The model bench's comparison run must use the extracted core, and its row name the
        core as its cell.
-     - Not covered yet: the model is not built. The rule is in the model's pending item;
-       the core is drawn and extracted.
+     - Bench model simulates the whole amplifier's S-parameters from $SIGNOFF_NETLIST,
+       in which nitrel_out is extracted, in the same command; row model_gain names
+       nitrel_out (run D).
    * - L1
      - With vss behind one 1 nH bond the amplifier oscillated at about 1.7 GHz in common
        mode with no input; the class-A pseudo-differential stages returned all their
@@ -253,3 +268,24 @@ unless a row names another run.
        resistances from the drawn geometry, and bench wires inserts them at those
        devices' terminals in the extracted netlist.
      - Bench wires (row gain_wires, every corner; see R2).
+   * - C1
+     - The drains' common mode rings near 26 GHz with the balun halves' leakage
+       inductance. The first drawn core oscillated there; the mirrored core had a damping
+       ratio of 0.010, which no bench measured.
+     - serious
+     - A common-mode damper in the top (an 8 um MIM from each drain to one node, and
+       res_high_po from there to vsso).
+     - Bench corecm (row core_cm_damping, at least 0.02, every corner; least
+       0.038 at ss_cold, run D). On the first drawn core it reads -0.004 at ss_cold;
+       tests/test_resonance.py.
+   * - C2
+     - P1dB missed +2 dBm at the slow corners (transistors +0.66 dBm at ss_hot): the
+       output CS devices sat at 0.29 to 0.40 V of Vds, under the plan's 0.4 to 0.6 V,
+       and left saturation at their current peaks; the tank sat low at the cap-high
+       corners.
+     - serious
+     - The cascode gate from a Vgs multiplier on a long device at 6 to 9 (vca 1.46 to
+       1.50 V, CS devices at 0.50 to 0.58 V); tuning MIMs at 23.5 um. The vca window
+       moved to 1.4 to 1.6 V with it.
+     - Rows p1db (model) and cs_vds (bench bias), every corner, run D; ``make p1db``
+       for the transistors.

@@ -428,15 +428,29 @@ def results_table(config, values, report, run):
 
 
 def one_value(values, name):
+    """The value of a row that no corner bears on: sign-off repeats it at every corner"""
     records = values.get(name)
-    if not records or len(records) != 1:
-        raise PlotError(f"values.csv: row {name!r} needs exactly one value, has {len(records or [])}")
+    if not records:
+        raise PlotError(f"values.csv: row {name!r} has no value")
+    numbers = {record[1] for record in records}
+    if len(numbers) != 1:
+        raise PlotError(f"values.csv: row {name!r} should have one value at every corner, has {sorted(numbers)}")
     return records[0][1]
 
 
 def span(numbers):
     low, high = min(numbers), max(numbers)
     return f"{low:.2f}" if f"{low:.2f}" == f"{high:.2f}" else f"{low:.2f} to {high:.2f}"
+
+
+def lead_text(what, plain_minus_segmented):
+    """Words for how far one winding leads on a figure (plain minus segmented, per corner)"""
+    if all(x >= 0 for x in plain_minus_segmented):
+        return f"the plain winding's {what} exceeds the segmented winding's by {span(plain_minus_segmented)} dB"
+    if all(x <= 0 for x in plain_minus_segmented):
+        return (f"the segmented winding's {what} exceeds the plain winding's by "
+                f"{span([-x for x in plain_minus_segmented])} dB")
+    return f"the {what} of the plain winding less the segmented winding's spans {span(plain_minus_segmented)} dB"
 
 
 def winding_section(models, values, corners, run):
@@ -447,19 +461,20 @@ def winding_section(models, values, corners, run):
         "| Drain swing, segmented (V) | Drain swing, plain (V) |",
         "|---|---|---|---|---|---|---|",
     ]
-    gain_lead, power_lead = [], []
+    gain_lead, power_lead, swing_ratio = [], [], []
     for corner in corners:
         figures = models[corner]["figures"]
         gain_lead.append(figures["gain_plain_db"] - figures["gain_seg_db"])
-        power_lead.append(figures["p1db_dbm"] - figures["p1db_plain_dbm"])
+        power_lead.append(figures["p1db_plain_dbm"] - figures["p1db_dbm"])
+        swing_ratio.append(figures["swing_plain_v"] / figures["swing_seg_v"])
         lines.append(f"| {corner} | {figures['gain_seg_db']:.2f} | {figures['gain_plain_db']:.2f} | "
                      f"{figures['p1db_dbm']:.2f} | {figures['p1db_plain_dbm']:.2f} | "
                      f"{figures['swing_seg_v']:.3f} | {figures['swing_plain_v']:.3f} |")
     lines += [
         "",
-        f"Over the corners, the plain winding's gain exceeds the segmented winding's by "
-        f"{span(gain_lead)} dB, and the segmented winding's P1dB exceeds the plain winding's by "
-        f"{span(power_lead)} dB. The balun bench gives a minimum insertion loss of "
+        f"Over the corners, {lead_text('gain', gain_lead)}, {lead_text('P1dB', power_lead)}, and "
+        f"the plain winding swings {span(swing_ratio)} times as far at the drains. "
+        f"The balun bench gives a minimum insertion loss of "
         f"{one_value(values, 'il_seg'):.4f} dB "
         f"for the segmented winding and {one_value(values, 'il_plain'):.4f} dB for the plain one ({run}).",
         "",

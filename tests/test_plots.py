@@ -116,6 +116,15 @@ def test_missing_model_fails(case):
     assert "Not generated yet." in (case / "datasheet.md").read_text()
 
 
+def test_unequal_balun_values_fail(case):
+    # the balun bench is the same at every corner; two values mean a wrong file
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("il_seg,ss_hot,1.1161", "il_seg,ss_hot,1.1135"))
+    result = run_script(case)
+    assert result.returncode != 0
+    assert "il_seg" in result.stderr + result.stdout
+
+
 def test_missing_sweep_fails(case):
     (case / "run" / "spec" / "sp" / "tt" / "sp_lo_points.dat").unlink()
     result = run_script(case, "gain")

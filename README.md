@@ -30,76 +30,99 @@ decoupling through vsso, and the balun's secondary through rfgnd.
 
 ## Results
 
-Every figure below is from run C: `.ci/run` (so `make check`) in a clean clone on
-2026-12-25, ngspice 45 with the kit's models, at the four corners of the configuration (tt:
-1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low; ss_cold: 1.71 V, -40 C, R and C high;
-ff_cold: 1.89 V, -40 C, R and C high), with ten fixed-seed mismatch samples where a row
-asks for them. The output core nitrel_out is drawn and simulated extracted (capacitance
-only); the other blocks are simulated from their schematics, with estimated wire loads.
-None comes from the model. The sign-off command writes the whole table to
-`build/signoff/nitrel/spec/table.md` (and `build/signoff/nitrel_out/spec/table.md` for the
-drawn core); `make check` took 45 min 44 s of wall time on 8 cores.
+Every figure below is from run D: `make check` on 2026-12-25 (ngspice 45 with the kit's
+models), at the four corners of the configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C,
+R and C low; ss_cold: 1.71 V, -40 C, R and C high; ff_cold: 1.89 V, -40 C, R and C high),
+with ten fixed-seed mismatch samples where a row asks for them. The output core nitrel_out
+is drawn and simulated extracted (capacitance only); the other blocks are simulated from
+their schematics, with estimated wire loads. Rows p1db, model_gain and the two winding
+gains come from the Python model, whose block runs use the same netlists at the same
+corner; il_seg and il_plain come from the balun's closed form. The sign-off command writes
+the whole table to `build/signoff/nitrel/spec/table.md` (and
+`build/signoff/nitrel_out/spec/table.md` for the drawn core). It labels every row of this
+configuration "on the schematic", because some blocks are schematic, even where the core
+is extracted. `signoff/nitrel.toml` ended SIGNOFF PASS and `signoff/nitrel_out.toml`
+SIGNOFF PASS; `make check` took 50 min 42 s of wall time on 6 of the 8 cores.
+
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| gain_hi, high-range gain at 4.5 GHz | at least 7 dB | 11.10 dB | ss_hot | transistors |
+| gain_hi_mismatch, the same, 10 mismatch samples at ss_hot | at least 7 dB | 10.66 dB | ss_hot, sample 9 | transistors |
+| gain_step, high minus low range | 8.5 to 11.5 dB | 10.39 to 10.60 dB | every corner | transistors |
+| gain_step_mismatch, the same, 10 mismatch samples at tt | 8.5 to 11.5 dB | 10.08 to 10.65 dB | 10 samples | transistors |
+| s11_hi, input reflection, high range | at most -10 dB | -11.41 dB | ss_cold | transistors |
+| s11_lo, input reflection, low range | at most -10 dB | -13.46 dB | ss_hot | transistors |
+| supply_gain, gain change over 1.71 to 1.89 V | at most 0.6 dB | 0.45 dB | ff_cold | transistors |
+| k_hi, least Rollett K, 0.1 to 20 GHz, high range | above 1 | 27.8 | ff_cold | transistors |
+| k_lo, least Rollett K, low range | above 1 | 73.0 | ff_cold | transistors |
+| p1db, output 1 dB compression, high range | at least +2 dBm | +2.44 dBm | ss_hot | model |
+| p1db_stretch, the same (stretch) | at least +5 dBm | +2.44 dBm, missed | ss_hot | model |
+| idd_hi, high-range supply current | at most 48 mA at tt | 41.72 mA | tt | transistors |
+| model_gain, model against the transistors, high-range gain | at most 0.5 dB | 0.28 dB | ff_cold | model and transistors |
+| il_seg, minimum insertion loss, segmented balun | 1.115 to 1.125 dB | 1.1161 dB | no corner | closed form |
+| il_plain, minimum insertion loss, plain winding | 1.555 to 1.565 dB | 1.5614 dB | no corner | closed form |
+| gain_seg_model, driver gain with the segmented balun (printed) | none | 11.23 to 16.43 dB | ss_hot to ff_cold | model |
+| gain_plain_model, driver gain with the plain winding (printed) | none | 12.61 to 16.97 dB | ss_hot to ff_cold | model |
+| function, transient gain from power-up | at least 7 dB | 11.08 dB | ss_hot | transistors |
+| function_modes, gain after a range round trip | at least 7 dB | 13.99 dB | tt | transistors |
+| loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.914 | ff_cold | transistors |
+| servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.814 | ff_cold | transistors |
+
+The configuration also holds rows of the project's own, all met in run D:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| gain_hi, high-range gain at 4.5 GHz (core extracted) | at least 7 dB | 10.17 dB | ss_hot |
-| gain_hi_mismatch, the same, 10 mismatch samples at ss_hot | at least 7 dB | 9.79 dB | ss_hot, sample 1 of 10 |
-| gain_step, high minus low range | 8.5 to 11.5 dB | 10.46 to 10.58 dB | every corner |
-| gain_step_mismatch, the same, 10 mismatch samples at tt | 8.5 to 11.5 dB | 10.20 to 10.63 dB | 10 samples |
-| s11_hi, input reflection, high range (core extracted) | at most -10 dB | -11.44 dB | ss_cold |
-| s11_lo, input reflection, low range (core extracted) | at most -10 dB | -13.47 dB | ss_hot |
-| supply_gain, gain change over 1.71 to 1.89 V (core extracted) | at most 0.6 dB | 0.45 dB | ff_cold |
-| k_hi, least Rollett K, 0.1 to 20 GHz, high range (core extracted) | above 1 | 31.3 | ff_cold |
-| k_lo, least Rollett K, low range (core extracted) | above 1 | 78.9 | ff_cold |
-| idd_hi, high-range supply current | at most 48 mA at tt | 41.8 mA | tt |
-| function, transient gain from power-up | at least 7 dB | 10.15 dB | ss_hot |
-| function_modes, gain after a range round trip | at least 7 dB | 13.47 dB | tt |
-| loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.914 | ff_cold |
-| servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.814 | ff_cold |
-| p1db, p1db_stretch, model_gain, gain_seg_model, gain_plain_model | model rows | not built | |
-| il_seg, il_plain | balun bench | not built | |
-
-The configuration also holds rows of the project's own, all met in run C:
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| idd_hi_mismatch, supply current, 10 samples at tt, mean + 3 sigma | at most 48 mA | 43.98 mA | tt, 10 samples |
-| settled, bias lines within 1 % after power-up | at most 200 ns | 194.8 ns | ff_cold |
+| idd_hi_mismatch, supply current, 10 samples at tt, mean + 3 sigma | at most 48 mA | 44.29 mA | tt, 10 samples |
+| settled, bias lines within 1 % after power-up | at most 200 ns | 192.0 ns | ff_cold |
 | tran_vs_ac, transient against AC gain | at most 0.3 dB | 0.16 dB | ff_cold |
-| stress_tran, largest device voltage, -25 dBm tone | at most 1.98 V | 1.55 V | ff_cold |
-| stress_full, largest device voltage at +5 dBm out, both ranges | at most 1.98 V | 1.85 V | ff_cold |
-| stress_drive, output power of that run | at least 5 dBm | 5.58 dBm | ff_cold |
-| vca_excursion, vca moved by a range edge | at most 10 mV | 7.8 mV | tt |
-| vba_excursion, vba moved by a range edge | at most 10 mV | 5.2 mV | tt |
-| range_settle, vbb settled after a range edge | at most 200 ns | 105 ns | tt |
-| bias_current, bias block current | at most 1 mA | 0.946 mA | tt |
-| cas_current, cascode-bias current | at most 0.5 mA | 0.283 mA | tt |
-| vca_window, cascode gate voltage | 1.2 to 1.4 V | 1.224 to 1.319 V | every corner |
-| pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 1.3e-3 | ss_cold |
-| pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 3.1e-4 | ss_cold |
-| pkg_quiet_2n0, the same, 2 nH bonds | at most 0.5 | 8.3e-5 | ss_cold |
-| pkg_gain_hi, high-range gain on the 1 nH package | at least 7 dB | 10.12 dB | ss_hot |
-| pkg_s11_hi, S11, high range, 1 nH package | at most -10 dB | -11.44 dB | ss_cold |
+| stress_tran, largest device voltage, -25 dBm tone | at most 1.98 V | 1.36 V | ff_cold |
+| stress_full, largest device voltage at +5 dBm out, both ranges | at most 1.98 V | 1.67 V | ff_cold |
+| stress_drive, output power of that run | at least 5 dBm | 6.12 dBm | ff_cold |
+| vca_excursion, vca moved by a range edge | at most 10 mV | 8.2 mV | tt |
+| vba_excursion, vba moved by a range edge | at most 10 mV | 4.8 mV | tt |
+| range_settle, vbb settled after a range edge | at most 200 ns | 102 ns | tt |
+| bias_current, bias block current | at most 1 mA | 0.937 mA | tt |
+| cas_current, cascode-bias current | at most 0.5 mA | 0.274 mA | tt |
+| vca_window, cascode gate voltage | 1.4 to 1.6 V | 1.456 to 1.496 V | every corner |
+| cs_vds, output CS devices' Vds | at least 0.4 V | 0.500 V | ss_cold |
+| core_cm_damping, damping ratio of the drains' common mode | at least 0.02 | 0.038 | ss_cold |
+| pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 1.9e-3 | ss_cold |
+| pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 4.6e-4 | ss_cold |
+| pkg_quiet_2n0, the same, 2 nH bonds | at most 0.5 | 1.2e-4 | ss_cold |
+| pkg_gain_hi, high-range gain on the 1 nH package | at least 7 dB | 11.04 dB | ss_hot |
+| pkg_s11_hi, S11, high range, 1 nH package | at most -10 dB | -11.41 dB | ss_cold |
 | pkg_s11_lo, S11, low range, 1 nH package | at most -10 dB | -13.46 dB | ss_hot |
-| pkg_k, least K, both ranges, 1 nH package | above 1 | 31.6 | ff_cold |
+| pkg_k, least K, both ranges, 1 nH package | above 1 | 28.1 | ff_cold |
 | pkg_mu, least mu, both ranges, 1 nH package (printed) | none | 1.047 | ss_hot |
-| rfgnd_cost, gain lost to a 1 nH bond on rfgnd (printed) | none | -0.17 to 0.98 dB | every corner |
+| rfgnd_cost, gain lost to a 1 nH bond on rfgnd (printed) | none | -0.17 to 1.07 dB | every corner |
 
-What is not built yet, and each row not met, is listed in `signoff/pending`; `make check`
-prints it. Open now: the model and its rows (p1db, model_gain, the stretch rows), the balun
-bench (il_seg, il_plain), the tuning fault's entry aimed at p1db, the datasheet, a bench
-of the drawn core's common-mode stability margin, and two misses at the crossings (below).
-The four planted faults that exist (range pin ignored, one tuning MIM at twice its area,
-the decoupling left out, one unit finger of side P wired to side N) each fail their row or
-check in run C.
+The model also prints the low-range gain (0.54 dB at ss_hot to 5.86 dB at ff_cold), the
+gain at 1.71 and 1.89 V, the pair imbalance at the balun from the output units' mismatch
+(3 sigma 0.055 to 0.070 dB and 0.06 to 0.10 degrees) and an output noise floor
+(estimated from .noise: -155.1 to -153.4 dBm/Hz at rfout, 21 % of it from the
+res_high_po resistors). The datasheet (doc/datasheet.md) shows the curves, and its
+section "Segmented against plain winding" compares the two windings.
+
+`make p1db`, outside CI, checks the model's P1dB against a transistor power sweep at each
+corner (page "Nitrel's P1dB: transistors against the model", doc/p1db.md): +2.95 dBm
+(transistors) against +2.44 dBm (model) at ss_hot, +2.85 against +3.12 dBm at ss_cold,
+and within 0.52 dB at every corner.
+
+What is not built, and each row not met, is listed in `signoff/pending`; `make check`
+prints it. Stretch row p1db_stretch (+5 dBm) is missed at every corner (+2.44 to +4.45
+dBm) and gates nothing. The five planted faults (range pin ignored; one tuning MIM at twice
+its area, aimed at gain_hi and at p1db; the decoupling left out; one unit finger of side P
+wired to side N) each fail their row or check in run D.
 
 Outside CI, `make crossings` runs each block's shortest bench at four further corners that
 the specification's ranges allow (slow and cold at 1.89 V; fast and hot at 1.71 V; ss_hot
 with R and C high; ff_cold with R and C low) and with iref arriving 1 us after the supply,
-and writes the page "Nitrel at the crossings" (doc/crossings.md). With the core extracted,
-s11_hi misses at ss, 85 C, 1.71 V with R and C high (-9.08 dB), and vca's window at the
-two fast crossings with poly low (1.145 and 1.148 V against 1.2 V); every other
-row run there is met. Both are in `signoff/pending`, with the attempts in doc/failures.md.
+and writes the page "Nitrel at the crossings" (doc/crossings.md). That page predates the
+common-mode damper, the raised cascode gate and the 23.5 um tuning MIMs, and was not
+remade. For this design, benches sp, bias, loop and corecm were run at the four crossings
+(`signoff sim crossings/nitrel_crossings.toml BENCH`); every row they print is met except
+s11_hi at ss, 85 C, 1.71 V with R and C high (-9.06 dB), which is in `signoff/pending`.
+Benches tran, idd and late_iref were not run there again.
 
 ## Package
 
@@ -126,17 +149,17 @@ Q of about 1. The other capacitors to ground are those of the bias lines (vca 14
 vbi, vba and vbb filters) on vssi. The substrate between the two ground domains is
 estimated at 20 ohm.
 
-In run C (the core extracted, the other blocks schematic, the four corners) the amplifier
+In run D (the core extracted, the other blocks schematic, the four corners) the amplifier
 stays quiet on this package. After a 5 mA kick into each ground pin, the envelope of
-rfout, vdd, vssi, vsso and vca 43 ns later is at most 1.3e-3 of its first value (0.5 nH,
+rfout, vdd, vssi, vsso and vca 43 ns later is at most 1.9e-3 of its first value (0.5 nH,
 ss_cold), against a bar of 0.5; an oscillation that holds reads about 1. With 1 nH bonds
-the high-range gain is 10.12 dB at ss_hot, 0.05 dB under the ideal supply's, S11 is at
-most -11.44 dB (high range, ss_cold) and -13.46 dB (low range, ss_hot), K is at least
-31.6 (ff_cold) and mu at least 1.047. rfgnd's own bond costs 0.14 dB at tt and 0.98 dB at
+the high-range gain is 11.04 dB at ss_hot, 0.06 dB under the ideal supply's, S11 is at
+most -11.41 dB (high range, ss_cold) and -13.46 dB (low range, ss_hot), K is at least
+28.1 (ff_cold) and mu at least 1.047. rfgnd's own bond costs 0.22 dB at tt and 1.07 dB at
 ss_hot, and gives up to 0.17 dB back at the cold corners. With the coupling at the top of
 its range (k = 0.5) the worst envelope ratio was 0.00092 at ff_cold on the schematic
 (`signoff sim signoff/nitrel.toml pkg --corner ff_cold --samples 0 --at kbond=0.5`, before
-the core was drawn); that case was not run again with the core extracted.
+the core was drawn); that case was not run again.
 
 You can run the package benches at one corner like this:
 
@@ -150,7 +173,7 @@ signoff sim signoff/nitrel.toml pkgtone --corner tt --samples 0 # gain lost to r
 
 `layout/nitrel_out.tcl` draws nitrel_out with the kit's Magic generators; `make layout`
 writes build/layout/nitrel_out.gds and the computed wiring resistances (build/layout/wires.txt).
-The core measures 206 x 116 um (doc/nitrel_out_layout.png, generated by
+The core measures 206 x 113 um (doc/nitrel_out_layout.png, generated by
 layout/plot_layout.py).
 
 ![nitrel_out layout](doc/nitrel_out_layout.png)
@@ -161,31 +184,31 @@ checkerboard mirrored about the vertical axis, and the odd columns are mirrored 
 drain sits beside the other side's cascode source. Segment A's 27 units a side are spread
 among B's 73, so each group's centroid lies within 0.06 column of the centre. Each row has
 its vss band, its outp and outn bands and a substrate tie, one metal-4 plane takes vss, and
-a guard ring ties the substrate. The anti-parallel tuning MIMs (24 um) sit above the array,
+a guard ring ties the substrate. The anti-parallel tuning MIMs (23.5 um) sit above the array,
 each the mirror of the other. The coupling MIMs (A 28 um, B four 23 um units) and the
 gate-bias resistors sit beside it. The script computes the wiring's series resistance from
 the drawn geometry: 0.039 and 0.036 ohm at each tuning MIM's top and bottom plate,
 0.039 ohm of source strap a side, and 0.32 and 0.31 ohm of drain strap (P, N).
 
-In run C, `signoff run signoff/nitrel_out.toml` ends SIGNOFF PASS: DRC (the kit's KLayout
+In run D, `signoff run signoff/nitrel_out.toml` ends SIGNOFF PASS: DRC (the kit's KLayout
 deck and Magic's full rules), netgen LVS and capacitance extraction pass, and the layout
 fault (one unit finger of side P wired to side N) fails lvs. High-range gain at 4.5 GHz:
 
 | Corner | Schematic as drawn | Extracted | With the wiring resistances (bench wires) |
 |---|---|---|---|
-| tt | 14.74 dB | 13.51 dB | 13.37 dB (-0.14 dB) |
-| ss_hot | 9.72 dB | 10.17 dB | 10.05 dB (-0.12 dB) |
-| ss_cold | 16.63 dB | 13.53 dB | 13.40 dB (-0.13 dB) |
-| ff_cold | 18.46 dB | 15.60 dB | 15.45 dB (-0.15 dB) |
+| tt | 15.09 dB | 14.02 dB | 13.89 dB (-0.14 dB) |
+| ss_hot | 10.65 dB | 11.10 dB | 10.98 dB (-0.12 dB) |
+| ss_cold | 17.05 dB | 14.07 dB | 13.94 dB (-0.13 dB) |
+| ff_cold | 18.89 dB | 16.16 dB | 16.01 dB (-0.15 dB) |
 
 The schematic column is from `signoff sim signoff/nitrel.toml sp --corner tt,ss_hot,ss_cold,ff_cold
 --samples 0 --schematic` on the same tree. The drawn core adds about 0.3 pF across the
 tank and about 0.15 to 0.2 pF on each output gate, which loads the input stage. The tuning
-MIMs were cut from 25 to 24 um to centre the extracted tank between the cap corners, so
-the schematic without the drawn capacitance now resonates above 4.5 GHz, most at ss_hot
-(MIMs low). The gate loading (about 1.3 dB) is not
-mended (Nitrel design failures, "Extraction detunes the output tank and loads the input
-stage").
+MIMs were cut from 25 to 23.5 um to place the extracted tank between the cap corners, so
+the schematic without the drawn capacitance resonates above 4.5 GHz, most at ss_hot
+(MIMs low). Extraction costs 1.07 dB at tt against the 0.5 dB of the budget; the gate
+loading, about 1.3 dB when it was measured on the first drawn core, is not mended (Nitrel
+design failures, "Extraction detunes the output tank and loads the input stage").
 
 ## Commands
 
@@ -238,6 +261,7 @@ make plots RUN="run D"  # the datasheet's plots and results table from a sign-of
 | measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick, damping of a resonance, Touchstone writing) |
 | model/ | the Python model of the amplifier, the balun's minimum insertion loss and the Z-parameter extraction of k and Q |
 | touchstone/ | the script of `make touchstone` |
+| p1db/ | the configuration and script of `make p1db` (outside CI) |
 | tests/ | pytest tests of the measurement code and of bench wires' netlist edit; `tests/cases` holds the networks they use, `tests/faults` the planted bugs |
 | crossings/ | the configuration of the crossing corners and the script that writes the crossings page |
 | signoff/ | the configurations (the amplifier, and the drawn core), the locked limits and the pending list |
@@ -253,8 +277,10 @@ The blocks follow the plan, with these changes, each found in simulation and rec
   The loop bench opens the servo there.
 - The vbi servo is a two-stage amplifier, so the input gates' start-up charge does not
   slew on a 40 uA tail.
-- vca is a cascode finger's Vgs on a fixed drop, with no term in vdd. The input pair uses
-  L = 0.18 um. Both keep supply_gain under 0.6 dB at ff_cold.
+- vca is the Vgs of a long nfet_01v8 (L = 1.5 um) times a ratio of two res_high_po
+  strings (6 to 9 units), not a replica stack: it has no term in vdd or in the poly
+  corner, and it holds the output CS devices at 0.50 to 0.58 V of Vds, which P1dB
+  needs. The input pair uses L = 0.18 um. Both keep supply_gain under 0.6 dB at ff_cold.
 - vbb has its own replica, shunted to ground in the low range, so a range edge does not
   disturb vba.
 - The balun's secondary returns through its own pin rfgnd, and the grounds are split
@@ -263,7 +289,8 @@ The blocks follow the plan, with these changes, each found in simulation and rec
 - The output replicas carry 155 uA, not 170 uA, and the PMOS mirror's diode is twice as
   large, so the supply current's mean + 3 sigma over mismatch stays under 48 mA.
 - The shunt feedback resistor is 166 ohm, not 185 ohm, for S11 at ss, 85 C with R and C
-  high, and the tuning MIMs are 24 um, not 25 um, for the drawn core's extra 0.3 pF.
+  high, and the tuning MIMs are 23.5 um, not 25 um, for the drawn core's extra 0.3 pF
+  and to share the tank's detuning between the cap corners.
 - A common-mode damper sits at the drains in the top: an 8 um MIM from each drain to one
   node, and res_high_po from there to vsso. The drains' common mode rings near 26 GHz
   with the balun halves' leakage inductance; the first drawn core oscillated there, and

@@ -11,6 +11,7 @@ these whole runs, all on 2026-12-25:
 | B1 | `signoff run signoff/nitrel.toml -j 2` | schematic, after the package fix (split grounds, nitrel_dec), before the supply-current change |
 | B2 | `signoff run signoff/nitrel.toml -j 2` | schematic, after the supply-current change, before the package fix |
 | C | `.ci/run` in a clean clone | nitrel_out drawn and extracted, the other blocks schematic |
+| D | `make check` | as C, with the common-mode damper, the model, the raised cascode gate and 23.5 um tuning MIMs |
 
 ## Input load 44 % high
 Cause: res_high_po has a head resistance of about 73 ohm at w = 5.73 um on top of its
@@ -443,7 +444,7 @@ p1db --corner ss_hot,ss_cold` (transistors) and `signoff sim signoff/nitrel.toml
 Fix: vca from the long-device Vgs multiplier at 6 to 9 units (1.46 to 1.50 V; it settles
 faster than a larger drop, as the multiplier stays off until vca is near its final value)
 and the tuning MIMs at 23.5 um. The CS devices sit at 0.50 to 0.58 V (row cs_vds, at
-least 0.4 V). Transistors +3.1 and +3.0 dBm at ss_hot and ss_cold (make p1db); model
+least 0.4 V). Transistors +2.95 and +2.85 dBm at ss_hot and ss_cold (bench p1db); model
 +2.44 dBm at ss_hot, its least (bench model, `signoff sim signoff/nitrel.toml model
 --corner tt,ss_hot,ss_cold,ff_cold`). Settled 192.0 ns at ff_cold (bench tran). Row
 vca_window moved from 1.2 to 1.4 V to 1.4 to 1.6 V: the old window held the CS devices

@@ -1,6 +1,6 @@
 # Nitrel's P1dB: transistors against the model
 
-Written by `make p1db` (p1db/run.py); do not edit by hand. Run of 2026-12-25 13:18 UTC on commit ea5b8f0, outside CI.
+Written by `make p1db` (p1db/run.py); do not edit by hand. Run of 2026-12-25 14:56 UTC on commit 80af5fd with uncommitted changes, outside CI.
 
 At each corner of the sign-off configuration, bench p1db (benches/p1db.py) drives the
 whole amplifier, high range, nitrel_out extracted, into 50 ohm from a 100 ohm
@@ -15,11 +15,11 @@ at least +2 dBm); its input pair's transfer comes from a tone stepped every 7 cy
 
 | Corner | Transistors, P1dB | Model, P1dB | Model minus transistors | Transistors, gain at -25 dBm | Model, gain |
 |---|---|---|---|---|---|
-| tt | +3.01 dBm | +2.75 dBm | -0.26 dB | 13.43 dB | 13.73 dB |
-| ss_hot | +0.66 dBm | +0.01 dBm | -0.65 dB | 10.19 dB | 10.29 dB |
-| ss_cold | +1.85 dBm | +2.03 dBm | +0.18 dB | 13.36 dB | 13.72 dB |
-| ff_cold | +3.75 dBm | +3.86 dBm | +0.11 dB | 15.43 dB | 15.84 dB |
+| tt | +4.19 dBm | +4.00 dBm | -0.18 dB | 13.95 dB | 14.26 dB |
+| ss_hot | +2.95 dBm | +2.44 dBm | -0.52 dB | 11.13 dB | 11.23 dB |
+| ss_cold | +2.85 dBm | +3.12 dBm | +0.27 dB | 13.91 dB | 14.28 dB |
+| ff_cold | +4.31 dBm | +4.45 dBm | +0.13 dB | 15.99 dB | 16.43 dB |
 
-Under +2 dBm (transistors or model) at: ss_hot, ss_cold.
+Both are at least +2 dBm at every corner.
 
-The four sweeps took 15 minutes of wall time (signoff sim runs the corners side by side on the cores it is given).
+The four sweeps took 16 minutes of wall time (signoff sim runs the corners side by side on the cores it is given).
