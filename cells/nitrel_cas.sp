@@ -40,7 +40,8 @@ xrb9 gb8 vss vss sky130_fd_pr__res_high_po w=0.69 l=10
 * near its final value, so all of icas charges the MIM: with 200 ohm here vca settled 70 ns
 * sooner, and vbb left its 1 % band only at 199.6 ns at ff_cold (bench tran). The input
 * drains' slow tail pulls vbb down through segment B's MIMs, and a vca still rising lifts
-* the vbb replica against it. 1 kohm keeps the old line's approach: vbb 194.9 ns there.
+* the vbb replica against it. 1 kohm keeps the old line's approach: vbb 194.9 ns there
+* with the ratio at 4 to 9, 192.0 ns at 6 to 9.
 xrfilt icas vca vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 xcdec vca vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84
 

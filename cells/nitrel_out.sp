@@ -48,7 +48,8 @@ xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 * Anti-parallel pair, so each drain sees one top and one bottom plate. 23.5 um, not the
 * 25 um of the estimate: the drawn core adds 0.3 pF across the tank and the top's damper
 * 0.06 pF. At 24 um the tank sat at 4.11 GHz at the cap-high corners and 4.55 GHz at
-* ss_hot, and P1dB at ss_cold fell under +2 dBm; 23.5 um shares the detuning between them.
+* ss_hot, and ss_cold had the least P1dB (+2.23 dBm on the transistors, +3.27 at ss_hot);
+* 23.5 um shares the detuning between them (+2.85 and +2.95 dBm).
 xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
