@@ -68,7 +68,10 @@ SIGNOFF PASS; `make check` took 50 min 42 s of wall time on 6 of the 8 cores.
 | loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.914 | ff_cold | transistors |
 | servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.814 | ff_cold | transistors |
 
-The configuration also holds rows of the project's own, all met in run D:
+The configuration also holds rows of the project's own, all met in run D. Row cs_vds had
+only its lower bound in run D; its upper bound (0.6 V, the plan's) was added after it and
+met at the four corners and the four crossings (`signoff sim ... bias`, 0.500 to 0.584 V),
+but CI has not run it.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -84,7 +87,7 @@ The configuration also holds rows of the project's own, all met in run D:
 | bias_current, bias block current | at most 1 mA | 0.937 mA | tt |
 | cas_current, cascode-bias current | at most 0.5 mA | 0.274 mA | tt |
 | vca_window, cascode gate voltage | 1.4 to 1.6 V | 1.456 to 1.496 V | every corner |
-| cs_vds, output CS devices' Vds | at least 0.4 V | 0.500 V | ss_cold |
+| cs_vds, output CS devices' Vds (upper bound added after run D) | 0.4 to 0.6 V | 0.500 to 0.584 V | every corner |
 | core_cm_damping, damping ratio of the drains' common mode | at least 0.02 | 0.038 | ss_cold |
 | pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 1.9e-3 | ss_cold |
 | pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 4.6e-4 | ss_cold |

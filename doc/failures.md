@@ -448,6 +448,7 @@ least 0.4 V). Transistors +2.95 and +2.85 dBm at ss_hot and ss_cold (bench p1db)
 +2.44 dBm at ss_hot, its least (bench model, `signoff sim signoff/nitrel.toml model
 --corner tt,ss_hot,ss_cold,ff_cold`). Settled 192.0 ns at ff_cold (bench tran). Row
 vca_window moved from 1.2 to 1.4 V to 1.4 to 1.6 V: the old window held the CS devices
-under the plan's Vds; the new row cs_vds holds the quantity itself. Every row of benches
+under the plan's Vds; the new row cs_vds holds the quantity itself, at 0.4 to 0.6 V (the
+upper bound added after run D keeps the cascode's headroom that the window's did). Every row of benches
 sp, loop, supply, bias, corecm and balun was met at the four corners, and of sp, bias,
 loop and corecm at the four crossings except s11_hi at x_ss_hot_rch (-9.06 dB, listed).
