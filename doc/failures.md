@@ -452,3 +452,45 @@ under the plan's Vds; the new row cs_vds holds the quantity itself, at 0.4 to 0.
 upper bound added after run D keeps the cascode's headroom that the window's did). Every row of benches
 sp, loop, supply, bias, corecm and balun was met at the four corners, and of sp, bias,
 loop and corecm at the four crossings except s11_hi at x_ss_hot_rch (-9.06 dB, listed).
+
+## The extraction counts each MIM's plates twice
+Cause: the kit's Magic technology file counts metal4 over metal3 (its extract section's
+default overlap, 84.03 aF/um^2, and side overlap, 70.52 aF/um) across every
+cap_mim_m3_1, because the MIM's plate layers sit outside the metal3-metal4 pair in its
+plane order (the file says they were put out of order on purpose). In silicon the top
+plate lies between them, and the device model already holds that field. A lone 23.5 um
+MIM drawn by the kit's generator as the layout script draws it and extracted with the
+sign-off command's settings gives the device (1119.99 fF by its model at tt) and
+49.031 fF between its plates: 47.902 fF of metal4 over metal3 under the top plate (44.878
+fF of area, 3.024 fF of fringe) and 1.128 fF of metal4 sidewall to the bottom plate's via
+strip, which is real and stays. With the MIM layers taken out the same metal gives the
+same 49.031 fF. 8 um: 6.234 fF = 5.862 + 0.372 fF; 28 um: 69.019 fF = 67.670 + 1.348 fF
+(`build/venv/bin/python -m pytest -s tests/test_mim_excess.py`). In the extracted core the
+two tuning MIMs put 95.80 fF of the 228.63 fF between outp and outn, and the coupling MIMs
+502.67 fF on the gate nets (67.67 of 69.47 fF on gp-gap, 183.66 of 195.70 fF on gp-gbp,
+the same on side N). The tuning MIMs were sized on the extracted figures, so the tank in
+silicon sits 1.6 to 2.0 % higher than the extracted runs say. Bench silicon
+(`signoff sim signoff/nitrel.toml silicon --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_rch
+--samples 0 -j 2`), corrected against uncorrected (_ext):
+
+| Corner | gain_hi | _ext | s11_hi | _ext | s11_lo | _ext | step | _ext | s22_hi | f_peak | _ext |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 14.16 | 14.02 | -12.06 | -12.02 | -14.27 | -14.22 | 10.44 | 10.43 | -14.13 | 4.488 | 4.409 |
+| ss_hot | 10.68 | 11.10 | -12.03 | -11.96 | -13.51 | -13.46 | 10.62 | 10.60 | -5.21 | 4.732 | 4.641 |
+| ss_cold | 14.64 | 14.07 | -11.41 | -11.41 | -13.64 | -13.63 | 10.48 | 10.49 | -11.84 | 4.260 | 4.193 |
+| ff_cold | 16.69 | 16.16 | -13.03 | -13.04 | -16.10 | -16.08 | 10.37 | 10.39 | -12.73 | 4.270 | 4.202 |
+| ss_hot_rch | 11.80 | 11.23 | -9.06 | -9.06 | -10.48 | -10.47 | 10.42 | 10.43 | -11.83 | 4.257 | 4.190 |
+
+Gains, S11 and step in dB, f_peak in GHz. The least gain falls from 11.10 to 10.68 dB at
+ss_hot, where the tank moves further above 4.5 GHz; s11_hi misses at ss_hot_rch with or
+without the correction (listed). The excess is the lone MIM's: in the core the tuning
+MIMs' top plates run into their straps on one side, and B's units share one metal-3
+sheet, where the same law counts about 5 fF a side more fringe that stays in (estimates,
+not extracted).
+Fix: sizes are judged on the corrected figures. The command and the kit's file are not
+edited; bench silicon stands in for silicon, and rows silicon_gain_hi, silicon_s11_hi,
+silicon_s11_lo and silicon_gain_step hold its figures to the specification's limits. Not
+yet done: the tuning MIMs are still 23.5 um. In scratch runs of the corrected netlist
+with xctp and xctn resized, 24.0 um put the peak at 4.410, 4.651, 4.185, 4.195 and
+4.183 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_rch), within 0.011 GHz of the
+uncorrected extraction at 23.5 um; 24.5 um put it 0.07 GHz lower.
