@@ -220,7 +220,7 @@ def main():
             print(f"silicon: {value:.3f} fF off {' - '.join(sorted(pair))}", file=sys.stderr)
         extracted = run(os.path.join(folder, "extracted"), lines, header)
         silicon = run(os.path.join(folder, "corrected"), corrected, header)
-    except (KeyError, OSError, SiliconError, TechError, MeasureError, WrdataError,
+    except (KeyError, OSError, ValueError, SiliconError, TechError, MeasureError, WrdataError,
             subprocess.TimeoutExpired) as error:
         print(f"ERROR: silicon: {error}", file=sys.stderr)
         return 1
