@@ -8,8 +8,9 @@ parasitic capacitors between its two plate nets, and takes the computed excess o
 (summed over the MIMs on one net pair, shared among that pair's capacitors in proportion),
 with a marked comment at each edit. The extracted MIMs must be the schematic's
 (cells/nitrel_out.sp), and a pair's parasitic must be at least its excess. It runs
-benches/silicon.sp on both netlists and prints the corrected figures, the excess removed,
-and the uncorrected extraction's figures under names ending _ext. Any failed run or
+benches/silicon.sp on both netlists, and the model bench (benches/model.py) on the
+corrected one for its P1dB, and prints the corrected figures, the excess removed, and the
+uncorrected extraction's figures under names ending _ext. Any failed run or
 measure, missing file or unmatched device exits non-zero.
 """
 
@@ -209,6 +210,34 @@ def run(folder, lines, header):
     return figures_of(folder)
 
 
+def model_figures(folder):
+    """Run the model bench (benches/model.py) on the corrected netlist written in folder;
+    return the figures it prints"""
+    model_folder = os.path.join(folder, "model")
+    os.makedirs(model_folder, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=model_folder,
+                       SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"))
+    print(f"silicon: running the model in {model_folder}", file=sys.stderr, flush=True)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=1200,
+                            env=environment)
+    with open(os.path.join(model_folder, "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise SiliconError(f"the model failed on the corrected netlist: {tail}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match is None:
+            raise SiliconError(f"the model printed a line that is not a figure: {line!r}")
+        figures[match.group(1)] = float(match.group(2))
+    if "p1db_dbm" not in figures:
+        raise SiliconError("the model printed no p1db_dbm")
+    print(f"silicon: model done in {model_folder}", file=sys.stderr, flush=True)
+    return figures
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -220,12 +249,14 @@ def main():
             print(f"silicon: {value:.3f} fF off {' - '.join(sorted(pair))}", file=sys.stderr)
         extracted = run(os.path.join(folder, "extracted"), lines, header)
         silicon = run(os.path.join(folder, "corrected"), corrected, header)
+        model = model_figures(os.path.join(folder, "corrected"))
     except (KeyError, OSError, ValueError, SiliconError, TechError, MeasureError, WrdataError,
             subprocess.TimeoutExpired) as error:
         print(f"ERROR: silicon: {error}", file=sys.stderr)
         return 1
     for name in ("gain_hi_db", "s11_hi_db", "s11_lo_db", "step_db", "s22_hi_db", "f_peak_ghz"):
         print(f"{name} = {silicon[name]:.6g}")
+    print(f"p1db_dbm = {model['p1db_dbm']:.6g}")
     print(f"excess_tank_ff = {removed.get(TANK, 0.0):.6g}")
     print(f"excess_gate_ff = {sum(v for p, v in removed.items() if p != TANK):.6g}")
     for name in ("gain_hi_db", "step_db", "s11_hi_db", "s11_lo_db", "f_peak_ghz"):

@@ -1,14 +1,14 @@
 * Nitrel bias lines
 
 * six copies of the input pair's load in series
-* 1.2 kohm; eight of these make the 48x copy (9.6 kohm) that tracks the load's spread
+* 960 ohm; ten of these make the 60x copy (9.6 kohm) that tracks the load's spread
 .subckt nitrel_bias_load6 top bottom vss
-xr1 top t1 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xr2 t1 t2 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xr3 t2 t3 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xr4 t3 t4 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xr5 t4 t5 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xr6 t5 bottom vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xr1 top t1 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xr2 t1 t2 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xr3 t2 t3 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xr4 t3 t4 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xr5 t4 t5 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
+xr6 t5 bottom vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 .ends nitrel_bias_load6
 
 .subckt nitrel_bias vdd vss iref rng vca vbi vba vbb icas so sg
@@ -49,25 +49,29 @@ xsr1 vdd sr1 vss nitrel_bias_load6
 xsr2 sr1 sr2 vss nitrel_bias_load6
 xsr3 sr2 sr3 vss nitrel_bias_load6
 xsr4 sr3 sr4 vss nitrel_bias_load6
-xsr5 sr4 tapref vss nitrel_bias_load6
-xsr6 tapref sr6 vss nitrel_bias_load6
-xsr7 sr6 sr7 vss nitrel_bias_load6
-xsr8 sr7 rstr vss nitrel_bias_load6
+xsr5 sr4 sr5 vss nitrel_bias_load6
+xsr6 sr5 tapref vss nitrel_bias_load6
+xsr7 tapref sr7 vss nitrel_bias_load6
+xsr8 sr7 sr8 vss nitrel_bias_load6
+xsr9 sr8 sr9 vss nitrel_bias_load6
+xsr10 sr9 rstr vss nitrel_bias_load6
 
 * vbi replica: one input finger (4.8 um, L = 0.18 um) under the same 9.6 kohm copy
-* Its Vds is vdd - I x 9.6 kohm, as the pair's drain is vdd - I x 200 ohm
+* Its Vds is vdd - I x 9.6 kohm, as the pair's drain is vdd - 60 I x 160 ohm
 xsp1 vdd sp1 vss nitrel_bias_load6
 xsp2 sp1 sp2 vss nitrel_bias_load6
 xsp3 sp2 sp3 vss nitrel_bias_load6
 xsp4 sp3 sp4 vss nitrel_bias_load6
-xsp5 sp4 taprep vss nitrel_bias_load6
-xsp6 taprep sp6 vss nitrel_bias_load6
-xsp7 sp6 sp7 vss nitrel_bias_load6
-xsp8 sp7 rrep vss nitrel_bias_load6
+xsp5 sp4 sp5 vss nitrel_bias_load6
+xsp6 sp5 taprep vss nitrel_bias_load6
+xsp7 taprep sp7 vss nitrel_bias_load6
+xsp8 sp7 sp8 vss nitrel_bias_load6
+xsp9 sp8 sp9 vss nitrel_bias_load6
+xsp10 sp9 rrep vss nitrel_bias_load6
 xmrep rrep sg vss vss sky130_fd_pr__nfet_01v8 l=0.18 w=4.8 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * servo amplifier, first stage
-* Compares the strings at 6 kohm below vdd, not at the drains: the drains sit too low
+* Compares the strings at 5.8 kohm below vdd, not at the drains: the drains sit too low
 * for an NMOS pair at ss_cold, and equal taps mean equal currents all the same.
 * The replica's tap drives the output side: with the inverting second stage and the
 * inverting replica the loop is negative.

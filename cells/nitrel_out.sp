@@ -45,12 +45,13 @@ xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
 
 * drain tuning capacitors
-* Anti-parallel pair, so each drain sees one top and one bottom plate. 23.5 um, not the
-* 25 um of the estimate: the drawn core adds 0.3 pF across the tank and the top's damper
-* 0.06 pF. At 24 um the tank sat at 4.11 GHz at the cap-high corners and 4.55 GHz at
-* ss_hot, and ss_cold had the least P1dB (+2.23 dBm on the transistors, +3.27 at ss_hot);
-* 23.5 um shares the detuning between them (+2.85 and +2.95 dBm).
-xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+* Anti-parallel pair, so each drain sees one top and one bottom plate. Sized for silicon:
+* the kit's extraction adds 47 fF between each MIM's plates that the top plate shields in
+* silicon (bench silicon takes it out). 23.3 um puts the corrected tank's peak at 4.52 GHz
+* at tt and keeps P1dB at least +2.78 dBm in silicon and +2.57 dBm on the extraction as
+* the sign-off command gives it, both at the slow hot corners (bench silicon, bench model).
+* 23.5 um, sized on the extraction with the excess, left +2.29 dBm there.
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 .ends nitrel_out
