@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check crossings p1db venv clean layout layout-png touchstone plots
+.PHONY: all sim test check crossings p1db pkgtone venv clean layout layout-png touchstone plots
 
 all: check
 
@@ -21,11 +21,20 @@ $(VENV)/.installed: requirements.txt
 
 venv: $(VENV)/.installed
 
-# Whole amplifier at the typical corner: S-parameters, tone, supply current
-sim: venv
-	signoff sim signoff/nitrel.toml sp --corner tt
-	signoff sim signoff/nitrel.toml tran --corner tt
-	signoff sim signoff/nitrel.toml idd --corner tt
+# Whole amplifier at the typical corner, nominal (no mismatch samples): S-parameters, the
+# tone transient, supply current; each bench's table at the end
+SIM_BENCHES := sp tran idd
+sim: venv layout
+	@for bench in $(SIM_BENCHES); do \
+		echo "== sim: bench $$bench at tt, starting"; \
+		start=$$(date +%s); \
+		signoff sim signoff/nitrel.toml $$bench --corner tt --samples 0 || exit 1; \
+		echo "== sim: bench $$bench at tt, done in $$(( $$(date +%s) - start )) s"; \
+	done; \
+	for bench in $(SIM_BENCHES); do \
+		echo; echo "== sim: table of bench $$bench (build/signoff/nitrel.sim.$$bench/spec/table.md)"; \
+		cat build/signoff/nitrel.sim.$$bench/spec/table.md || exit 1; \
+	done
 
 # Drawn output core: GDS and the wiring resistances for bench wires, in build/layout/
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -76,6 +85,18 @@ plots: venv
 # the core extracted; writes build/p1db/CORNER.json and doc/p1db.md. Not part of check.
 p1db: venv layout
 	python3 p1db/run.py
+
+# Outside CI: the tone gain lost to a 1 nH bond on rfgnd, at the five corners of the
+# sign-off configuration; writes doc/pkgtone.md (a printed figure, no limit)
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_rch
+pkgtone: venv layout
+	@echo "== pkgtone: bench pkgtone at $(CORNERS), starting"
+	signoff sim package/nitrel_pkgtone.toml pkgtone --corner $(CORNERS) --samples 0
+	@echo "== pkgtone: done"
+	@{ echo "# Nitrel: gain lost to rfgnd's bond"; echo; \
+	   echo "Written by \`make pkgtone\` (package/nitrel_pkgtone.toml) on $$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells layout benches || echo ' with uncommitted changes'); outside CI. The figure is printed only."; \
+	   echo; cat build/signoff/nitrel_pkgtone.sim.pkgtone/spec/table.md; } > doc/pkgtone.md
+	@echo "== pkgtone: wrote doc/pkgtone.md"
 
 clean:
 	rm -rf build

@@ -46,9 +46,8 @@ set wr_vecnames
 set numdgt = 15
 save v(rfout) v(vdd) v(vssi) v(vsso) v(xdut.xcore.vca)
 
-* high range, 0.5 nH bonds
+* high range, at the bond of this run (rows set lbond)
 alterparam rngv = 1
-alterparam lbond = 0.5n
 reset
 tran 10p 260n 0 10p uic
 let rfout = v(rfout)
@@ -56,35 +55,10 @@ let vdd = v(vdd)
 let vssi = v(vssi)
 let vsso = v(vsso)
 let vca = v(xdut.xcore.vca)
-wrdata pkg_hi_0n5.dat rfout vdd vssi vsso vca
+wrdata pkg_hi.dat rfout vdd vssi vsso vca
 
-* high range, 1 nH bonds
-alterparam rngv = 1
-alterparam lbond = 1n
-reset
-tran 10p 260n 0 10p uic
-let rfout = v(rfout)
-let vdd = v(vdd)
-let vssi = v(vssi)
-let vsso = v(vsso)
-let vca = v(xdut.xcore.vca)
-wrdata pkg_hi_1n0.dat rfout vdd vssi vsso vca
-
-* high range, 2 nH bonds
-alterparam rngv = 1
-alterparam lbond = 2n
-reset
-tran 10p 260n 0 10p uic
-let rfout = v(rfout)
-let vdd = v(vdd)
-let vssi = v(vssi)
-let vsso = v(vsso)
-let vca = v(xdut.xcore.vca)
-wrdata pkg_hi_2n0.dat rfout vdd vssi vsso vca
-
-* low range, 0.5 nH bonds
+* low range
 alterparam rngv = 0
-alterparam lbond = 0.5n
 reset
 tran 10p 260n 0 10p uic
 let rfout = v(rfout)
@@ -92,30 +66,6 @@ let vdd = v(vdd)
 let vssi = v(vssi)
 let vsso = v(vsso)
 let vca = v(xdut.xcore.vca)
-wrdata pkg_lo_0n5.dat rfout vdd vssi vsso vca
-
-* low range, 1 nH bonds
-alterparam rngv = 0
-alterparam lbond = 1n
-reset
-tran 10p 260n 0 10p uic
-let rfout = v(rfout)
-let vdd = v(vdd)
-let vssi = v(vssi)
-let vsso = v(vsso)
-let vca = v(xdut.xcore.vca)
-wrdata pkg_lo_1n0.dat rfout vdd vssi vsso vca
-
-* low range, 2 nH bonds
-alterparam rngv = 0
-alterparam lbond = 2n
-reset
-tran 10p 260n 0 10p uic
-let rfout = v(rfout)
-let vdd = v(vdd)
-let vssi = v(vssi)
-let vsso = v(vsso)
-let vca = v(xdut.xcore.vca)
-wrdata pkg_lo_2n0.dat rfout vdd vssi vsso vca
+wrdata pkg_lo.dat rfout vdd vssi vsso vca
 .endc
 .end

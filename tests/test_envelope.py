@@ -122,14 +122,14 @@ def test_pkg_case_takes_the_worst_node(tmp_path):
     time = uneven_time(t_end=262 * NS)
     quiet = ringing(time - 200 * NS, 5 * NS, trend=False) * (time > 200 * NS)
     held = 1e-3 * np.sin(2 * math.pi * F_MODE * time)
-    for order, name in ((("vdd", "vssi"), "pkg_hi_1n0.dat"), (("vssi", "vdd"), "pkg_lo_1n0.dat")):
+    for order, name in ((("vdd", "vssi"), "pkg_hi.dat"), (("vssi", "vdd"), "pkg_lo.dat")):
         columns = {order[0]: quiet, order[1]: held}
         lines = ["time " + " ".join(columns)]
         lines += [" ".join(f"{x:.15e}" for x in row)
                   for row in zip(time, *columns.values())]
         (tmp_path / name).write_text("\n".join(lines) + "\n")
     for label in ("hi", "lo"):
-        ratio, loudest = post_pkg.case_figures(tmp_path, label, "1n0", ["vdd", "vssi"])
+        ratio, loudest = post_pkg.case_figures(tmp_path, label, ["vdd", "vssi"])
         assert ratio == pytest.approx(1.0, rel=0.01)
         assert loudest == pytest.approx(1e-3 / math.sqrt(2), rel=0.01)
 
@@ -171,24 +171,24 @@ def test_bad_waveforms_refused():
 
 def test_missing_case_file_fails(tmp_path):
     with pytest.raises(WrdataError):
-        post_pkg.pkg_figures(tmp_path, ["1n0"], ["vdd"])
+        post_pkg.pkg_figures(tmp_path, ["vdd"])
 
 
 def test_missing_node_fails(spice):
     """A case file without a node that the bench must judge fails."""
     folder = spice("ring_tank.cir", ["ring_tank.dat"])
-    os.replace(folder / "ring_tank.dat", folder / "pkg_hi_1n0.dat")
+    os.replace(folder / "ring_tank.dat", folder / "pkg_hi.dat")
     try:
         with pytest.raises(WrdataError):
-            post_pkg.case_figures(folder, "hi", "1n0", ["decay", "vsso"])
+            post_pkg.case_figures(folder, "hi", ["decay", "vsso"])
     finally:
-        os.replace(folder / "pkg_hi_1n0.dat", folder / "ring_tank.dat")
+        os.replace(folder / "pkg_hi.dat", folder / "ring_tank.dat")
 
 
 @pytest.mark.parametrize("name", ["tone_cut_last_number.dat", "tone_not_increasing.dat",
                                   "tone_no_header.dat", "empty.dat"])
 def test_garbled_case_file_fails(tmp_path, name):
     from conftest import CASES
-    (tmp_path / "pkg_hi_1n0.dat").write_bytes((CASES / name).read_bytes())
+    (tmp_path / "pkg_hi.dat").write_bytes((CASES / name).read_bytes())
     with pytest.raises(WrdataError):
-        post_pkg.case_figures(tmp_path, "hi", "1n0", ["vout"])
+        post_pkg.case_figures(tmp_path, "hi", ["vout"])
