@@ -3,6 +3,7 @@
 .include ../cells/nitrel.sp
 .include ../balun/balun_seg.sp
 
+.options klu
 .param vdd = 1.8
 * -25 dBm available: V^2 / (8 x 100 ohm) with V the differential EMF amplitude
 .param vemf = {sqrt(8 * 100 * 1e-3 * 10 ** (-25 / 10))}
@@ -39,7 +40,11 @@ save v(rfout) v(ep) v(en) i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xco
 + v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xout.xap) v(xdut.xcore.xout.xan)
 + v(xdut.xcore.xout.xbp) v(xdut.xcore.xout.xbn) v(xdut.xcore.xout.gap) v(xdut.xcore.xout.gan)
 + v(xdut.xcore.xout.gbp) v(xdut.xcore.xout.gbn)
-tran 1p 732n 0 2p uic
+* Steps of at most 5 ps (45 a cycle; the trapezoidal rule's amplitude error at 4.5 GHz is
+* (2 pi f0 h)^2 / 12, 0.014 dB). Against 2 ps at tt: gains 0.010 to 0.013 dB lower, edge
+* settling within 0.12 ns, excursions within 0.05 mV; 352 s in place of 1470 s. KLU gives
+* the same figures sooner (no .noise in this deck: KLU breaks .noise).
+tran 1p 732n 0 5p uic
 
 * tone, source and supply current
 let vout = v(rfout)

@@ -3,6 +3,7 @@
 .include ../cells/nitrel.sp
 .include ../balun/balun_seg.sp
 
+.options klu
 .param vdd = 1.8
 * -6 dBm available: at least +5 dBm out in the high range at the most-gain corner, with the
 * core extracted (-10 dBm gave +3.8 dBm there, -8 dBm +4.9 dBm)
@@ -40,7 +41,11 @@ save v(rfout) v(ep) v(en) i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xco
 + v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xout.xap) v(xdut.xcore.xout.xan)
 + v(xdut.xcore.xout.xbp) v(xdut.xcore.xout.xbn) v(xdut.xcore.xout.gap) v(xdut.xcore.xout.gan)
 + v(xdut.xcore.xout.gbp) v(xdut.xcore.xout.gbn)
-tran 1p 502n 0 2p uic
+* Steps of at most 5 ps (45 a cycle; the trapezoidal rule's amplitude error at 4.5 GHz is
+* (2 pi f0 h)^2 / 12, 0.014 dB). Against 2 ps at ff_cold: stress 3.5 mV lower (of 1.71 V),
+* output power 0.045 dB lower; 244 s in place of 1326 s. KLU gives the same figures sooner
+* (no .noise in this deck: KLU breaks .noise).
+tran 1p 502n 0 5p uic
 
 * tone, source and supply current
 let vout = v(rfout)

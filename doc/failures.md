@@ -489,8 +489,8 @@ sheet, where the same law counts about 5 fF a side more fringe that stays in (es
 not extracted).
 Fix: sizes are judged on the corrected figures. The command and the kit's file are not
 edited; bench silicon stands in for silicon, and rows silicon_gain_hi, silicon_s11_hi,
-silicon_s11_lo and silicon_gain_step hold its figures to the specification's limits. Not
-yet done: the tuning MIMs are still 23.5 um. In scratch runs of the corrected netlist
-with xctp and xctn resized, 24.0 um put the peak at 4.410, 4.651, 4.185, 4.195 and
-4.183 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_rch), within 0.011 GHz of the
-uncorrected extraction at 23.5 um; 24.5 um put it 0.07 GHz lower.
+silicon_s11_lo and silicon_gain_step hold its figures to the specification's limits, and
+the tuning MIMs were then resized on the corrected netlist (next note). In scratch runs of
+the corrected netlist with xctp and xctn resized, 24.0 um put the peak at 4.410, 4.651,
+4.185, 4.195 and 4.183 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_rch), within 0.011 GHz of
+the uncorrected extraction at 23.5 um; 24.5 um put it 0.07 GHz lower.
