@@ -275,19 +275,24 @@ def test_at_frequency_matrix(spice):
 def test_missing_column_raises():
     """S_2_1 lost its imaginary column in header and rows: read as real, refused here."""
     table = read_wrdata(CASES / "sp_missing_column.dat")
-    with pytest.raises(MeasureError, match="S_2_1"):
+    with pytest.raises(MeasureError, match="'S_2_1' has one column"):
         s_from_columns(table)
 
 
 def test_missing_vector_raises():
     table = read_wrdata(CASES / "sp_missing_vector.dat")
-    with pytest.raises(MeasureError, match="S_2_3"):
+    with pytest.raises(MeasureError, match="'S_2_3' is not in the file"):
         s_from_columns(table)
 
 
-@pytest.mark.parametrize("name", ["sp_text_field.dat", "sp_short_row.dat", "sp_nan_field.dat"])
-def test_garbled_sp_table_raises(name):
-    with pytest.raises(WrdataError):
+@pytest.mark.parametrize("name, message", [
+    ("sp_text_field.dat", r"sp_text_field\.dat:3: field 6 \('S_3_1'\) is not a number: 'overflow'"),
+    ("sp_short_row.dat", r"sp_short_row\.dat:3: 18 fields, the header has 19"),
+    ("sp_nan_field.dat", r"sp_nan_field\.dat:2: field 4 \('S_2_1'\) is 'nan' \(not finite\)"),
+])
+def test_garbled_sp_table_raises(name, message):
+    assert (CASES / name).is_file()
+    with pytest.raises(WrdataError, match=message):
         s_from_columns(read_wrdata(CASES / name))
 
 

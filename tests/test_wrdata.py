@@ -59,6 +59,7 @@ def test_absent_vector_raises(spice):
     ("tone_repeated_name.dat", "appears twice"),
 ])
 def test_garbled_table_raises(name, message):
+    assert (CASES / name).is_file()
     with pytest.raises(WrdataError, match=message):
         read_wrdata(CASES / name)
 
@@ -77,11 +78,15 @@ def test_directory_raises(tmp_path):
 
 def test_cut_last_number_raises():
     """A table cut mid-number (no final newline) must not give a number."""
-    with pytest.raises(WrdataError):
-        read_wrdata(CASES / "tone_cut_last_number.dat")
+    path = CASES / "tone_cut_last_number.dat"
+    assert path.is_file()
+    with pytest.raises(WrdataError, match=r"tone_cut_last_number\.dat: the file does not end with a newline"):
+        read_wrdata(path)
 
 
 def test_underscore_field_raises():
     """A field with an underscore is not a number that ngspice writes."""
-    with pytest.raises(WrdataError):
-        read_wrdata(CASES / "tone_underscore_number.dat")
+    path = CASES / "tone_underscore_number.dat"
+    assert path.is_file()
+    with pytest.raises(WrdataError, match=r"tone_underscore_number\.dat:4: field 2 \('vout'\) is not a number: '1_5'"):
+        read_wrdata(path)
