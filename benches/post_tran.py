@@ -74,6 +74,10 @@ def settle_figures(folder, bench, first_window):
             vbb_trace = data.get("vbb")
             keep = (t >= edge * NS) & (t <= final * NS)
             above = np.nonzero(np.abs(vbb_trace[keep]) > 0.01)[0]
+            if above.size and above[-1] == np.count_nonzero(keep) - 1:
+                # still above at the window's end: the window's length is no settling time
+                raise MeasureError(f"vbb: still above 10 mV at {final:g} ns, {final - edge:g} ns after "
+                                   f"the edge at {edge:g} ns: not settled in the window")
             values[f"settle_vbb_{label}_ns"] = (t[keep][above[-1]] - edge * NS) / NS if above.size else 0.0
         for line in ("vca", "vba", "vbi"):
             reference = value_at(t, data.get(line), edge * NS - 1 * NS, what=line)

@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 from measure.rf import MeasureError
-from measure.wrdata import WrdataError
+from measure.wrdata import WrdataError, read_wrdata
 from wrtable import (F0, NS, VEMF, figures_of, fine_grid, garble, load_amplitude, run_post, tone,
                      write_ac, write_table)
 
@@ -361,3 +361,16 @@ def test_idd_missing_table_fails(tmp_path, capsys, monkeypatch):
     out = capsys.readouterr().out.splitlines()
     assert len(out) == 1 and out[0].startswith("ERROR: post_tran idd: ")
     assert out[0].endswith("idd.dat: file not found")
+
+
+def test_vbb_not_low_in_low_range_fails(tmp_path):
+    # hold vbb at 50 mV
+    modes_folder(tmp_path)
+    data = read_wrdata(tmp_path / "lines.dat", LINES)
+    lines = {line: data.get(line) for line in LINES}
+    low = (data.scale > 300 * NS) & (data.scale < 510 * NS)
+    lines["vbb"] = np.where(low, 0.05, lines["vbb"])
+    write_table(tmp_path / "lines.dat", "time", data.scale, lines)
+    with pytest.raises(MeasureError, match="vbb: still above 10 mV at 470 ns, 190 ns after the edge at 280 ns"):
+        post_tran.settle_figures(tmp_path, "modes", 250)
+
