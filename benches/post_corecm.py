@@ -6,6 +6,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from measure.report import report
+from measure.rf import MeasureError
 from measure.resonance import least_damping
 from measure.wrdata import read_wrdata
 
@@ -17,7 +18,12 @@ DM_BAND = (2e9, 8e9)
 def drain_admittance(folder, mode, label):
     """Admittance at the drains: common mode (1 A into each, both in parallel) or
     differential (1 A in at outp and out at outn)"""
-    data = read_wrdata(os.path.join(folder, f"drain_{mode}_{label}.dat"), ["vp", "vn"])
+    name = f"drain_{mode}_{label}.dat"
+    data = read_wrdata(os.path.join(folder, name), ["vp", "vn"])
+    for vector in ("vp", "vn"):
+        # a column lost from header and rows reads as a real vector; the sum stays complex
+        if not data.is_complex(vector):
+            raise MeasureError(f"{name}: {vector!r} has one column; an AC vector has two (real, imaginary)")
     vp, vn = data.get("vp"), data.get("vn")
     if mode == "cm":
         return data.scale, 2.0 / ((vp + vn) / 2.0)

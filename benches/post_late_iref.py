@@ -63,6 +63,9 @@ def figures(folder):
     ac = read_wrdata(os.path.join(folder, "ac.dat"), ["vout", "vemf"])
     if ac.scale.size != 1 or abs(ac.scale[0] - F0) > 1e-6 * F0:
         raise MeasureError(f"ac.dat: expected one point at {F0:.6g} Hz")
+    for name in ("vout", "vemf"):
+        if not ac.is_complex(name):
+            raise MeasureError(f"ac.dat: {name!r} has one column; an AC vector has two (real, imaginary)")
     gain_ac = load_power_dbm(ac.get("vout")[0]) - available_power_dbm(ac.get("vemf")[0])
     values["gain_ac_db"] = gain_ac
     values["dgain_ac_db"] = abs(values["gain_hi_db"] - gain_ac)

@@ -131,6 +131,9 @@ def ac_figures(folder, gain_tran_db):
     data = read_wrdata(os.path.join(folder, "ac.dat"), ["vout", "vemf"])
     if data.scale.size != 1 or abs(data.scale[0] - F0) > 1e-6 * F0:
         raise MeasureError(f"ac.dat: expected one point at {F0:.6g} Hz")
+    for name in ("vout", "vemf"):
+        if not data.is_complex(name):
+            raise MeasureError(f"ac.dat: {name!r} has one column; an AC vector has two (real, imaginary)")
     gain = load_power_dbm(data.get("vout")[0]) - available_power_dbm(data.get("vemf")[0])
     return {"gain_ac_db": gain, "dgain_ac_db": abs(gain_tran_db - gain)}
 

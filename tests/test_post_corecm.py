@@ -129,3 +129,12 @@ def test_garbled_file_fails(tmp_path, name, how, vector):
     print(f"{name} {how}: expecting {message}")
     with pytest.raises(WrdataError, match=message):
         post_corecm.corecm_figures(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["drain_cm_hi.dat", "drain_dm_lo.dat"])
+def test_drain_vector_read_as_real_fails(tmp_path, name):
+    # drop vn's imaginary column
+    write_drains(tmp_path, "hi least")
+    garble(tmp_path / name, "drop", "vn")
+    with pytest.raises(MeasureError, match=rf"{name.replace('.', '[.]')}: 'vn' has one column; an AC vector has two"):
+        post_corecm.corecm_figures(tmp_path)

@@ -180,3 +180,11 @@ def test_sparse_wait_fails(tmp_path):
     write_table(tmp_path / "tone.dat", "time", time, {"vout": 0 * time, "vemf": 0 * time, "idd": 0 * time + 0.04})
     with pytest.raises(MeasureError, match="idd: fewer than two points from 20 to 1020 ns"):
         post_late_iref.figures(tmp_path)
+
+
+def test_ac_vector_read_as_real_fails(tmp_path):
+    # drop vemf's imaginary column
+    late_folder(tmp_path)
+    garble(tmp_path / "ac.dat", "drop", "vemf")
+    with pytest.raises(MeasureError, match=r"ac\.dat: 'vemf' has one column; an AC vector has two"):
+        post_late_iref.figures(tmp_path)

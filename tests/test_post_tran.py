@@ -374,3 +374,11 @@ def test_vbb_not_low_in_low_range_fails(tmp_path):
     with pytest.raises(MeasureError, match="vbb: still above 10 mV at 470 ns, 190 ns after the edge at 280 ns"):
         post_tran.settle_figures(tmp_path, "modes", 250)
 
+
+
+def test_ac_vector_read_as_real_fails(tmp_path):
+    # drop vout's imaginary column
+    write_ac(tmp_path, 11.0)
+    garble(tmp_path / "ac.dat", "drop", "vout")
+    with pytest.raises(MeasureError, match=r"ac\.dat: 'vout' has one column; an AC vector has two"):
+        post_tran.ac_figures(tmp_path, 11.0)
