@@ -23,13 +23,13 @@ FREQ = 1e9 * 10 ** (np.arange(401) / 200)
 G = 1e-3
 # (f0 Hz, zeta) of each file's parallel resonances
 CASES = {
-    "hi least": {
+    "hi_least": {
         "cm_hi": [(3.4e9, 0.005), (26.3e9, 0.038), (60.1e9, 0.050), (90.2e9, 0.001)],
         "cm_lo": [(4.2e9, 0.003), (26.0e9, 0.045), (61.0e9, 0.041)],
         "dm_hi": [(1.5e9, 0.005), (4.5e9, 0.10), (26.5e9, 0.010)],
         "dm_lo": [(4.4e9, 0.12), (9.0e9, 0.02), (30.0e9, 0.020)],
     },
-    "lo least": {
+    "lo_least": {
         "cm_hi": [(26.3e9, 0.052), (60.1e9, 0.047)],
         "cm_lo": [(4.2e9, 0.003), (26.0e9, 0.031), (61.0e9, 0.041), (85.0e9, 0.002)],
         "dm_hi": [(4.5e9, 0.09), (7.0e9, 0.15)],
@@ -87,7 +87,7 @@ def test_damping_of_each_mode_and_range(tmp_path, case):
 
 def test_main_prints_figures(tmp_path):
     # run script as signoff
-    status, lines = run_post(write_drains(tmp_path, "hi least"), "post_corecm.py")
+    status, lines = run_post(write_drains(tmp_path, "hi_least"), "post_corecm.py")
     values = figures_of(lines)
     print("\n".join(lines))
     assert status == 0 and len(values) == 9
@@ -97,7 +97,7 @@ def test_main_prints_figures(tmp_path):
 
 def test_main_missing_file_fails(tmp_path, capsys, monkeypatch):
     # remove drain_dm_lo.dat
-    (write_drains(tmp_path, "hi least") / "drain_dm_lo.dat").unlink()
+    (write_drains(tmp_path, "hi_least") / "drain_dm_lo.dat").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post_corecm.main() == 1
     out = capsys.readouterr().out.splitlines()
@@ -108,7 +108,7 @@ def test_main_missing_file_fails(tmp_path, capsys, monkeypatch):
 
 def test_no_resonance_in_band_fails(tmp_path):
     # refuse empty band
-    write_drains(tmp_path, "hi least")
+    write_drains(tmp_path, "hi_least")
     y = admittance([(3.0e9, 0.01), (90e9, 0.01)])
     write_table(tmp_path / "drain_cm_lo.dat", "frequency", FREQ, {"vp": 2 / y, "vn": 2 / y})
     with pytest.raises(MeasureError, match="no parallel resonance between 5e[+]09 and 8e[+]10 Hz"):
@@ -123,7 +123,7 @@ def test_no_resonance_in_band_fails(tmp_path):
 ])
 def test_garbled_file_fails(tmp_path, name, how, vector):
     # garble one file
-    write_drains(tmp_path, "hi least")
+    write_drains(tmp_path, "hi_least")
     message = garble(tmp_path / name, how, vector)
     assert (tmp_path / name).is_file()
     print(f"{name} {how}: expecting {message}")
@@ -134,7 +134,7 @@ def test_garbled_file_fails(tmp_path, name, how, vector):
 @pytest.mark.parametrize("name", ["drain_cm_hi.dat", "drain_dm_lo.dat"])
 def test_drain_vector_read_as_real_fails(tmp_path, name):
     # drop vn's imaginary column
-    write_drains(tmp_path, "hi least")
+    write_drains(tmp_path, "hi_least")
     garble(tmp_path / name, "drop", "vn")
     with pytest.raises(MeasureError, match=rf"{name.replace('.', '[.]')}: 'vn' has one column; an AC vector has two"):
         post_corecm.corecm_figures(tmp_path)

@@ -23,13 +23,13 @@ END = 1332
 LINES = ("vbi", "vba", "vbb", "vca")
 # line: (op, e, d, T ns, level while waiting, peak while waiting, time of the peak ns)
 CASES = {
-    "vca last": {"vbi": (0.80, 0.0, 0.10, 100, 0.05, 0.25, 500), "vba": (0.70, 0.003, 0.05, 150, 0.04, 0.12, 300),
+    "vca_last": {"vbi": (0.80, 0.0, 0.10, 100, 0.05, 0.25, 500), "vba": (0.70, 0.003, 0.05, 150, 0.04, 0.12, 300),
                  "vbb": (0.60, 0.0, -0.20, 60, 0.02, 0.30, 900), "vca": (1.45, 0.0, 0.30, 200, 0.9, 1.10, 700)},
-    "vbi first": {"vbi": (0.80, 0.0, 0.10, 215, 0.05, 0.25, 500), "vba": (0.70, 0.003, 0.05, 150, 0.04, 0.12, 300),
+    "vbi_first": {"vbi": (0.80, 0.0, 0.10, 215, 0.05, 0.25, 500), "vba": (0.70, 0.003, 0.05, 150, 0.04, 0.12, 300),
                   "vbb": (0.60, 0.0, -0.20, 60, 0.02, 0.30, 900), "vca": (1.45, 0.0, 0.30, 100, 0.9, 1.10, 700)},
 }
 # dips of (dp, dn) while waiting: (V, ns) each
-DIPS = {"dn lower": ((1.20, 300), (1.10, 700)), "dp lower": ((1.05, 800), (1.30, 200))}
+DIPS = {"dn_lower": ((1.20, 300), (1.10, 700)), "dp_lower": ((1.05, 800), (1.30, 200))}
 
 
 def settle_by_hand(op, e, d, span, *_):
@@ -74,7 +74,7 @@ def write_tone(folder):
     write_table(folder / "tone.dat", "time", time, {"vout": vout, "vemf": vemf, "idd": idd})
 
 
-def late_folder(folder, case="vca last", dips="dn lower", ac_db=11.6):
+def late_folder(folder, case="vca_last", dips="dn_lower", ac_db=11.6):
     write_lines(folder, case, DIPS[dips])
     write_tone(folder)
     write_ac(folder, ac_db)
@@ -99,7 +99,7 @@ def test_levels_while_iref_absent(tmp_path, dips):
     values = post_late_iref.figures(late_folder(tmp_path, dips=dips))
     print(dips, {k: v for k, v in values.items() if "wait" in k})
     for line in LINES:
-        assert values[f"{line}_wait_max_v"] == pytest.approx(CASES["vca last"][line][5], abs=1e-12)
+        assert values[f"{line}_wait_max_v"] == pytest.approx(CASES["vca_last"][line][5], abs=1e-12)
     assert values["iref_wait_max_v"] == pytest.approx(0.35, abs=1e-12)
     assert values["drain_wait_min_v"] == pytest.approx(min(low for low, _ in DIPS[dips]), abs=1e-12)
     assert values["idd_wait_max_ma"] == pytest.approx(2.0, abs=1e-9)

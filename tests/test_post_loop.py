@@ -25,8 +25,8 @@ import post_loop
 FREQ = 1e3 * 10 ** (np.arange(161) / 20)
 # (least |1 + T|, where) of each input-pair case, two orders of the four
 PAIR = {
-    "cm_hi least": {"dm_hi": (0.95, 1e9), "dm_lo": (1.10, 10 ** 9.5), "cm_hi": (0.92, 1e10), "cm_lo": (1.30, 1e8)},
-    "dm_hi least": {"dm_hi": (0.85, 1e10), "dm_lo": (0.97, 1e8), "cm_hi": (1.20, 10 ** 9.5), "cm_lo": (0.90, 1e9)},
+    "cm_hi_least": {"dm_hi": (0.95, 1e9), "dm_lo": (1.10, 10 ** 9.5), "cm_hi": (0.92, 1e10), "cm_lo": (1.30, 1e8)},
+    "dm_hi_least": {"dm_hi": (0.85, 1e10), "dm_lo": (0.97, 1e8), "cm_hi": (1.20, 10 ** 9.5), "cm_lo": (0.90, 1e9)},
 }
 SERVO = (1000.0, 1e3, 2e6)
 
@@ -56,7 +56,7 @@ def write_runs(folder, stem, loop_gain, freq=FREQ, freq_i=None):
         write_table(folder / f"{stem}_{kind}.dat", "frequency", scale, vectors)
 
 
-def loop_folder(folder, case="cm_hi least"):
+def loop_folder(folder, case="cm_hi_least"):
     for name, (m0, where) in PAIR[case].items():
         write_runs(folder, f"loop_{name}", pair_one_plus_t(m0, where) - 1)
     write_runs(folder, "servo", servo_gain(FREQ))
@@ -143,7 +143,7 @@ def test_main_missing_run_fails(tmp_path, capsys, monkeypatch):
     ("loop_cm_hi_i.dat", "text", "iv", WrdataError, None),
     ("servo_i.dat", "drop", "va", MeasureError, r"run_i\['va'\]: not complex"),
     ("loop_dm_hi_v.dat", "drop", "iv", MeasureError, r"run_v\['iv'\]: not complex"),
-])
+], ids=["cut_row", "cut_end", "text", "drop_va", "drop_iv"])
 def test_garbled_run_fails(tmp_path, name, how, vector, error, message):
     # garble one run
     loop_folder(tmp_path)

@@ -29,12 +29,12 @@ AMPLITUDE = 2e-3
 TIME = np.concatenate([np.arange(199) * NS, 199 * NS + np.arange(6101) * 10e-12])
 # ratio of each node (in NODES order) of each range and bond; the worst moves about
 RATIOS = {
-    "worst at 0n5": {
+    "worst_at_0n5": {
         ("hi", "0n5"): (1.9e-3, 4e-4, 2e-4, 1e-3, 3e-4), ("lo", "0n5"): (5e-4, 1.2e-3, 2e-4, 3e-4, 1e-4),
         ("hi", "1n0"): (1e-4, 2e-4, 3e-4, 4.6e-4, 1e-4), ("lo", "1n0"): (2e-4, 1e-4, 3e-4, 2e-4, 6e-4),
         ("hi", "2n0"): (3e-5, 5e-5, 1.2e-4, 4e-5, 2e-5), ("lo", "2n0"): (1.0e-4, 3e-5, 2e-5, 4e-5, 5e-5),
     },
-    "worst at 2n0": {
+    "worst_at_2n0": {
         ("hi", "0n5"): (1e-4, 2e-4, 3e-4, 1e-4, 1.5e-4), ("lo", "0n5"): (2e-4, 1e-4, 4e-4, 2e-4, 1e-4),
         ("hi", "1n0"): (9e-4, 5e-4, 1e-4, 1e-4, 2e-4), ("lo", "1n0"): (1e-4, 1.3e-3, 1e-4, 1e-4, 1e-4),
         ("hi", "2n0"): (1e-4, 1e-4, 1e-4, 2.5e-3, 1e-4), ("lo", "2n0"): (1e-4, 1e-4, 3.1e-3, 1e-4, 1e-4),
@@ -63,7 +63,7 @@ def write_case(folder, label, bond, ratios, amplitudes=None, time=TIME):
     write_table(folder / f"pkg_{label}_{bond}.dat", "time", time, vectors)
 
 
-def pkg_folder(folder, case="worst at 0n5"):
+def pkg_folder(folder, case="worst_at_0n5"):
     for (label, bond), ratios in RATIOS[case].items():
         write_case(folder, label, bond, ratios)
     return folder

@@ -27,9 +27,9 @@ STRESS = {"outp": 1.8, "outn": 1.8, "xap": 0.5, "xan": 0.5, "xbp": 0.52, "xbn": 
 
 # power-up of each line: (op, e, d, T in ns); settling by hand s = T (1 - (0.01 op - |e|) / |d|)
 POWER_UP = {
-    "vca last": {"vbi": (0.80, 0.0, 0.10, 100), "vba": (0.70, 0.003, 0.05, 150),
+    "vca_last": {"vbi": (0.80, 0.0, 0.10, 100), "vba": (0.70, 0.003, 0.05, 150),
                  "vbb": (0.60, 0.0, -0.20, 60), "vca": (1.45, 0.0, 0.30, 200)},
-    "vbi first": {"vbi": (0.80, 0.0, 0.10, 210), "vba": (0.70, 0.003, 0.05, 150),
+    "vbi_first": {"vbi": (0.80, 0.0, 0.10, 210), "vba": (0.70, 0.003, 0.05, 150),
                   "vbb": (0.60, 0.0, -0.20, 60), "vca": (1.45, 0.0, 0.30, 100)},
 }
 
@@ -102,7 +102,7 @@ def write_idd(folder, levels):
     write_table(folder / "idd.dat", "time", time, {"idd": idd})
 
 
-def tran_folder(folder, case="vca last", tran_db=11.1, ac_db=11.25):
+def tran_folder(folder, case="vca_last", tran_db=11.1, ac_db=11.25):
     write_lines(folder, "tran", POWER_UP[case])
     # 12.5 dB until 279.5 ns: a window that starts early reads otherwise
     write_tone(folder, "tran", [(250, 12.5), (279.5, tran_db)], 250, quiet=0.4e-3)
@@ -112,14 +112,14 @@ def tran_folder(folder, case="vca last", tran_db=11.1, ac_db=11.25):
 
 MODES_CASES = {
     # (vbb's last 15 mV ring after the low edge, vca lo, vca hi2, vba lo, vba hi2 in mV)
-    "low edge first": (310, 8.2, 3.0, 4.8, 6.5),
-    "high edge first": (360, 3.0, 8.2, 6.5, 4.8),
+    "low_edge_first": (310, 8.2, 3.0, 4.8, 6.5),
+    "high_edge_first": (360, 3.0, 8.2, 6.5, 4.8),
 }
 MODES_GAINS = [(230, 14.0), (280, 4.0), (510, 13.6)]
 
 
-def modes_folder(folder, case="low edge first"):
-    write_lines(folder, "modes", POWER_UP["vca last"], MODES_CASES[case])
+def modes_folder(folder, case="low_edge_first"):
+    write_lines(folder, "modes", POWER_UP["vca_last"], MODES_CASES[case])
     write_tone(folder, "modes", MODES_GAINS, 230)
     return folder
 
@@ -301,7 +301,7 @@ IDD_LEVELS = {(250, 270): 0.04172, (270.1, 479.9): 0.035, (480, 500): 0.030, (50
 
 
 def idd_folder(folder):
-    write_lines(folder, "idd", POWER_UP["vbi first"])
+    write_lines(folder, "idd", POWER_UP["vbi_first"])
     write_idd(folder, IDD_LEVELS)
     return folder
 
