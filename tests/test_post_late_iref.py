@@ -5,7 +5,8 @@ with one peak of known height, and each drain has one dip; just outside that win
 (before 20 ns, and from 1020 ns as iref ramps) they stand higher or lower than anything
 inside it.  From 1040 ns each line falls in a straight segment to its end value, so its
 settling time is s = T (1 - (0.01 |op| - |e|) / |d|) exactly (as in test_post_tran.py).
-The tone from 1270 ns has a known gain in 1300 to 1320 ns and another before 1299 ns.
+The tone from 1270 ns has a known gain in 1300 to 1320 ns and others before 1299 ns and
+after 1320.5 ns.
 """
 
 import math
@@ -61,9 +62,11 @@ def write_lines(folder, case, dips):
 
 
 def write_tone(folder):
-    """tone.dat: 11.4 dB from 1299 ns (12 dB before), the supply current of known levels."""
-    time = fine_grid(END * NS, [(1300 * NS, 1320 * NS)], 5e-12, 0.5 * NS)
+    """tone.dat: 11.4 dB from 1299 to 1320.5 ns (12 dB before, 10.9 dB after), the supply current
+    of known levels."""
+    time = fine_grid(END * NS, [(1300 * NS, 1320 * NS)], 5e-12, 0.5 * NS, margin=10 * NS)
     amplitude = np.where(time < 1299 * NS, load_amplitude(12.0), load_amplitude(11.4))
+    amplitude[time > 1320.5 * NS] = load_amplitude(10.9)
     vout = tone(time, amplitude, 1270 * NS, phase=-0.4)
     vemf = tone(time, VEMF, 1270 * NS)
     knots = [(0, 0.0), (10, 5e-3), (20, 0.5e-3)] + peak(600, 2.0e-3, 0.5e-3)

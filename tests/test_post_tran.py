@@ -22,6 +22,8 @@ import post_tran
 
 LINES = ("vbi", "vba", "vbb", "vca")
 END = {"tran": 302, "modes": 732, "idd": 502}
+# the windows of each bench's tone (benches/post_tran.py TONE_WINDOWS), in ns
+FINE = {"tran": [(280, 300)], "modes": [(250, 270), (480, 500), (710, 730)], "idd": []}
 STRESS = {"outp": 1.8, "outn": 1.8, "xap": 0.5, "xan": 0.5, "xbp": 0.52, "xbn": 0.52,
           "gap": 0.6, "gan": 0.6, "gbp": 0.6, "gbn": 0.6, "vca": 1.45}
 
@@ -74,9 +76,10 @@ def write_lines(folder, bench, power_up, edges=None):
 
 
 def write_tone(folder, bench, gains, start, quiet=None):
-    """tone.dat: the EMF from start, the output with gains [(from ns, dB)] and -35, -28 dBc harmonics."""
-    windows = [(a * NS, b * NS) for _, a, b in post_tran.TONE_WINDOWS.get(bench, [])]
-    time = fine_grid(END[bench] * NS, windows, 5e-12, 0.5 * NS)
+    """tone.dat: the EMF from start, the output with gains [(from ns, dB)] and -35, -28 dBc harmonics.
+
+    5 ps steps (44 a cycle) over 10 ns either side of each window, 0.5 ns elsewhere."""
+    time = fine_grid(END[bench] * NS, [(a * NS, b * NS) for a, b in FINE[bench]], 5e-12, 0.5 * NS, margin=10 * NS)
     amplitude = np.zeros(time.size)
     for since, gain in gains:
         amplitude[time >= since * NS] = load_amplitude(gain)
@@ -104,8 +107,8 @@ def write_idd(folder, levels):
 
 def tran_folder(folder, case="vca_last", tran_db=11.1, ac_db=11.25):
     write_lines(folder, "tran", POWER_UP[case])
-    # 12.5 dB until 279.5 ns: a window that starts early reads otherwise
-    write_tone(folder, "tran", [(250, 12.5), (279.5, tran_db)], 250, quiet=0.4e-3)
+    # other gains until 279.5 ns and from 300.5 ns: a window moved either way reads otherwise
+    write_tone(folder, "tran", [(250, 12.5), (279.5, tran_db), (300.5, tran_db + 0.6)], 250, quiet=0.4e-3)
     write_ac(folder, ac_db)
     return folder
 
@@ -115,7 +118,9 @@ MODES_CASES = {
     "low_edge_first": (310, 8.2, 3.0, 4.8, 6.5),
     "high_edge_first": (360, 3.0, 8.2, 6.5, 4.8),
 }
-MODES_GAINS = [(230, 14.0), (280, 4.0), (510, 13.6)]
+# each window's gain (14, 4, 13.6 dB) holds from 0.5 ns before it to 0.5 ns after it, other gains between
+MODES_GAINS = [(230, 15.0), (249.5, 14.0), (270.5, 14.5), (280, 5.0), (479.5, 4.0), (500.5, 4.5),
+               (510, 13.0), (709.5, 13.6), (730.5, 14.2)]
 
 
 def modes_folder(folder, case="low_edge_first"):
@@ -268,6 +273,7 @@ def test_modes_main_prints_figures(tmp_path):
     assert status == 0
     assert values["vca_exc_mv"] == pytest.approx(8.2, abs=1e-4)
     assert values["settle_edge_max_ns"] == pytest.approx(52.0, abs=1e-4)
+    assert values["settle_max_ns"] == pytest.approx(settle_by_hand(1.45, 0.0, 0.30, 200), abs=1e-3)
     assert values["gain_hi2_db"] == pytest.approx(13.6, abs=1e-3)
 
 
