@@ -14,17 +14,19 @@ import post_pkgsp
 
 HI = dict(gain_db=11.0, s11_db=-11.5, s22_db=-9.0, rev_db=-31.0)
 LO = dict(gain_db=0.8, s11_db=-13.5, s22_db=-9.5, rev_db=-34.0)
-# a raised |S12| at one point of each range: 0.3 gives a lower K and mu than 0.2
+# a raised |S12| at one point of each range (the low range, with 10 dB less gain, needs more)
 STRONG, WEAK = (0.1e9, 0.3), (20e9, 0.2)
+CASES = {"hi_worse": ((0.1e9, 0.3), (20e9, 0.2)), "lo_worse": ((20e9, 0.1), (0.1e9, 0.6))}
 
 
 def least_by_hand(design):
     return rollett_by_hand(*[s[0] for s in two_port([design["bump"][0]], **design)])
 
 
-@pytest.mark.parametrize("hi_bump, lo_bump", [(STRONG, WEAK), (WEAK, STRONG)])
-def test_least_k_and_mu_of_both_ranges(tmp_path, hi_bump, lo_bump):
+@pytest.mark.parametrize("case", CASES)
+def test_least_k_and_mu_of_both_ranges(tmp_path, case):
     # take worse range's K
+    hi_bump, lo_bump = CASES[case]
     hi, lo = dict(HI, bump=hi_bump), dict(LO, bump=lo_bump)
     write_sp_range(tmp_path, "hi", hi)
     write_sp_range(tmp_path, "lo", lo)
@@ -32,7 +34,9 @@ def test_least_k_and_mu_of_both_ranges(tmp_path, hi_bump, lo_bump):
     (k_hi, mu_hi), (k_lo, mu_lo) = least_by_hand(hi), least_by_hand(lo)
     print(f"K hi {k_hi:.6f} lo {k_lo:.6f} -> {values['kmin']:.6f}; mu hi {mu_hi:.6f} lo {mu_lo:.6f} "
           f"-> {values['mumin']:.6f}")
-    assert k_hi != pytest.approx(k_lo, rel=0.01) and mu_hi != pytest.approx(mu_lo, rel=0.01)
+    # the case's range is the worse for both K and mu, by 10 % or more
+    worse, better = ((k_hi, mu_hi), (k_lo, mu_lo)) if case == "hi_worse" else ((k_lo, mu_lo), (k_hi, mu_hi))
+    assert worse[0] < 0.9 * better[0] and worse[1] < 0.9 * better[1]
     assert values["kmin"] == pytest.approx(min(k_hi, k_lo), rel=1e-9)
     assert values["mumin"] == pytest.approx(min(mu_hi, mu_lo), rel=1e-9)
     assert values["gain_hi_db"] == pytest.approx(11.0, abs=1e-9)
