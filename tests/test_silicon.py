@@ -1,4 +1,5 @@
-"""Tests of bench silicon's netlist edit (benches/silicon.py) on tests/cases/silicon_core.spice
+"""Tests of bench silicon's netlist edit (benches/silicon.py) on tests/cases/silicon_core.spice,
+and of its figures on S-parameter tables of a known two-port
 
 The excess of each MIM comes from layout/mim_excess.py with the figures of
 tests/cases/mim_extract.tech (the kit's, typed); tests/test_mim_excess.py matches it
@@ -124,3 +125,58 @@ def test_peak_at_the_grid_edge_fails():
     values = 1 / (1 + 1j * 5 * (freq / 3.3e9 - 3.3e9 / freq))
     with pytest.raises(MeasureError, match="grid's edge"):
         silicon.peak_frequency(freq, values)
+
+
+# ---- bench silicon's figures, on tables of a known two-port ----
+# Each range's table holds a three-port (tests/wrtable.py three_port) whose differential
+# two-port has the range's dB figures at 4.5 GHz exactly and drifts elsewhere, so a figure
+# read off 4.5 GHz or from another S entry reads otherwise; the high range's S21 peaks
+# at 4.5234 GHz, between grid points.
+
+# the deck's sweep: sp lin 201 3.5e9 5.5e9, 10 MHz steps, 4.5 GHz a point of it
+SILICON_SWEEP = np.linspace(3.5e9, 5.5e9, 201)
+# dB figures at 4.5 GHz of each range, and the high range's gain peak (GHz) and Q
+SILICON_HI = dict(gain_db=11.2, s11_db=-12.5, s22_db=-7.5, rev_db=-30.0)
+SILICON_LO = dict(gain_db=1.4, s11_db=-15.0, s22_db=-9.0, rev_db=-33.0)
+PEAK_GHZ, PEAK_Q = 4.5234, 5.0
+
+
+def write_silicon_range(folder, label, design, peak_ghz):
+    """sp_LABEL.dat: a three-port whose differential two-port has the design's figures at
+    4.5 GHz exactly, its S21 a resonance at peak_ghz scaled to the gain there"""
+    from wrtable import F0, three_port, two_port, write_sp
+    s11, s12, s21, s22 = two_port(SILICON_SWEEP, **design)
+    fp = peak_ghz * 1e9
+    shape = 1 / (1 + 1j * PEAK_Q * (SILICON_SWEEP / fp - fp / SILICON_SWEEP))
+    at_f0 = abs(1 / (1 + 1j * PEAK_Q * (F0 / fp - fp / F0)))
+    s21 = 10 ** (design["gain_db"] / 20) * shape / at_f0
+    write_sp(folder / f"sp_{label}.dat", SILICON_SWEEP, three_port(s11, s12, s21, s22))
+
+
+def test_figures_of_a_known_two_port(tmp_path):
+    write_silicon_range(tmp_path, "hi", SILICON_HI, PEAK_GHZ)
+    write_silicon_range(tmp_path, "lo", SILICON_LO, 4.0)
+    values = silicon.figures_of(tmp_path)
+    print(values)
+    # the peak between grid points, by a parabola in dB: within 0.2 MHz of a 10 MHz grid
+    assert values.pop("f_peak_ghz") == pytest.approx(PEAK_GHZ, abs=0.2e-3)
+    assert values == pytest.approx({
+        "gain_hi_db": 11.2, "s11_hi_db": -12.5, "s22_hi_db": -7.5, "gain_lo_db": 1.4,
+        "s11_lo_db": -15.0, "step_db": 9.8}, abs=1e-6)
+
+
+def test_figures_missing_range_fails(tmp_path):
+    from measure.wrdata import WrdataError
+    write_silicon_range(tmp_path, "hi", SILICON_HI, PEAK_GHZ)
+    with pytest.raises(WrdataError, match=r"sp_lo\.dat: file not found"):
+        silicon.figures_of(tmp_path)
+
+
+def test_figures_garbled_table_fails(tmp_path):
+    from measure.wrdata import WrdataError
+    from wrtable import garble
+    write_silicon_range(tmp_path, "hi", SILICON_HI, PEAK_GHZ)
+    write_silicon_range(tmp_path, "lo", SILICON_LO, 4.0)
+    message = garble(tmp_path / "sp_lo.dat", "text", "S_2_1")
+    with pytest.raises(WrdataError, match=message):
+        silicon.figures_of(tmp_path)
