@@ -20,6 +20,9 @@ CASES = ROOT / "tests" / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+# tests/slips.py is a tool run by hand (it runs this whole suite once a slip): never collected
+collect_ignore = ["slips.py"]
+
 # Seconds allowed for one deck
 DECK_TIMEOUT = 60
 # Lines of ngspice's log that mean a failed run
