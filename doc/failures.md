@@ -494,3 +494,43 @@ the tuning MIMs were then resized on the corrected netlist (next note). In scrat
 the corrected netlist with xctp and xctn resized, 24.0 um put the peak at 4.410, 4.651,
 4.185, 4.195 and 4.183 GHz (tt, ss_hot, ss_cold, ff_cold, ss_hot_rch), within 0.011 GHz of
 the uncorrected extraction at 23.5 um; 24.5 um put it 0.07 GHz lower.
+
+## P1dB and s11_hi missed at ss, 85 C, 1.71 V with R and C high (corner ss_hot_rch)
+Cause: at that corner the model gave P1dB +1.40 dBm and the transistors' sweep +1.11 dBm
+against +2 dBm (the plan's budget is +2.5 dBm from the model), and s11_hi read -9.06 dB
+extracted (-10.47 dB in the low range). The crossings had been run without the model. The
+input pair (48 fingers, 4.8 mA a side into 200 ohm) gave about 0.65 of the amplifier's
+1 dB of compression at every corner (model figure comp_in_at_p1db_db); at ss_hot_rch the
+tank also sits lowest (MIM high) and the poly high, so the gain that lifts the output to
+its limit is least. The input there was high and capacitive (the gate nodes of the drawn
+core load the input drains).
+Attempts, each in a scratch clone with the core extracted, `signoff sim
+signoff/nitrel.toml model --corner ss_hot,ss_hot_rch` and bench sp (P1dB moves in dB,
+against the design above):
+
+| Change | P1dB at ss_hot_rch | Other effect | Kept |
+|---|---|---|---|
+| output pair's current 6.5 % up (the vba and vbb replicas) | +0.22 | a third of what the input pair buys a mA; idd_hi_mismatch's margin | no |
+| tuning MIMs 22.5 um (tank about 2 % up) | +1.19 | ss_hot -0.83 (its tank, MIM low, moves further above 4.5 GHz) | no |
+| input pair 56 fingers | +0.59 | | no |
+| input pair 60 fingers, load 160 ohm (the same 0.96 V drop) | +0.80 | 2.4 mA more; S11 moves little | yes |
+| feedback 138 ohm (l = 1.15 um) in place of 146 ohm | -0.12 | better S11 | no |
+| 1.75 kohm across the input pins | not run alone | s11_hi about 0.9 dB better at ss_hot_rch, gain about 0.25 dB lower | yes |
+| tuning MIMs 23.5 um against 23.3 um (final design) | -0.28 | model at ss_hot 3.38 against 3.25 dBm | 23.3 |
+
+S11 attempts after the three recorded in the note "s11_hi -9.84 dB at ss, 85 C, 1.71 V with
+R and C high": the tank sized for silicon (the note above) moves S11 by under 0.1 dB
+(-9.06 dB with and without the plate correction); the feedback resistor at 146 ohm with
+the larger pair's gm; the shunt resistor across the pins, which pulls the high input
+towards 100 ohm and moves the low input of ff_cold little.
+Fix: the input pair at 60 fingers on 160 ohm, feedback 146 ohm (l = 1.30 um), 1.75 kohm
+across the pins (res_high_po w = 0.69, l = 2.6 um), the vbi replica's copy at 60 units of
+the load, tuning MIMs at 23.3 um sized for the silicon tank (bench silicon: peak
+4.524 GHz at tt). `make p1db` of 2026-12-25 20:34 UTC (commit d9200d2): model +5.02,
++3.25, +4.25, +5.62, +2.57 dBm and transistors +5.06, +3.58, +3.87, +5.36, +2.21 dBm at
+tt, ss_hot, ss_cold, ff_cold, ss_hot_rch, each within 0.38 dB of the other. The model's
++2.57 dBm meets the budget of +2.5 dBm; the transistors' +2.21 dBm leaves 0.21 dB over
+the limit, less than the trim switches' 0.3 dB to come, and is read on the command's
+extraction, whose tank sits about 2 % low; bench silicon's model gives +3.11 dBm there.
+Supply current at tt 43.87 mA nominal, 46.46 mA at mean + 3 sigma (bench idd, ten
+fixed-seed samples; limit 48 mA).
