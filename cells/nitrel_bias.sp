@@ -41,8 +41,22 @@ xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=16 ad=4.64 as=5.22 pd=4
 xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=62 nf=31 ad=9.28 as=9.28 pd=11.28 ps=11.28
 * 155 uA into the vbb replica
 xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=62 nf=31 ad=9.28 as=9.28 pd=11.28 ps=11.28
-* 300 uA sourced into icas (nitrel_cas sinks it): 60 fingers
-xmpc icas pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=120 nf=60 ad=17.4 as=17.98 pd=17.4 ps=21.98
+
+* icas source: its own low-density pair
+* xmpc's drain is vca, 0.21 V under vdd at 1.71 V. On pd's 5 uA fingers (Vdsat 0.205 V at
+* ss_hot) it sat 0.016 V from triode and vca followed vdd; at 0.6 uA a finger its Vdsat is
+* 0.095 V there (row cas_source_headroom). Below that density Vdsat falls little (weak
+* inversion: 0.087 V at 0.5 uA) and the larger gate delays vca after power-up.
+* L = 0.5 um as the block's mirror: at 0.35 um vca moved 40 % more over the supply, and the
+* gate charge per Vdsat grows as L squared, so a longer L slews too late.
+* 40 uA into the pair's diode: two 20 uA fingers of the iref mirror. The gate (about 2 pF)
+* slews 0.9 V on it after power-up, so icas starts about 20 ns later than from pd.
+xmnpc pc iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
+* diode: 60 fingers of 2 um, 0.67 uA each
+xmpcd pc pc vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=120 nf=60 ad=17.4 as=17.98 pd=17.4 ps=21.98
+* 270 uA into icas at tt: 440 fingers, 7.3 times the diode, as a finger carries about 8 %
+* less at the mirror's 0.2 to 0.44 V of Vds than at the diode's 0.9 V
+xmpc icas pc vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=880 nf=440 ad=127.6 as=128.18 pd=127.6 ps=132.18
 
 * reference string: vdd - 100 uA x 9.6 kohm
 xsr1 vdd sr1 vss nitrel_bias_load6

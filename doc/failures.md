@@ -452,3 +452,31 @@ under the plan's Vds; the new row cs_vds holds the quantity itself, at 0.4 to 0.
 upper bound added after run D keeps the cascode's headroom that the window's did). Every row of benches
 sp, loop, supply, bias, corecm and balun was met at the four corners, and of sp, bias,
 loop and corecm at the four crossings except s11_hi at x_ss_hot_rch (-9.06 dB, listed).
+
+## The cascode-gate source sat at the edge of triode
+Cause: xmpc, the PMOS that sources icas into nitrel_cas's Vgs multiplier, shared the
+block's mirror gate pd (5 uA fingers of 2 um at L = 0.5 um). Its drain is vca, so its Vds
+is vdd - vca, 0.21 to 0.22 V at 1.71 V. At ss_hot it had 0.221 V of Vds against 0.205 V of
+Vdsat (icas 266 uA), 0.010 V at ss_hot_rch. Its output conductance there (206 uS, against
+56 uS at tt) set the multiplier's DC loop gain to 3.1 to 3.3 (11.4 at tt), and vca followed
+vdd: 20.9 and 21.9 mV from 1.71 to 1.89 V at ss_hot and ss_hot_rch (bench bias, the new
+figure vca_supply_mv).
+Fix: icas from its own pair at an eighth of the density: a 40 uA sink (two fingers of the
+iref mirror) into a diode of 60 fingers, and xmpc at 440 fingers, both L = 0.5 um (0.6 uA
+a finger). Its Vdsat at ss_hot is 0.095 V. The larger gate slews on the 40 uA and icas
+starts about 20 ns later after power-up; vca then settled in 214.9 ns at ss_hot_rch
+(power-up of bench tran in a scratch copy without the tone), so vca's filter resistor went
+from 1 kohm to about 490 ohm (two units in parallel): 179.1 ns there, and vbb, which the
+old vca rise had held back, in 140.7 ns at ff_cold (192.0 ns before). Tried and not kept:
+L = 0.35 um (vca moved 40 % more over the supply), L = 0.25 um (twice as much), and
+0.5 uA a finger at L = 0.5 um (Vdsat 8 mV lower, but 5 mV more margin, as vca rose with the larger icas, for 8 to 10 ns more settling). New row
+cas_source_headroom (Vds - Vdsat of xmpc from the device model, at least 0.1 V) and the
+printed row vca_supply. Bench bias (`signoff sim signoff/nitrel.toml bias --corner NAME
+--samples 0`): xmpc's margin 0.114 V at ss_hot_rch, 0.121 V at ss_hot, 0.145 V at ss_cold,
+0.243 V at tt, 0.369 V at ff_cold, and 0.177 to 0.374 V at the crossings x_ss_cold_hv,
+x_ff_hot_lv and x_ff_cold_rcl (`signoff sim crossings/nitrel_crossings.toml bias`). vca
+moves 11.2 to 13.7 mV over the supply at every corner, the loop gain is 8.4 at ss_hot_rch
+and 12.7 at tt. vca 1.450 to 1.500 V and the CS devices 0.498 to 0.579 V over the five
+corners (1.440 to 1.504 V and 0.511 to 0.576 V at the crossings); bias_current 0.974 mA
+and cas_current 0.271 mA at tt; supply_gain 0.345 to 0.454 dB over the five corners
+(bench supply).
