@@ -42,6 +42,7 @@ rload rfout 0 50
 set num_threads=1
 save v(vbi) v(vba) v(vbb) v(vca) v(iref) i(vsup) i(vcasm) i(vicas) v(xout.xap) v(xout.xbp)
 + @m.xbias.xmrep.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmra.msky130_fd_pr__nfet_01v8[id]
++ v(vdd) v(icasin) @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.1n 1000n 0 0.5n
 
 * mark every figure unmeasured
@@ -57,6 +58,9 @@ let ivba_ua = 1e99
 let iref_v = 1e99
 let vbb_end = 1e99
 let cs_vds_v = 1e99
+let mpc_vds_v = 1e99
+let mpc_vdsat_v = 1e99
+let mpc_margin_v = 1e99
 
 * read the settled high range (350 to 390 ns)
 let ibias_t = -i(vsup) - i(vcasm)
@@ -72,6 +76,13 @@ meas tran irea_m find @m.xbias.xmra.msky130_fd_pr__nfet_01v8[id] at=390n
 meas tran iref_m find v(iref) at=390n
 meas tran vxa_m find v(xout.xap) at=390n
 meas tran vxb_m find v(xout.xbp) at=390n
+* read the icas source xmpc: the model's Vds and Vdsat (taken as magnitudes), and its
+* Vds from the terminals (icasin: xmpc's drain through the 0 V ammeter; the name icas
+* is taken by the measure of its current)
+meas tran mpcvds_m find @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vds] at=390n
+meas tran mpcvdsat_m find @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat] at=390n
+meas tran vicas_m find v(icasin) at=390n
+meas tran vdd_m find v(vdd) at=390n
 * read the low range and the end of the second high range
 meas tran vbblo_m find v(vbb) at=690n
 meas tran vbbend_m find v(vbb) at=990n
@@ -91,9 +102,21 @@ let cs_vds_v = vxa_m
 if vxb_m < vxa_m
   let cs_vds_v = vxb_m
 end
+* xmpc's distance from triode, Vds - Vdsat
+let mpc_vds_v = abs(mpcvds_m)
+let mpc_vdsat_v = abs(mpcvdsat_m)
+let mpc_margin_v = mpc_vds_v - mpc_vdsat_v
+* check that the model's Vds is xmpc's, vdd - v(icas), within 10 mV: the model's is the
+* intrinsic Vds, about 1 mV under the terminals' at 300 uA (the diffusions' resistance)
+let mpc_vds_terminals = 1e99
+let mpc_vds_terminals = vdd_m - vicas_m
+if abs(mpc_vds_v - mpc_vds_terminals) > 10e-3
+  echo "error: xmpc's Vds from the model ($&mpc_vds_v V) is not vdd - v(icas) ($&mpc_vds_terminals V)"
+  quit 1
+end
 
 * check that every measure ran
-foreach name bias_idd_ma cas_idd_ma vca_v vbi_v vba_v vbb_v vbb_lo_v ivbi_ua ivba_ua iref_v vbb_end cs_vds_v
+foreach name bias_idd_ma cas_idd_ma vca_v vbi_v vba_v vbb_v vbb_lo_v ivbi_ua ivba_ua iref_v vbb_end cs_vds_v mpc_vds_v mpc_vdsat_v mpc_margin_v
   if $name > 1e98
     echo "error: measure $name did not run"
     quit 1
@@ -126,6 +149,9 @@ echo "cas_idd_ma = $&cas_idd_ma"
 echo "iref_v = $&iref_v"
 echo "vca_v = $&vca_v"
 echo "cs_vds_v = $&cs_vds_v"
+echo "mpc_vds_v = $&mpc_vds_v"
+echo "mpc_vdsat_v = $&mpc_vdsat_v"
+echo "mpc_margin_v = $&mpc_margin_v"
 echo "vbi_v = $&vbi_v"
 echo "vba_v = $&vba_v"
 echo "vbb_v = $&vbb_v"
@@ -140,5 +166,50 @@ echo "settle_vbb_fall_ns = $&settle_vbb_fall_ns"
 echo "settle_vbb_rise_ns = $&settle_vbb_rise_ns"
 echo "vba_step_mv = $&vba_step_mv"
 echo "vca_step_mv = $&vca_step_mv"
+
+* vca at both ends of the supply range, this corner's process and temperature
+* Each run ramps up as the first and reads vca and xmpc at 390 ns, in the high range.
+foreach supply 1.71 1.89
+  alterparam vdd = $supply
+  reset
+  save v(vca) @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
+  tran 0.1n 400n 0 0.5n
+  let vca_s = 1e99
+  let margin_s = 1e99
+  meas tran vcas_m find v(vca) at=390n
+  meas tran vdss_m find @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vds] at=390n
+  meas tran vdsats_m find @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat] at=390n
+  let vca_s = vcas_m
+  let margin_s = abs(vdss_m) - abs(vdsats_m)
+  if vca_s > 1e98
+    echo "error: measure of vca at $supply V did not run"
+    quit 1
+  end
+  if margin_s > 1e98
+    echo "error: measure of xmpc at $supply V did not run"
+    quit 1
+  end
+  * keep the figures as variables, which outlive the run's plot
+  if $supply < 1.8
+    set vca_lv = "$&vca_s"
+    set margin_lv = "$&margin_s"
+  else
+    set vca_hv = "$&vca_s"
+    set margin_hv = "$&margin_s"
+  end
+end
+let vca_supply_mv = 1e99
+let vca_supply_mv = ($vca_hv - $vca_lv) * 1e3
+if abs(vca_supply_mv) > 1e98
+  echo "error: vca's change over the supply was not computed"
+  quit 1
+end
+let vca_supply_mv_per_v = vca_supply_mv / (1.89 - 1.71)
+echo "vca_1v71_v = $vca_lv"
+echo "vca_1v89_v = $vca_hv"
+echo "mpc_margin_1v71_v = $margin_lv"
+echo "mpc_margin_1v89_v = $margin_hv"
+echo "vca_supply_mv = $&vca_supply_mv"
+echo "vca_supply_mv_per_v = $&vca_supply_mv_per_v"
 .endc
 .end
