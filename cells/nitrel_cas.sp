@@ -47,9 +47,9 @@ xrb9 gb8 vss vss sky130_fd_pr__res_high_po w=0.69 l=10
 * drains' slow tail pulls vbb down through segment B's MIMs, and a vca still rising lifts
 * the vbb replica against it: with icas from pd, 200 ohm here left vbb outside 1 % until
 * 199.6 ns at ff_cold and 1 kohm until 192.0 ns. icas from the low-density pair starts about
-* 20 ns later; with 1 kohm vca then settled in 214.9 ns at ss_hot_rch, with 490 ohm in
-* 179.1 ns there, and vbb in 140.7 ns at ff_cold (power-up of bench tran, scratch copy
-* without the tone).
+* 20 ns later; with 1 kohm vca then settled in 214.9 ns at ss_hot_rch (power-up of a
+* scratch copy of bench tran without the tone). With 490 ohm bench tran gives 179.1 ns
+* there and vbb 140.4 ns at ff_cold.
 xrfilt icas vca vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 xrfilt2 icas vca vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 xcdec vca vss sky130_fd_pr__cap_mim_m3_1 w=84 l=84

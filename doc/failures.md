@@ -520,5 +520,10 @@ x_ff_hot_lv and x_ff_cold_rcl (`signoff sim crossings/nitrel_crossings.toml bias
 moves 11.2 to 13.7 mV over the supply at every corner, the loop gain is 8.4 at ss_hot_rch
 and 12.7 at tt. vca 1.450 to 1.500 V and the CS devices 0.498 to 0.579 V over the five
 corners (1.440 to 1.504 V and 0.511 to 0.576 V at the crossings); bias_current 0.974 mA
-and cas_current 0.271 mA at tt; supply_gain 0.345 to 0.454 dB over the five corners
-(bench supply).
+and cas_current 0.271 mA at tt. Bench bias at the five corners gives the same figures, to
+the digits given, on the circuit with the 60-finger input pair and the bias strings of ten
+load units (the crossings and the loop gain were not run again on it); on that circuit
+supply_gain is 0.276 to 0.451 dB over the five corners (bench supply), the bias lines
+settle in 153.8 to 179.1 ns (row settled, bench tran at the five corners: vca 179.1 ns at
+ss_hot_rch, vbb 140.4 ns at ff_cold), and at tt a range edge moves vca by 7.49 mV and vba
+by 4.31 mV, and vbb settles in 101.6 ns (bench modes).
