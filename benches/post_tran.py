@@ -87,6 +87,89 @@ def settle_figures(folder, bench, first_window):
     return values
 
 
+def junction_figures(t, junctions, bulk, windows):
+    """Largest junction voltages of the output devices over the windows.
+
+    junctions maps a device's name to its (drain, source) waveforms as the netlist names
+    its terminals, and bulk is their common bulk, all sampled at t (s); windows lists
+    (label, start, stop) in ns. The device is symmetric: at each instant its source is the
+    lower of its two diffusions and its drain the higher, so a terminal that falls below the
+    other is judged as the source. A junction's voltage is its diffusion less the bulk,
+    reverse bias when positive.
+    Returns the figures and the worst of each kind, {"db", "sb", "fwd"} -> (device,
+    terminal, time in s, volts):
+    vdb_<label>_v and vsb_<label>_v, the largest drain and source junction voltage of any
+    device in each window; vdb_v and vsb_v, the largest over every window, with vdb_t_ns and
+    vsb_t_ns, their times; vfwd_v, the largest forward bias (the bulk above the lower
+    diffusion), 0 if no junction is forward. Ties go to the first device and time.
+    """
+    try:
+        time = np.asarray(t, dtype=float)
+        base = np.asarray(bulk, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"junctions: time or bulk is not a real array ({error})") from None
+    # Check the time base, the bulk and the lists
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("junctions: time must be a one-dimensional array of 2 points or more")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("junctions: time holds nan or inf, or does not increase strictly")
+    if base.shape != time.shape or not np.all(np.isfinite(base)):
+        raise MeasureError("junctions: bulk is not a finite array as long as time")
+    if not junctions:
+        raise MeasureError("junctions: no device given")
+    if not windows:
+        raise MeasureError("junctions: no window given")
+    # Each device's diffusions against the bulk, and which terminal is the lower
+    sides = {}
+    for device, (drain, source) in junctions.items():
+        pair = []
+        for terminal, diffusion in (("drain", drain), ("source", source)):
+            try:
+                node = np.asarray(diffusion, dtype=float)
+            except (TypeError, ValueError) as error:
+                raise MeasureError(f"junctions: {device} {terminal}: not a real array ({error})") from None
+            if node.shape != time.shape or not np.all(np.isfinite(node)):
+                raise MeasureError(f"junctions: {device} {terminal} is not a finite array as long as time")
+            pair.append(node - base)
+        vdrain, vsource = pair
+        drain_low = vdrain < vsource
+        sides[device] = {
+            "db": (np.maximum(vdrain, vsource), np.where(drain_low, "source", "drain")),
+            "sb": (np.minimum(vdrain, vsource), np.where(drain_low, "drain", "source")),
+        }
+    values = {}
+    worst = {}
+    for label, start, stop in windows:
+        # Keep the window's points
+        if not start < stop or start * NS < time[0] or stop * NS > time[-1]:
+            raise MeasureError(f"junctions: window {label} ({start} to {stop} ns) is empty or leaves the data "
+                               f"({time[0] / NS:.6g} to {time[-1] / NS:.6g} ns)")
+        keep = np.nonzero((time >= start * NS) & (time <= stop * NS))[0]
+        if keep.size == 0:
+            raise MeasureError(f"junctions: no point in window {label} ({start} to {stop} ns)")
+        window_worst = {}
+        for device, junction in sides.items():
+            for kind, sign in (("db", 1.0), ("sb", 1.0), ("fwd", -1.0)):
+                # Forward bias is the source junction's voltage below zero
+                voltage, terminal = junction["sb" if kind == "fwd" else kind]
+                index = keep[int(np.argmax(sign * voltage[keep]))]
+                peak = float(sign * voltage[index])
+                candidate = (device, str(terminal[index]), float(time[index]), peak)
+                if kind not in window_worst or peak > window_worst[kind][3]:
+                    window_worst[kind] = candidate
+                if kind not in worst or peak > worst[kind][3]:
+                    worst[kind] = candidate
+        values[f"vdb_{label}_v"] = window_worst["db"][3]
+        values[f"vsb_{label}_v"] = window_worst["sb"][3]
+    values["vdb_v"] = worst["db"][3]
+    values["vdb_t_ns"] = worst["db"][2] / NS
+    values["vsb_v"] = worst["sb"][3]
+    values["vsb_t_ns"] = worst["sb"][2] / NS
+    # No junction forward: 0 (max returns its first argument, +0.0, on a tie with -0.0)
+    values["vfwd_v"] = max(0.0, worst["fwd"][3])
+    return values, worst
+
+
 def stress_figures(folder, bench):
     data = read_wrdata(os.path.join(folder, "stress.dat"), list(STRESS_NODES))
     t = data.scale
@@ -113,6 +196,18 @@ def stress_figures(folder, bench):
                 values[key] = max(values.get(key, 0.0), stress[kind])
         values[f"vstress_{label}_v"] = worst
     values["vstress_v"] = max(values[f"vstress_{label}_v"] for label, _, _ in STRESS_WINDOWS[bench])
+    # Add each device's junctions: every output device's bulk is vsso, which the benches
+    # tie to their ground (the top's vssi and vsso pins are node 0)
+    junctions = {name: (drain, source) for name, (drain, _, source) in devices.items()}
+    figures, worst = junction_figures(t, junctions, ground, STRESS_WINDOWS[bench])
+    values.update(figures)
+    for kind, words in (("db", "drain junction"), ("sb", "source junction"), ("fwd", "forward bias")):
+        device, terminal, when, volts = worst[kind]
+        if kind == "fwd" and volts <= 0:
+            print(f"post_tran {bench}: no junction forward-biased", file=sys.stderr)
+            continue
+        print(f"post_tran {bench}: largest {words} {volts:.4g} V, {device}'s {terminal} at {when / NS:.4g} ns",
+              file=sys.stderr)
     return values
 
 
