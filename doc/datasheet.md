@@ -52,6 +52,38 @@ The results were simulated at the four corners of the sign-off configuration. Th
 (1.71 V, -40 C, R and C high, with the least headroom) and ff_cold (1.89 V, -40 C, R and C
 high, with the most gain and the least stability margin).
 
+## Absolute maximum ratings
+
+The output devices (nfet_01v8, both segments' CS devices and cascodes) carry the largest
+voltages. Their limits are the ranges in which the kit's documentation states the models
+of nfet_01v8 valid (SkyWater SKY130 PDK documentation, "Device Details", section "1.8V
+NMOS FET", "Spice Model Information", "Operating Voltages where SPICE models are valid"):
+V_DS 0 to 1.95 V, V_GS 0 to 1.95 V and V_BS +0.3 to -1.95 V. These are the ranges where
+the models hold, not breakdown or lifetime figures, and that section states no junction
+breakdown. The bulk of every output device is vsso.
+
+| Quantity | Limit | How the limit follows | Rows | Worst | Where | Run |
+|---|---|---|---|---|---|---|
+| Source junction, reverse (Vsb, the source being the lower diffusion) | 1.95 V | V_BS down to -1.95 V | stress_source_junction_tran, stress_source_junction_full | 0.604 V with the -25 dBm tone; 0.998 V at full drive | ff_cold; full drive: low range, segment B's source with its CS device off | helper run of bench tran at corners tt, ss_hot, ss_cold, ff_cold and ss_hot_rch, 2026-12-25; helper run of bench stress at corner ff_cold, 2026-12-25 |
+| Drain junction, reverse (Vdb) | 3.9 V | V_DB = V_DS - V_BS: 1.95 + 1.95 V within the documented V_DS and V_BS ranges; the section gives the drain junction no range of its own | stress_drain_junction_tran, stress_drain_junction_full | 1.967 V with the -25 dBm tone; 2.438 V at full drive (+7.2 dBm out) | ff_cold, cascode drain | as above |
+| Forward bias of either junction | 0.3 V | V_BS up to +0.3 V; with V_DS >= 0 the same holds the drain | stress_forward_tran, stress_forward_full | 0 V (no junction forward-biased) | every corner run | as above |
+| \|Vds\|, \|Vgs\|, \|Vgd\| | 1.98 V in the rows | the design plan's figure, 0.03 V above the documented V_DS and V_GS ranges' 1.95 V; the worst figure is under both | stress_tran, stress_full | 1.369 V with the -25 dBm tone; 1.717 V at full drive | ff_cold | as above |
+
+With the -25 dBm tone the idle drains sit at vdd, so at ff_cold (1.89 V) the drain
+junction already exceeds the V_BS range's 1.95 V; that range bounds the source junction
+only, and the drain junction is judged against 3.9 V. At full drive the source junction's
+worst is segment B's source in the low range, where its CS device is off and the cascode
+pulls the node up by its leakage: 0.998 V at the end of the window, still rising by about
+0.15 mV/ns. The cascode cannot pull its source above its gate, so the node stays under vca
+(1.45 V at ff_cold, at most 1.6 V by row vca_window), under the 1.95 V limit.
+
+Commands: `signoff sim signoff/nitrel.toml tran --corner ff_cold,ss_hot_rch,tt,ss_hot,ss_cold
+--samples 0 -j 2` and `signoff sim signoff/nitrel.toml stress --corner ff_cold --samples 0`,
+with nitrel_out extracted (capacitance only) and the other blocks from their schematics.
+The benches tie vsso to an ideal ground: the bounce of the vsso bond (bench pkg) is not in
+these figures. The supply was simulated from 1.71 to 1.89 V only, and no higher supply is
+rated: at 1.89 V the drains already swing to 2.44 V at full drive.
+
 ## Package
 
 Nitrel is bonded beside the sensor's clocked logic, so its supply and grounds are not

@@ -527,3 +527,20 @@ supply_gain is 0.276 to 0.451 dB over the five corners (bench supply), the bias 
 settle in 153.8 to 179.1 ns (row settled, bench tran at the five corners: vca 179.1 ns at
 ss_hot_rch, vbb 140.4 ns at ff_cold), and at tt a range edge moves vca by 7.49 mV and vba
 by 4.31 mV, and vbb settles in 101.6 ns (bench modes).
+
+## The output devices' junctions were not judged
+Cause: the stress rows held |Vds|, |Vgs| and |Vgd| of the output devices only, while their
+drains swing above vdd: at ff_cold with full drive the cascode drains reach 2.44 V to
+their bulk, vsso. A first draft of the junction rows held both junctions to the V_BS range
+of the kit's documentation (+0.3 to -1.95 V), arguing that the device is symmetric. That
+range bounds the source junction; the drain junction's V_DB = V_DS - V_BS reaches 3.9 V
+within the documented ranges. With the idle drains at vdd the draft would have failed at
+ff_cold with the -25 dBm tone (1.967 V) for no fault of the circuit.
+Fix: post_tran's junction figures take, at each instant, the lower diffusion as the source:
+rows stress_source_junction_tran and _full (Vsb at most 1.95 V), stress_drain_junction_tran
+and _full (Vdb at most 3.9 V) and stress_forward_tran and _full (forward bias at most
+0.3 V); known-answer tests in tests/test_stress.py. Bench tran at the five corners: Vsb
+0.521 to 0.604 V, Vdb 1.747 to 1.967 V, no junction forward; bench stress at ff_cold: Vsb
+0.998 V (segment B's source in the low range), Vdb 2.438 V, none forward (helper runs of
+2026-12-25, commands in the datasheet's "Absolute maximum ratings"). The datasheet states
+the limits and their source.
