@@ -107,7 +107,7 @@ let mpc_vds_v = abs(mpcvds_m)
 let mpc_vdsat_v = abs(mpcvdsat_m)
 let mpc_margin_v = mpc_vds_v - mpc_vdsat_v
 * check that the model's Vds is xmpc's, vdd - v(icas), within 10 mV: the model's is the
-* intrinsic Vds, about 1 mV under the terminals' at 300 uA (the diffusions' resistance)
+* intrinsic Vds, 0.14 mV under the terminals' at 270 uA (the diffusions' resistance)
 let mpc_vds_terminals = 1e99
 let mpc_vds_terminals = vdd_m - vicas_m
 if abs(mpc_vds_v - mpc_vds_terminals) > 10e-3
