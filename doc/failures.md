@@ -534,3 +534,53 @@ the limit, less than the trim switches' 0.3 dB to come, and is read on the comma
 extraction, whose tank sits about 2 % low; bench silicon's model gives +3.11 dBm there.
 Supply current at tt 43.87 mA nominal, 46.46 mA at mean + 3 sigma (bench idd, ten
 fixed-seed samples; limit 48 mA).
+
+## The cascode-gate source sat at the edge of triode
+Cause: xmpc, the PMOS that sources icas into nitrel_cas's Vgs multiplier, shared the
+block's mirror gate pd (5 uA fingers of 2 um at L = 0.5 um). Its drain is vca, so its Vds
+is vdd - vca, 0.21 to 0.22 V at 1.71 V. At ss_hot it had 0.221 V of Vds against 0.205 V of
+Vdsat (icas 266 uA), 0.010 V at ss_hot_rch. Its output conductance there (206 uS, against
+56 uS at tt) set the multiplier's DC loop gain to 3.1 to 3.3 (11.4 at tt), and vca followed
+vdd: 20.9 and 21.9 mV from 1.71 to 1.89 V at ss_hot and ss_hot_rch (bench bias, the new
+figure vca_supply_mv).
+Fix: icas from its own pair at an eighth of the density: a 40 uA sink (two fingers of the
+iref mirror) into a diode of 60 fingers, and xmpc at 440 fingers, both L = 0.5 um (0.6 uA
+a finger). Its Vdsat at ss_hot is 0.095 V. The larger gate slews on the 40 uA and icas
+starts about 20 ns later after power-up; vca then settled in 214.9 ns at ss_hot_rch
+(power-up of bench tran in a scratch copy without the tone), so vca's filter resistor went
+from 1 kohm to about 490 ohm (two units in parallel): 179.1 ns there, and vbb, which the
+old vca rise had held back, in 140.7 ns at ff_cold (192.0 ns before). Tried and not kept:
+L = 0.35 um (vca moved 40 % more over the supply), L = 0.25 um (twice as much), and
+0.5 uA a finger at L = 0.5 um (Vdsat 8 mV lower, but 5 mV more margin, as vca rose with the larger icas, for 8 to 10 ns more settling). New row
+cas_source_headroom (Vds - Vdsat of xmpc from the device model, at least 0.1 V) and the
+printed row vca_supply. Bench bias (`signoff sim signoff/nitrel.toml bias --corner NAME
+--samples 0`): xmpc's margin 0.114 V at ss_hot_rch, 0.121 V at ss_hot, 0.145 V at ss_cold,
+0.243 V at tt, 0.369 V at ff_cold, and 0.177 to 0.374 V at the crossings x_ss_cold_hv,
+x_ff_hot_lv and x_ff_cold_rcl (`signoff sim crossings/nitrel_crossings.toml bias`). vca
+moves 11.2 to 13.7 mV over the supply at every corner, the loop gain is 8.4 at ss_hot_rch
+and 12.7 at tt. vca 1.450 to 1.500 V and the CS devices 0.498 to 0.579 V over the five
+corners (1.440 to 1.504 V and 0.511 to 0.576 V at the crossings); bias_current 0.974 mA
+and cas_current 0.271 mA at tt. Bench bias at the five corners gives the same figures, to
+the digits given, on the circuit with the 60-finger input pair and the bias strings of ten
+load units (the crossings and the loop gain were not run again on it); on that circuit
+supply_gain is 0.276 to 0.451 dB over the five corners (bench supply), the bias lines
+settle in 153.8 to 179.1 ns (row settled, bench tran at the five corners: vca 179.1 ns at
+ss_hot_rch, vbb 140.4 ns at ff_cold), and at tt a range edge moves vca by 7.49 mV and vba
+by 4.31 mV, and vbb settles in 101.6 ns (bench modes).
+
+## The output devices' junctions were not judged
+Cause: the stress rows held |Vds|, |Vgs| and |Vgd| of the output devices only, while their
+drains swing above vdd: at ff_cold with full drive the cascode drains reach 2.44 V to
+their bulk, vsso. A first draft of the junction rows held both junctions to the V_BS range
+of the kit's documentation (+0.3 to -1.95 V), arguing that the device is symmetric. That
+range bounds the source junction; the drain junction's V_DB = V_DS - V_BS reaches 3.9 V
+within the documented ranges. With the idle drains at vdd the draft would have failed at
+ff_cold with the -25 dBm tone (1.967 V) for no fault of the circuit.
+Fix: post_tran's junction figures take, at each instant, the lower diffusion as the source:
+rows stress_source_junction_tran and _full (Vsb at most 1.95 V), stress_drain_junction_tran
+and _full (Vdb at most 3.9 V) and stress_forward_tran and _full (forward bias at most
+0.3 V); known-answer tests in tests/test_stress.py. Bench tran at the five corners: Vsb
+0.521 to 0.604 V, Vdb 1.747 to 1.967 V, no junction forward; bench stress at ff_cold: Vsb
+0.998 V (segment B's source in the low range), Vdb 2.438 V, none forward (helper runs of
+2026-12-25, commands in the datasheet's "Absolute maximum ratings"). The datasheet states
+the limits and their source.
