@@ -2,10 +2,11 @@
 
     python3 p1db/run.py          (or: make p1db)
 
-Outside CI. At the four corners of the sign-off configuration it runs
+Outside CI. At the corners of the sign-off configuration (read from signoff/nitrel.toml and
+the files it includes) it runs
 
-    signoff sim p1db/nitrel_p1db.toml p1db  --corner tt,ss_hot,ss_cold,ff_cold --samples 0
-    signoff sim p1db/nitrel_p1db.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+    signoff sim p1db/nitrel_p1db.toml p1db  --corner CORNERS --samples 0
+    signoff sim p1db/nitrel_p1db.toml model --corner CORNERS --samples 0
 
 so the power sweep and the model use sign-off's models and the extracted core, reads the
 p1db.json and model.json that the two wrote, and writes build/p1db/CORNER.json (the
@@ -20,17 +21,32 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "p1db/nitrel_p1db.toml"
 NAME = "nitrel_p1db"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+SIGNOFF_CONFIG = "signoff/nitrel.toml"
 LIMIT_DBM = 2.0
 PAGE = os.path.join(ROOT, "doc", "p1db.md")
 
 
 class P1dbError(Exception):
     pass
+
+
+def corners_of(path):
+    """The names of the [[corner]] entries of a configuration and of the files it includes"""
+    with open(os.path.join(ROOT, path), "rb") as handle:
+        data = tomllib.load(handle)
+    includes = data.get("include", [])
+    names = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        names += corners_of(include)
+    return names + [c["name"] for c in data.get("corner", []) if c["name"] not in names]
+
+
+CORNERS = corners_of(SIGNOFF_CONFIG)
 
 
 def run(bench):
@@ -98,7 +114,7 @@ def page(rows, when, revision, seconds):
     else:
         lines.append("Both are at least +2 dBm at every corner.")
     lines.append("")
-    lines.append(f"The four sweeps took {seconds / 60:.0f} minutes of wall time (signoff sim runs "
+    lines.append(f"The {len(rows)} sweeps took {seconds / 60:.0f} minutes of wall time (signoff sim runs "
                  "the corners side by side on the cores it is given).")
     lines.append("")
     return "\n".join(lines)
