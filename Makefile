@@ -64,10 +64,16 @@ check: test layout
 	cat signoff/pending; \
 	exit $$status
 
-# Outside CI, before the corners count as closed: each block's shortest bench at the
-# crossings and the late-reference deck; writes doc/crossings.md. Not part of check.
-crossings: venv
-	python3 crossings/run.py
+# Outside CI, before the corners count as closed: every bench of the sign-off configuration
+# and the transistors' P1dB sweep once at each crossing (crossings/nitrel_crossings.toml),
+# and bench late_iref at each corner of the configuration; WORKERS runs side by side, one
+# core each, a line printed as each run starts and ends. Writes doc/crossings.md; exit
+# status 1 if a run failed or could not be read, 2 if a row or the P1dB comparison missed.
+# Not part of check. A subset writes build/crossings/partial.md only:
+# make crossings WORKERS=3 CROSSINGS="--benches bias,sp --corners x_ff_cold_rcl"
+WORKERS ?= 4
+crossings: venv layout
+	python3 crossings/run.py --workers $(WORKERS) $(CROSSINGS)
 
 # The amplifier's S-parameters for system simulation, each range and corner, in
 # build/touchstone/: the three-port (.s3p) and the differential-input two-port (.s2p)
@@ -81,8 +87,8 @@ plots: venv
 	@test -n "$(RUN)" || { echo 'make plots needs the run'"'"'s name, e.g. make plots RUN="run D"'; exit 2; }
 	$(PYTHON) doc/plots.py --run "$(RUN)" --signoff $(SIGNOFF) $(PARTS)
 
-# Outside CI: the transistors' power sweep at the four corners against the model's P1dB,
-# the core extracted; writes build/p1db/CORNER.json and doc/p1db.md. Not part of check.
+# Outside CI: the transistors' power sweep at the corners of the sign-off configuration
+# against the model's P1dB, the core extracted; writes build/p1db/CORNER.json and doc/p1db.md. Not part of check.
 p1db: venv layout
 	python3 p1db/run.py
 

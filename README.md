@@ -117,15 +117,23 @@ dBm) and gates nothing. The five planted faults (range pin ignored; one tuning M
 its area, aimed at gain_hi and at p1db; the decoupling left out; one unit finger of side P
 wired to side N) each fail their row or check in run D.
 
-Outside CI, `make crossings` runs each block's shortest bench at four further corners that
-the specification's ranges allow (slow and cold at 1.89 V; fast and hot at 1.71 V; ss_hot
-with R and C high; ff_cold with R and C low) and with iref arriving 1 us after the supply,
-and writes the page "Nitrel at the crossings" (doc/crossings.md). That page predates the
-common-mode damper, the raised cascode gate and the 23.5 um tuning MIMs, and was not
-remade. For this design, benches sp, bias, loop and corecm were run at the four crossings
-(`signoff sim crossings/nitrel_crossings.toml BENCH`); every row they print is met except
-s11_hi at ss, 85 C, 1.71 V with R and C high (-9.06 dB), which is in `signoff/pending`.
-Benches tran, idd and late_iref were not run there again.
+Outside CI, `make crossings` (crossings/run.py) runs every bench of the sign-off
+configuration and the transistors' P1dB sweep once at each of three further corners that the
+specification's ranges allow and that are not corners of the configuration (slow and cold at
+1.89 V; fast and hot at 1.71 V; ff_cold with R and C low), and bench late_iref, with iref
+arriving 1 us after the supply, at the five corners of the configuration. Each run is one
+`signoff sim` at one corner, in its own folder under build/crossings, with the `at` values
+of its bench's rows (bench pkg runs once for each bond) and without mismatch samples: a row
+with samples is judged there through the row of the same figure and limits, nominal. WORKERS
+runs go side by side, one core each. Rows whose corner list names other corners are judged at
+the crossings all the same and marked "judged outside its corner list". The script writes the
+page "Nitrel at the crossings" (doc/crossings.md): each row's figure against its limit, met
+or MISSED; the model's P1dB against the transistors' sweep (within 0.5 dB); each run's wall
+and CPU time; the date, commit and command. A run that fails or cannot be read is written as
+such, and the exit status is then 1 (2 for a miss). The page now in the tree was written by
+an earlier version of the script, which ran each block's shortest bench at four crossings (its
+header names that run); it predates the common-mode damper, the raised cascode gate, the
+23.3 um tuning MIMs and the fifth corner ss_hot_rch, and the next whole run rewrites it.
 
 ## Package
 
@@ -219,7 +227,7 @@ design failures, "Extraction detunes the output tank and loads the input stage")
 make sim        # the whole amplifier at tt: S-parameters, the tone transient, supply current
 make layout     # the drawn output core: build/layout/nitrel_out.gds and wires.txt
 make check      # the tests, the layout, then signoff run on every configuration in signoff/
-make crossings  # outside CI: the benches at the crossing corners and with iref late; rewrites doc/crossings.md
+make crossings  # outside CI: every bench at the crossing corners, late_iref at the five corners; rewrites doc/crossings.md
 make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout module
 make touchstone # build/touchstone/: S-parameters per range and corner for system simulation
 make p1db       # outside CI: transistor power sweeps against the model's P1dB; see doc/p1db.md
