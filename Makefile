@@ -88,7 +88,8 @@ plots: venv
 	$(PYTHON) doc/plots.py --run "$(RUN)" --signoff $(SIGNOFF) $(PARTS)
 
 # Outside CI: the transistors' power sweep at the corners of the sign-off configuration
-# against the model's P1dB, the core extracted; writes build/p1db/CORNER.json and doc/p1db.md. Not part of check.
+# against the model's P1dB, the core extracted; writes build/p1db/CORNER.json and
+# doc/p1db.md. Not part of check.
 p1db: venv layout
 	python3 p1db/run.py
 
