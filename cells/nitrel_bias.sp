@@ -34,13 +34,15 @@ xmntail tail iref vss vss sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 
 * sigma in the supply current at 4 fingers, against 1.33 mA with all mismatch, 30 samples):
 * 16 fingers at 80 uA halve its variance and slew the mirror's gate twice as fast.
 xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=32 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
-* 155 uA into the vba replica: 31 fingers, 9 % under the first build's 170 uA. One replica
+* 150 uA into the vba replica: 30 fingers, 12 % under the first build's 170 uA. One replica
 * finger sets each segment and its spread is copied 100 times, so the output pair's current
-* (about 31 mA) has to sit lower for mean + 3 sigma of the supply current over mismatch to
-* stay under 48 mA in every set of 10 samples; at 160 uA one of four sets read 47.7 mA.
-xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=62 nf=31 ad=9.28 as=9.28 pd=11.28 ps=11.28
-* 155 uA into the vbb replica
-xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=62 nf=31 ad=9.28 as=9.28 pd=11.28 ps=11.28
+* (about 30 mA) has to sit low enough for mean + 3 sigma of the supply current over
+* mismatch to stay under 48 mA; at 160 uA one of four sets of 10 samples read 47.7 mA.
+* With the input pair at 60 fingers, 31 fingers (155 uA) read 48.5 mA in the row's set
+* (44.15 mA nominal); 30 fingers give 43.2 mA and cost about 0.1 dB of P1dB.
+xmpa dra pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=60 nf=30 ad=8.70 as=9.28 pd=8.70 ps=13.28
+* 150 uA into the vbb replica
+xmpb drb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=60 nf=30 ad=8.70 as=9.28 pd=8.70 ps=13.28
 
 * icas source: its own low-density pair
 * xmpc's drain is vca, 0.21 V under vdd at 1.71 V. On pd's 5 uA fingers (Vdsat 0.205 V at

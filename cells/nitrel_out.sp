@@ -47,11 +47,13 @@ xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 * drain tuning capacitors
 * Anti-parallel pair, so each drain sees one top and one bottom plate. Sized for silicon:
 * the kit's extraction adds 47 fF between each MIM's plates that the top plate shields in
-* silicon (bench silicon takes it out). 23.3 um puts the corrected tank's peak at 4.52 GHz
-* at tt and keeps P1dB at least +2.78 dBm in silicon and +2.57 dBm on the extraction as
-* the sign-off command gives it, both at the slow hot corners (bench silicon, bench model).
-* 23.5 um, sized on the extraction with the excess, left +2.29 dBm there.
-xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+* silicon (bench silicon takes it out). 23.2 um puts the corrected tank's peak near
+* 4.54 GHz at tt and keeps the model's P1dB at least +2.59 dBm in silicon (ss_hot) and
+* +2.61 dBm on the extraction as the sign-off command gives it (ss_hot_rch), the two slow
+* hot corners pulling opposite ways (bench silicon, bench model; output replicas at
+* 150 uA). 23.1 um left ss_hot +2.49 dBm in silicon, 23.3 um ss_hot_rch +2.48 dBm
+* extracted; 23.5 um, sized on the extraction with the excess, +2.29 dBm there.
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 
 .ends nitrel_out

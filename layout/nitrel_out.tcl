@@ -60,9 +60,9 @@ set nf [dict create w 4 l 0.15 nf 1 guard 0]
 # CS finger, gate contact at the bottom; cascode finger, gate contact at the top
 set CS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 0 botc 1]
 set CAS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 1 botc 0]
-# tuning MIMs: 23.3 um, sized for the silicon tank (cells/nitrel_out.sp says why); TH is
+# tuning MIMs: 23.2 um, sized for the silicon tank (cells/nitrel_out.sp says why); TH is
 # half a side, for the straps drawn round them
-set TW 23.3
+set TW 23.2
 set TH [expr {$TW / 2.0}]
 set CT [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $TW l $TW]
 # the upper MIM (xctn) is the lower one's mirror, of the same side TWU; TU is its half side

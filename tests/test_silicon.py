@@ -97,7 +97,7 @@ def test_missing_cell_fails(figures):
 
 def test_schematic_lists_the_core_mims():
     found = sorted((tuple(sorted(nets)), w) for nets, w, l in silicon.schematic_mims())
-    assert found == sorted([(("outn", "outp"), 23.3)] * 2 + [(("gap", "gp"), 28.0),
+    assert found == sorted([(("outn", "outp"), 23.2)] * 2 + [(("gap", "gp"), 28.0),
                            (("gan", "gn"), 28.0)] + [(("gbp", "gp"), 23.0)] * 4
                            + [(("gbn", "gn"), 23.0)] * 4)
 

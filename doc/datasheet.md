@@ -67,7 +67,7 @@ breakdown. The bulk of every output device is vsso.
 | Source junction, reverse (Vsb, the source being the lower diffusion) | 1.95 V | V_BS down to -1.95 V | stress_source_junction_tran, stress_source_junction_full | 0.604 V with the -25 dBm tone; 0.998 V at full drive | ff_cold; full drive: low range, segment B's source with its CS device off | helper run of bench tran at corners tt, ss_hot, ss_cold, ff_cold and ss_hot_rch, 2026-12-25; helper run of bench stress at corner ff_cold, 2026-12-25 |
 | Drain junction, reverse (Vdb) | 3.9 V | V_DB = V_DS - V_BS: 1.95 + 1.95 V within the documented V_DS and V_BS ranges; the section gives the drain junction no range of its own | stress_drain_junction_tran, stress_drain_junction_full | 1.967 V with the -25 dBm tone; 2.438 V at full drive (+7.2 dBm out) | ff_cold, cascode drain | as above |
 | Forward bias of either junction | 0.3 V | V_BS up to +0.3 V; with V_DS >= 0 the same holds the drain | stress_forward_tran, stress_forward_full | 0 V (no junction forward-biased) | every corner run | as above |
-| \|Vds\|, \|Vgs\|, \|Vgd\| | 1.98 V in the rows | the design plan's figure, 0.03 V above the documented V_DS and V_GS ranges' 1.95 V; the worst figure is under both | stress_tran, stress_full | 1.369 V with the -25 dBm tone; 1.717 V at full drive | ff_cold | as above |
+| \|Vds\|, \|Vgs\|, \|Vgd\| | 1.95 V | the documented V_DS and V_GS ranges (the plan's 1.98 V before) | stress_tran, stress_full | 1.369 V with the -25 dBm tone; 1.717 V at full drive | ff_cold | as above |
 
 With the -25 dBm tone the idle drains sit at vdd, so at ff_cold (1.89 V) the drain
 junction already exceeds the V_BS range's 1.95 V; that range bounds the source junction
