@@ -24,6 +24,7 @@ __all__ = [
     "db10",
     "band_min",
     "at_frequency",
+    "group_delay",
 ]
 
 # Relative tolerance on frequencies (band edges, spot frequencies)
@@ -188,6 +189,43 @@ def _ratio(top: np.ndarray, bottom: np.ndarray, what: str) -> np.ndarray:
         raise MeasureError(f"{what} is 0/0 at point {k}")
     with np.errstate(divide="ignore", invalid="ignore"):
         return np.where(bottom == 0, np.sign(top) * np.inf, top / np.where(bottom == 0, 1.0, bottom))
+
+
+# ---- group delay ----
+
+# Largest phase step between neighbouring points that unwrapping can tell from a wrap of 2 pi
+PHASE_STEP_LIMIT = math.pi / 2
+
+
+def group_delay(freq, values) -> Tuple[np.ndarray, np.ndarray]:
+    """(inner frequencies, group delay in s) of a complex response on freq.
+
+    tau_g = -d(phi)/d(omega), omega = 2 pi f, with phi the phase unwrapped along freq.
+    The derivative is numpy's second-order central difference (on an uneven grid too),
+    so it is given at the inner points only: freq[1:-1].  A table whose phase moves by
+    more than pi/2 between neighbours is too coarse to unwrap and raises MeasureError,
+    as does a zero value (no phase) or fewer than three points.
+    """
+    response = _finite_array(values, "values")
+    if response.ndim != 1:
+        raise MeasureError(f"values: shape {response.shape}, expected one dimension")
+    f = _frequency_axis(freq, response.shape[0])
+    if f.size < 3:
+        raise MeasureError(f"group delay needs three or more points, got {f.size}")
+    if np.any(response == 0):
+        k = int(np.nonzero(response == 0)[0][0])
+        raise MeasureError(f"the response is zero at {f[k]:.9g} Hz: it has no phase there")
+    phase = np.unwrap(np.angle(response.astype(complex)))
+    # Check that neighbours are close enough to unwrap
+    step = np.abs(np.diff(phase))
+    if np.any(step > PHASE_STEP_LIMIT):
+        k = int(np.argmax(step))
+        raise MeasureError(
+            f"the phase moves {step[k]:.3g} rad from {f[k]:.9g} to {f[k + 1]:.9g} Hz, over pi/2: "
+            "the grid is too coarse for its group delay"
+        )
+    tau = -np.gradient(phase, 2.0 * math.pi * f)
+    return f[1:-1].copy(), tau[1:-1]
 
 
 # ---- decibels ----

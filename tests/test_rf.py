@@ -16,7 +16,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from measure.rf import (MeasureError, at_frequency, band_min, common_mode_3port, db10, db20,
+from measure.rf import (MeasureError, at_frequency, band_min, common_mode_3port, db10, db20, group_delay,
                         mixed_mode_3port, rollett, s_from_columns)
 from measure.wrdata import WrdataError, read_wrdata
 
@@ -268,6 +268,46 @@ def test_at_frequency_matrix(spice):
     two = at_frequency(freq, mixed_mode_3port(s), 3e9)
     assert two.shape == (2, 2)
     assert two[1, 0] == pytest.approx(S21, abs=1e-12)
+
+
+# ---- group delay ----
+
+def test_group_delay_of_a_matched_line(spice):
+    """The attenuator with a matched lossless 0.3 ns line at port 3 (sp_atten_line.cir): the
+    differential S21 keeps its magnitude 4 sqrt(2)/11 and is delayed by 0.3 ns, so ngspice's
+    phase sign gives a positive delay."""
+    freq, s = sparameters(spice, "sp_atten_line.cir")
+    s21 = mixed_mode_3port(s)[:, 1, 0]
+    np.testing.assert_allclose(np.abs(s21), S21, rtol=1e-9)
+    inner, tau = group_delay(freq, s21)
+    print(f"group delay {tau.min() * 1e9:.9f} to {tau.max() * 1e9:.9f} ns over {inner[0]:.4g} to {inner[-1]:.4g} Hz")
+    np.testing.assert_array_equal(inner, freq[1:-1])
+    np.testing.assert_allclose(tau, 0.3e-9, rtol=1e-6)
+
+
+def test_group_delay_quadratic_phase_on_uneven_grid():
+    """phi = -w tau - a (w - w0)^2 has delay tau + 2 a (w - w0), which the second-order
+    difference gives exactly, on an uneven grid too."""
+    freq = np.array([4.0, 4.1, 4.25, 4.3, 4.5, 4.52, 4.8, 5.0]) * 1e9
+    omega, omega0 = 2 * math.pi * freq, 2 * math.pi * 4.5e9
+    tau, a = 0.3e-9, 2e-21
+    values = 0.5 * np.exp(-1j * (omega * tau + a * (omega - omega0) ** 2))
+    inner, delay = group_delay(freq, values)
+    np.testing.assert_allclose(delay, tau + 2 * a * (omega[1:-1] - omega0), rtol=1e-9)
+    assert delay[3] == pytest.approx(tau, rel=1e-9) and inner[3] == 4.5e9
+
+
+@pytest.mark.parametrize("freq, values, message", [
+    (FREQ[:2], np.array([1.0, 1.0j]), "three or more points"),
+    (FREQ, np.array([1.0, 1.0, 0.0, 1.0, 1.0]), "zero at 3e"),
+    (FREQ, np.exp(-1j * np.array([0.0, 1.0, 2.0, 4.0, 5.0])), "too coarse"),
+    (FREQ, np.array([1.0, 1.0, np.nan, 1.0, 1.0]), "nan or inf"),
+    (FREQ[::-1], np.ones(5), "does not increase"),
+    (FREQ, np.ones((5, 2)), "one dimension"),
+])
+def test_group_delay_refuses(freq, values, message):
+    with pytest.raises(MeasureError, match=message):
+        group_delay(freq, values)
 
 
 # ---- garbled S-parameter tables ----
