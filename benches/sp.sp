@@ -33,6 +33,12 @@ sp dec 100 1e8 2e10
 wrdata sp_hi_sweep.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
 sp lin 3 4.5e9 2e10
 wrdata sp_hi_points.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
+* group delay over UWB channel 3 (4243.2 to 4742.4 MHz): the decade sweep has five points
+* in the channel, about 100 MHz apart and none on its edges, too coarse for the phase's
+* slope; 2.4 MHz steps put both edges and 4.5 GHz on the grid, with one step beyond each
+* edge for the central difference there
+sp lin 211 4.2408e9 4.7448e9
+wrdata sp_hi_channel.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
 
 * low range
 alterparam rngv = 0

@@ -131,6 +131,9 @@ F0 = 4.5e9
 # the sweep and the exact points of benches/sp.sp: dec 100 from 0.1 GHz, and 4.5, 12.25, 20 GHz
 SWEEP = 1e8 * 10 ** (np.arange(231) / 100)
 POINTS = np.array([4.5e9, 12.25e9, 20e9])
+# the high range's channel sweep of benches/sp.sp: 2.4 MHz steps from 4240.8 to 4744.8 MHz,
+# so UWB channel 3's edges (4243.2 and 4742.4 MHz) and 4.5 GHz are points of it
+CHANNEL = 4240.8e6 + 2.4e6 * np.arange(211)
 # orthogonal map of the port waves (inp, inn, rfout) to (differential, common, rfout)
 MODES = np.array([[1, -1, 0], [1, 1, 0], [0, 0, math.sqrt(2)]]) / math.sqrt(2)
 
@@ -177,6 +180,13 @@ def write_sp_range(folder, label, design):
     """sp_LABEL_sweep.dat and sp_LABEL_points.dat of one range (design: two_port's keywords)."""
     for part, freq in (("sweep", SWEEP), ("points", POINTS)):
         write_sp(Path(folder) / f"sp_{label}_{part}.dat", freq, three_port(*two_port(freq, **design)))
+
+
+def write_sp_channel(folder, design, s21, freq=CHANNEL):
+    """sp_hi_channel.dat: the design's two-port on freq (two_port's keywords), its S21
+    replaced by s21, an array on freq."""
+    s11, s12, _, s22 = two_port(freq, **design)
+    return write_sp(Path(folder) / "sp_hi_channel.dat", freq, three_port(s11, s12, s21, s22))
 
 
 def rollett_by_hand(s11, s12, s21, s22):
