@@ -106,6 +106,88 @@ def test_plots_and_tables(case):
     assert "the segmented winding's P1dB exceeds the plain winding's by 4.00 dB" in text
     assert "1.1161 dB for the segmented winding and 1.5614 dB" in text
 
+    # Check the small-signal and current figures
+    assert "Text after the figures." in text
+    section = figures_block(text)
+    assert section.startswith("From run T: the nominal figure at each corner")
+    assert "Corners: tt (tt, 1.8 V, 27 C); ss_hot (ss, 1.71 V, 85 C, R and C low)." in section
+    assert "| Figure | Unit | Rows | tt | ss_hot |" in section
+    assert "| Gain, high range | dB | gain_hi | 13.50 | 10.25 |" in section
+    assert "| dB | gain_hi, gain_step | 3.00 | 0.12 |" in section
+    assert "| S11, low range | dB | s11_lo | -13.2 | -12.5 |" in section
+    assert "| S22, high range | dB | s22_hi | -17.5 | -15.2 |" in section
+    assert "| S12, low range | dB | rev_lo | -51.2 | -52.8 |" in section
+    assert "| Group delay at 4.5 GHz, high range | ns | gd_hi | 0.312 | 0.338 |" in section
+    assert "| ns | gd_min_hi, gd_max_hi | 0.281 to 0.344 | 0.294 to 0.356 |" in section
+    # the mismatch row's figures are not a corner's
+    assert "| Supply current, high range | mA | idd_hi, idd_hi_corners | 44.2 | 40.8 |" in section
+    assert "| Supply current, low range | mA | idd_lo_corners | 21.5 | 19.2 |" in section
+    assert "missing" not in section.lower()
+
+
+def figures_block(text):
+    begin = text.index("small-signal and current figures; do not edit -->") + len("small-signal and current figures; do not edit -->")
+    return text[begin:text.index("<!-- end of generated small-signal and current figures -->")].strip()
+
+
+def drop_values(case, *prefixes):
+    """Remove the values.csv lines that start with any of prefixes."""
+    values = case / "run" / "spec" / "values.csv"
+    lines = values.read_text().splitlines(keepends=True)
+    values.write_text("".join(line for line in lines if not line.startswith(prefixes)))
+
+
+def test_missing_figures_said_plainly(case):
+    # a run that predates the rows: S22 and the group delay nowhere, idd at tt only
+    drop_values(case, "s22_hi,", "gd_min_hi,", "gd_max_hi,", "idd_hi_corners,", "idd_lo_corners,ss_hot,")
+    # and without report.json: the figures read values.csv alone
+    (case / "run" / "report.json").unlink()
+    result = run_script(case, "figures")
+    assert result.returncode == 0, result.stderr
+    section = figures_block((case / "datasheet.md").read_text())
+    assert "| S22, high range | dB | s22_hi | missing | missing |" in section
+    assert "| ns | gd_min_hi, gd_max_hi | missing | missing |" in section
+    # idd at tt still stands on row idd_hi
+    assert "| Supply current, high range | mA | idd_hi, idd_hi_corners | 44.2 | missing |" in section
+    assert "| Supply current, low range | mA | idd_lo_corners | 21.5 | missing |" in section
+    assert "| S22, low range | dB | s22_lo | -16.2 | -14.8 |" in section
+    gaps = [
+        "S22, high range: run T holds no sp.s22_hi_db at any corner",
+        "Group delay over channel 3, high range: run T holds no sp.gd_max_hi_ns, sp.gd_min_hi_ns at any corner",
+        "Supply current, high range: run T holds no idd.idd_hi_ma at ss_hot",
+        "Supply current, low range: run T holds no idd.idd_lo_ma at ss_hot",
+    ]
+    for gap in gaps:
+        assert f"- {gap}" in section
+        assert f"plots: missing, and so written in the datasheet: {gap}" in result.stdout
+    assert section.count("\n- ") == len(gaps)
+    # no number stands in for a missing figure
+    for line in section.splitlines():
+        if "missing |" in line:
+            cells = [cell.strip() for cell in line.split("|")[4:-1]]
+            assert all(cell == "missing" or cell[0] in "-0123456789" and cell != "0" for cell in cells), line
+    # the other generated parts are left as they were
+    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 2
+
+
+def test_disagreeing_rows_fail(case):
+    # rows idd_hi and idd_hi_corners print the same figure at tt: two values mean a wrong file
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("idd_hi_corners,tt,44.25", "idd_hi_corners,tt,43.75"))
+    result = run_script(case, "figures")
+    assert result.returncode != 0
+    assert "rows 'idd_hi' and 'idd_hi_corners' give idd.idd_hi_ma 44.25 and 43.75 at tt" in result.stderr
+    assert "Not generated yet." in figures_block((case / "datasheet.md").read_text())
+
+
+def test_figure_without_a_row_fails(case):
+    plots = load_plots()
+    config = plots.read_config(str(case / "config.toml"))
+    config["rows"] = [row for row in config["rows"] if row["name"] != "rev_hi"]
+    values = plots.read_values(str(case / "run" / "spec" / "values.csv"))
+    with pytest.raises(plots.PlotError, match=r"no row of the configuration prints sp\.rev_hi_db"):
+        plots.figures_section(config, values, "run T")
+
 
 def test_missing_model_fails(case):
     (case / "run" / "spec" / "model" / "ss_hot" / "model.json").unlink()
@@ -113,7 +195,7 @@ def test_missing_model_fails(case):
     assert result.returncode != 0
     assert "ss_hot/model.json" in result.stderr and "not found" in result.stderr
     assert not (case / "out").exists(), "a failed run wrote plots"
-    assert "Not generated yet." in (case / "datasheet.md").read_text()
+    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 3
 
 
 def test_unequal_balun_values_fail(case):
@@ -148,3 +230,12 @@ def test_worst_in_both_orders():
     for ordered in (records, records[::-1]):
         assert plots.worst_text(low_row, ordered) == ("10.25 dB", "ss_hot")
         assert plots.worst_text(high_row, ordered) == ("13.5 dB", "tt")
+
+
+def test_datasheet_holds_each_generated_block_once():
+    # make plots replaces each block between its markers; each pair must stand once, in order
+    plots = load_plots()
+    text = (ROOT / "doc" / "datasheet.md").read_text()
+    for begin, end in ((plots.RESULTS_BEGIN, plots.RESULTS_END), (plots.FIGURES_BEGIN, plots.FIGURES_END),
+                       (plots.WINDING_BEGIN, plots.WINDING_END)):
+        assert text.count(begin) == 1 and text.count(end) == 1 and text.index(begin) < text.index(end), begin
