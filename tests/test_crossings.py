@@ -5,7 +5,8 @@ tests/cases/crossings/.
 
 Recorded, unchanged, from `make crossings` runs at x_ff_cold_rcl on this tree (commit 43ae8ca
 with the script's rework uncommitted; bench bias again on commit 59f09dd with the output
-replicas at 150 uA and the tuning MIMs at 23.2 um uncommitted), each what signoff sim printed
+replicas at 150 uA and the tuning MIMs at 23.2 um uncommitted, bench sp again on commit
+faf064e with its printed S22, isolation and group-delay rows), each what signoff sim printed
 (NAME_stdout.txt) and the run's logs:
   bias_stdout.txt, bias_run.log                  bench bias
   sp_stdout.txt, sp_run.log, sp_post.log         bench sp
@@ -142,8 +143,8 @@ def test_deck_with_post_reads_both_logs(plan, tmp_path):
     job = job_of(plan, "sp")
     place_logs(tmp_path, job)
     result = crossings.judge(job, plan, recorded("sp"), 0, str(tmp_path))
-    assert result["figures"]["gain_hi_db"] == [15.4277]
-    assert len(result["figures"]) == 17
+    assert result["figures"]["gain_hi_db"] == [15.2389]
+    assert len(result["figures"]) == 20
 
 
 @pytest.mark.parametrize("order", ["missed first", "missed last"])
@@ -161,7 +162,9 @@ def test_met_and_missed_rows_in_either_order(plan, tmp_path, order):
     assert result["rows"]["s11_hi"]["status"] == "missed"
     assert result["rows"]["s11_hi"]["text"] == "-9.2 dB (at most -10)"
     assert {n: r["status"] for n, r in result["rows"].items() if n != "s11_hi"} == \
-        {"gain_hi": "met", "gain_step": "met", "s11_lo": "met", "k_hi": "met", "k_lo": "met"}
+        {"gain_hi": "met", "gain_step": "met", "s11_lo": "met", "k_hi": "met", "k_lo": "met",
+         "s22_hi": "measured", "s22_lo": "measured", "rev_hi": "measured", "rev_lo": "measured",
+         "gd_hi": "measured", "gd_min_hi": "measured", "gd_max_hi": "measured"}
     found = crossings.misses(plan, {("sp", CORNER): result}, [])
     assert found == [f"s11_hi (sp) at {CORNER}: -9.2 dB (at most -10)"]
 
@@ -295,13 +298,13 @@ def test_met_rows_exit_zero(monkeypatch, tmp_path, capsys):
                         {"bias": (recorded("bias"), 0), "sp": (recorded("sp"), 0)})
     assert status == 0
     assert "**MISSED**" not in page and "FAILED" not in page
-    assert "| sp | gain_hi | binds at every corner | 15.4277 dB (at least 7), met |" in page
+    assert "| sp | gain_hi | binds at every corner | 15.2389 dB (at least 7), met |" in page
     assert "| bias | bias_current | judged outside its corner list (tt) | 0.965733 mA (at most 1), met |" in page
     assert "Every row that was run is met" in page
     assert "| sp | x_ff_cold_rcl | 2 | 2 | read |" in page
     printed = capsys.readouterr().out
     assert "start sp at x_ff_cold_rcl" in printed
-    assert "end   sp at x_ff_cold_rcl: 2 s wall, 2 s CPU, 6 rows read" in printed
+    assert "end   sp at x_ff_cold_rcl: 2 s wall, 2 s CPU, 13 rows read" in printed
 
 
 def test_missed_row_exit_two(monkeypatch, tmp_path):
@@ -310,7 +313,7 @@ def test_missed_row_exit_two(monkeypatch, tmp_path):
                         {"sp": (recorded("sp", s11_hi=MISSED_S11), 1)})
     assert status == 2
     assert "| sp | s11_hi | binds at every corner | -9.2 dB (at most -10), **MISSED** |" in page
-    assert "| sp | s11_lo | binds at every corner | -13.4351 dB (at most -10), met |" in page
+    assert "| sp | s11_lo | binds at every corner | -13.4313 dB (at most -10), met |" in page
     assert "**Missed: 1**" in page
 
 
@@ -345,7 +348,7 @@ def test_garbled_line_fails_on_the_page(monkeypatch, tmp_path, capsys):
     assert "**Not a whole result**: 1 of 2 runs failed" in page
     assert "| bias | x_ff_cold_rcl | cannot read the row line 'row cs_vds met 0.577179 V at x_ff_cold_rcl' |" in page
     assert "| bias | vca_window | binds at every corner | FAILED (see Failed runs) |" in page
-    assert "| sp | gain_hi | binds at every corner | 15.4277 dB (at least 7), met |" in page
+    assert "| sp | gain_hi | binds at every corner | 15.2389 dB (at least 7), met |" in page
     assert "Every row that was run is met" not in page
     assert "FAILED bias at x_ff_cold_rcl: cannot read the row line" in capsys.readouterr().out
 
