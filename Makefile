@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check crossings p1db pkgtone venv clean layout layout-png touchstone plots
+.PHONY: all sim test check crossings p1db pkgtone venv clean layout layout-png touchstone plots cpu
 
 all: check
 
@@ -105,6 +105,12 @@ pkgtone: venv layout
 	   echo "Written by \`make pkgtone\` (package/nitrel_pkgtone.toml) on $$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells layout benches || echo ' with uncommitted changes'); outside CI. The figure is printed only."; \
 	   echo; cat build/signoff/nitrel_pkgtone.sim.pkgtone/spec/table.md; } > doc/pkgtone.md
 	@echo "== pkgtone: wrote doc/pkgtone.md"
+
+# The CPU table of the benches (doc/cpu.md) from a sign-off run's folders:
+# make cpu RUN="run F" CI_LOG=build/ci.log (the log of .ci/run for the same run, optional)
+cpu: venv
+	@test -n "$(RUN)" || { echo 'make cpu needs the run'"'"'s name, e.g. make cpu RUN="run F"'; exit 2; }
+	$(PYTHON) doc/cpu.py --run "$(RUN)" $(if $(CI_LOG),--ci-log $(CI_LOG)) build/signoff/nitrel build/signoff/nitrel_out
 
 clean:
 	rm -rf build

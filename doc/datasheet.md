@@ -47,10 +47,13 @@ edge in the order of the table.
 | Load | 50 ohm from rfout to rfgnd |
 | Frequency | 4.5 GHz; UWB channel 3 (4492.8 MHz centre, 499.2 MHz wide) |
 
-The results were simulated at the four corners of the sign-off configuration. They are tt
+The results were simulated at the five corners of the sign-off configuration. They are tt
 (1.8 V, 27 C), ss_hot (1.71 V, 85 C, R and C low, where the gain is least), ss_cold
-(1.71 V, -40 C, R and C high, with the least headroom) and ff_cold (1.89 V, -40 C, R and C
-high, with the most gain and the least stability margin).
+(1.71 V, -40 C, R and C high, with the least headroom), ff_cold (1.89 V, -40 C, R and C
+high, with the most gain and the least stability margin) and ss_hot_rch (1.71 V, 85 C, R
+and C high, with the least P1dB and the worst input match). Outside CI, every bench was
+also run at the three crossings that the ranges allow and that are not corners (page
+"Nitrel at the crossings").
 
 ## Absolute maximum ratings
 
@@ -99,7 +102,7 @@ pin the first build oscillated in common mode at about 1.7 GHz (Nitrel design fa
 
 The RF pins (inp, inn, rfout, rfgnd) must reach the board's RF ground as they would with a
 ground-signal-ground probe. If you bond rfgnd like a supply pin, its inductance costs gain
-(row rfgnd_cost in the results). iref and rng carry no RF current and were not modelled as
+(page "Nitrel: gain lost to rfgnd's bond", `make pkgtone`). iref and rng carry no RF current and were not modelled as
 bonds.
 
 On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance. It is
@@ -257,7 +260,7 @@ where the segmented winding delivers 4.2 dB more. Nitrel's output pair runs out 
 current before its drains run out of swing, so in the model the plain winding leads on
 small-signal gain and on P1dB at every corner, at close to twice the drain swing. The
 segmented winding gives up that margin for a swing that stays well inside the cascode's
-headroom at ss_cold and the devices' 1.98 V stress limit (rows stress_full and stress_tran),
+headroom at ss_cold and the devices' 1.95 V stress limit (rows stress_full and stress_tran),
 and its lower loss would count with a load nearer the balun's optimum: into 50 ohm, eta
 stays below 1/IL_min for both windings.
 
