@@ -4,6 +4,13 @@ Every parameter of the model comes from a simulation made here, at this corner, 
 $SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the leaf blocks, nitrel_out
 extracted when build/layout exists); cells/nitrel.sp and balun/*.sp give the levels above.
 
+The decks are the files benches/model_NAME.sp beside this script.  Each is copied into the
+run folder as NAME.sp and run there by ngspice, which reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST from its environment and finds cells/ and balun/ on the project's root
+(sourcepath, in the folder's .spiceinit).  What a run must compute is written beside it
+in small generated files, each saying so on its first line: table_bias.inc and
+table_sweep.inc, tone_drive.inc and tone_time.inc, header_mismatch.spice.
+
     blocks.sp    4.5 GHz AC: the input stage with its real load (the output core attached,
                  its drains at AC ground), its Z_in and gain A_v1 to the output gates; the
                  output stack's y21 and y22 and the share of the gate drive at its devices;
@@ -26,6 +33,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -47,7 +55,7 @@ F0 = 4.5e9
 R_S = 100.0            # differential source
 R_L = 50.0             # load on the balun's secondary
 SUPPLIES = (1.71, 1.89)
-TOP = os.path.join(ROOT, "cells", "nitrel.sp")
+BENCHES = os.path.join(ROOT, "benches")
 SEG = os.path.join(ROOT, "balun", "balun_seg.sp")
 PLAIN = os.path.join(ROOT, "balun", "balun_plain.sp")
 
@@ -72,221 +80,39 @@ class BenchError(Exception):
 
 # ---- decks ----
 
-SUPPLY = """vsup vdd 0 {vdd}
-vrng rngs 0 {rngv * vdd}
-rrng rngs rng 1k
-"""
-
-# The balun replaced by its ports held at the centre tap: the input stage's real load is
-# the output core with its drains at AC ground, as in the output stack's y-parameters.
-STAND_IN = """.subckt balun_seg p1 p2 ct s1 s2
-vhp p1 ct dc 0
-vhn p2 ct dc 0
-rhs s1 s2 50
-.ends balun_seg
-"""
-
-BIAS = """iref{n} 0 iref{n} 100u
-rir{n} iref{n} 0 100meg
-xb{n} vdd 0 iref{n} rng vca{n} vbi{n} vba{n} vbb{n} icas{n} so{n} so{n} nitrel_bias
-xc{n} vdd 0 icas{n} vca{n} nitrel_cas
-"""
-
-BLOCKS = """* Nitrel model: block runs at 4.5 GHz
-{includes}
-.param rngv = 1
-{stand_in}
-{supply}
-* 1: input stage with its real load (the top, the balun held at the centre tap)
-iref1 0 iref1 100u
-rir1 iref1 0 100meg
-xin vdd 0 0 inp inn rfo 0 iref1 rng nitrel
-vinp inp 0 dc 0 ac 0.5
-vinn inn 0 dc 0 ac 0.5 180
-
-* 2: output stack, gates driven, drains at AC ground
-{bias2}
-xo2 0 g2p g2n vba2 vbb2 vca2 d2p d2n nitrel_out
-vg2p g2p 0 dc 0 ac 0.5
-vg2n g2n 0 dc 0 ac 0.5 180
-vd2p d2p 0 dc {{vdd}}
-vd2n d2n 0 dc {{vdd}}
-
-* 3: output stack, drains driven, gates at AC ground
-{bias3}
-xo3 0 g3p g3n vba3 vbb3 vca3 d3p d3n nitrel_out
-xl3 d3p d3n 0 nitrel_drains
-vg3p g3p 0 dc 0
-vg3n g3n 0 dc 0
-vd3p d3p 0 dc {{vdd}} ac 0.5
-vd3n d3n 0 dc {{vdd}} ac 0.5 180
-
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 15
-{runs}
-.endc
-.end
-"""
-
-BLOCK_RUN = """alterparam vdd = {vdd}
-alterparam rngv = {rngv}
-reset
-op
-print v(vba2) v(vbb2) v(vca2) > bias_{label}.txt
-ac lin 1 4.5e9 4.5e9
-let vin = v(inp) - v(inn)
-let iin = (i(vinn) - i(vinp)) / 2
-let vg = v(xin.xcore.dp) - v(xin.xcore.dn)
-let y21 = (i(vd2n) - i(vd2p)) / 2 / (v(g2p) - v(g2n))
-let cga = (v(xo2.gap) - v(xo2.gan)) / (v(g2p) - v(g2n))
-let cgb = (v(xo2.gbp) - v(xo2.gbn)) / (v(g2p) - v(g2n))
-let y22 = (i(vd3n) - i(vd3p)) / 2 / (v(d3p) - v(d3n))
-wrdata {name} vin iin vg y21 cga cgb y22
-"""
-
-TABLE = """* Nitrel model: the output unit stacks' drain current against gate offset and drain voltage
-{includes}
-* the gate lines and the cascode gate at their operating point from blocks.sp
-vba vba 0 {vba}
-vbb vbb 0 {vbb}
-vca vca 0 {vca}
-* one CS finger under one cascode finger, as drawn, for each segment; the offset moves
-* both gates from their lines, and B's drain current is read on its own
-voff gua vba dc 0
-eoff gub vbb gua vba 1
-xua ma gua 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xca dd vca ma 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xub mb gub 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcb db vca mb 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vdb dd db dc 0
-vdrain dd 0 dc {vdd}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 15
-dc voff {g0} {g1} {gs} vdrain {d0} {d1} {ds}
-let ib = i(vdb)
-let ia = -i(vdrain) - ib
-wrdata table.dat ia ib
-.endc
-.end
-"""
-
-TONE = """* Nitrel model: the input stage's large-signal transfer into its real load
-{includes}
-.param rngv = 1
-{stand_in}
-{supply}
-iref1 0 iref1 100u
-rir1 iref1 0 100meg
-xin vdd 0 0 inp inn rfo 0 iref1 rng nitrel
-* 100 ohm differential source; env is half the EMF's peak, stepped up in power
-venv env 0 pwl({pwl})
-bsp ep 0 v = v(env) * sin(2 * pi * {f0} * time)
-bsn en 0 v = -v(env) * sin(2 * pi * {f0} * time)
-rsp ep inp 50
-rsn en inn 50
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 15
-save v(ep) v(en) v(xin.xcore.dp) v(xin.xcore.dn)
-tran {step} {stop} 0 {step}
-let vs = v(ep) - v(en)
-let vg = v(xin.xcore.dp) - v(xin.xcore.dn)
-wrdata tone.dat vs vg
-.endc
-.end
-"""
-
-UNIT = """* Nitrel model: fixed-seed mismatch samples of one output unit stack
-{includes}
-.param rngv = 1
-{supply}
-{bias}
-vgu gu vba1 dc 0 ac 1
-{units}
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 15
-ac lin 1 4.5e9 4.5e9
-{lets}
-wrdata unit.dat {names}
-.endc
-.end
-"""
-
-# one CS finger under one cascode finger, as drawn (W 4 um, L 0.15 um, own diffusion)
-UNIT_STACK = """xu{k} m{k} gu 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc{k} d{k} vca1 m{k} 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vd{k} d{k} 0 dc {{vdd}}"""
-
-NOISE = """* Nitrel model: output noise at 4.5 GHz, high range (an estimate from .noise)
-{includes}
-.param rngv = 1
-{supply}
-iref 0 iref 100u
-rirefsrc iref 0 100meg
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
-* 100 ohm differential source (its resistors are noisy); the load is noiseless
-vs ep 0 dc 0 ac 1
-esn en 0 ep 0 -1
-rsp ep inp 50
-rsn en inn 50
-rl rfout 0 50 noisy=0
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 15
-* KLU breaks .noise: the sparse solver
-option sparse
-noise v(rfout) vs lin 1 4.5e9 4.5e9 1
-setplot noise1
-print all > noise.txt
-.endc
-.end
-"""
-
-SP = """* Nitrel model: the transistors' high-range S-parameters at 4.5 GHz
-{includes}
-.param rngv = 1
-{supply}
-iref 0 iref 100u
-rirefsrc iref 0 100meg
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
-v1 inp 0 dc 0 ac 1 portnum 1 z0 50
-v2 inn 0 dc 0 ac 1 portnum 2 z0 50
-v3 rfout 0 dc 0 ac 1 portnum 3 z0 50
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 15
-sp lin 1 4.5e9 4.5e9
-wrdata sp.dat S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
-.endc
-.end
-"""
+def deck_path(name):
+    """The bench's deck name: benches/model_NAME.sp"""
+    return os.path.join(BENCHES, f"model_{name}.sp")
 
 
-def includes(header, netlist, extra=()):
-    files = [header, netlist, TOP] + list(extra)
-    return "\n".join(f".include {path}" for path in files)
+def write_include(folder, name, lines, what, by="benches/model.py"):
+    """Write the generated include file name in folder: a comment line saying what wrote
+    it and what it holds, then lines"""
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(f"* Generated for this run by {by}: {what}\n")
+        handle.write("\n".join(lines) + "\n")
 
 
-def run_deck(folder, name, text, timeout=900):
-    """Write name.sp in folder and run ngspice on it; raise on any error"""
+def run_deck(folder, name, deck, header, netlist, timeout=900):
+    """Copy deck into folder as name.sp and run ngspice on it there; raise on any error.
+
+    The deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, which ngspice reads from its
+    environment, set here to header and netlist; the project's files by their paths from
+    its root (sourcepath, set in the folder's .spiceinit); and the files that the caller
+    generated in folder.
+    """
+    if not os.path.isfile(deck):
+        raise BenchError(f"{deck} is missing")
     path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
+    shutil.copyfile(deck, path)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset num_threads=1\n")
+        handle.write(f"set ngbehavior=hsa\nset num_threads=1\n"
+                     f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                env=dict(os.environ, OMP_NUM_THREADS="1",
+                                         SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist))
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"ngspice on {name}.sp: {error}") from None
     log = result.stdout + result.stderr
@@ -298,6 +124,14 @@ def run_deck(folder, name, text, timeout=900):
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}): {errors[:3]}")
     return log
+
+
+def write_time(folder, name, step, stop, by="benches/model.py"):
+    """Write NAME_time.inc, the control variables tstep and tstop of a stepped tone's tran,
+    as the deck's tran line takes them"""
+    write_include(folder, f"{name}_time.inc",
+                  [f'set tstep = "{step:.6e}"', f'set tstop = "{stop:.6e}"'],
+                  "the time step and the stop time of the tone's tran (control variables)", by)
 
 
 def one_point(data, name):
@@ -327,16 +161,14 @@ def read_bias(path):
     return values
 
 
-def block_runs(folder, header, netlist, vdd):
-    """Parameters at 4.5 GHz: {(vdd, range): {Z_in, A_v1, y21, y22, c_gate}}"""
-    cases = [(vdd, 1, "hi"), (vdd, 0, "lo")] + [(v, 1, f"hi_{v:.2f}") for v in SUPPLIES]
-    runs = "\n".join(BLOCK_RUN.format(vdd=v, rngv=r, name=f"blk_{label}.dat", label=label) for v, r, label in cases)
-    text = BLOCKS.format(includes=includes(header, netlist), stand_in=STAND_IN, supply=SUPPLY,
-                         bias2=BIAS.format(n=2), bias3=BIAS.format(n=3), runs=runs)
-    run_deck(folder, "blocks", text)
+def block_runs(folder, header, netlist):
+    """Parameters at 4.5 GHz: {label: {Z_in, A_v1, y21, y22, c_gate, bias}}, where the
+    deck's runs are labelled hi and lo (the corner's supply), hi_1.71 and hi_1.89"""
+    labels = ["hi", "lo"] + [f"hi_{v:.2f}" for v in SUPPLIES]
+    run_deck(folder, "blocks", deck_path("blocks"), header, netlist)
     n_a, n_b = units_per_side(netlist)
     out = {}
-    for v, r, label in cases:
+    for label in labels:
         data = read_wrdata(os.path.join(folder, f"blk_{label}.dat"),
                            ["vin", "iin", "vg", "y21", "cga", "cgb", "y22"])
         vin, iin = one_point(data, "vin"), one_point(data, "iin")
@@ -398,10 +230,15 @@ def table_run(folder, header, netlist, vdd, bias):
     g = axis(*GATE_OFFSETS)
     d = axis(vdd + DRAIN_SPAN[0], vdd + DRAIN_SPAN[1], DRAIN_SPAN[2])
     d = d[d > 0.01]
-    text = TABLE.format(includes=includes(header, netlist), vba=bias["vba"], vbb=bias["vbb"],
-                        vca=bias["vca"], vdd=vdd, g0=g[0], g1=g[-1] + 1e-6, gs=GATE_OFFSETS[2],
-                        d0=d[0], d1=d[-1] + 1e-6, ds=DRAIN_SPAN[2])
-    run_deck(folder, "table", text)
+    write_include(folder, "table_bias.inc",
+                  [f".param {name}_op = {float(bias[name])!r}" for name in ("vba", "vbb", "vca")],
+                  "the gate lines and the cascode gate at the operating point of blocks.sp")
+    sweep = {"g0": g[0], "g1": g[-1] + 1e-6, "gs": GATE_OFFSETS[2],
+             "d0": d[0], "d1": d[-1] + 1e-6, "ds": DRAIN_SPAN[2]}
+    write_include(folder, "table_sweep.inc",
+                  [f'set {name} = "{float(value)!r}"' for name, value in sweep.items()],
+                  "the ends and steps of the DC sweep (control variables)")
+    run_deck(folder, "table", deck_path("table"), header, netlist)
     n_a, n_b = units_per_side(netlist)
     table = read_table(os.path.join(folder, "table.dat"), g, d, n_a, n_b)
     return comp.OutputStack(g, d, table, vdd), n_a + n_b
@@ -435,9 +272,11 @@ def tone_run(folder, header, netlist):
     t += period
     pwl.append(f"{t:.6e} {level:.9e}")
     step = period / POINTS_PER_CYCLE
-    text = TONE.format(includes=includes(header, netlist), stand_in=STAND_IN, supply=SUPPLY,
-                       pwl=" ".join(pwl), f0=F0, step=f"{step:.6e}", stop=f"{t:.6e}")
-    run_deck(folder, "tone", text, timeout=1800)
+    write_include(folder, "tone_drive.inc", [f"venv env 0 pwl({' '.join(pwl)})"],
+                  f"the envelope of the tone, half the EMF's peak: {TONE_REFERENCE_DBM:g} dBm, "
+                  f"then {TONE_STEPS_DBM[0]:g} to {TONE_STEPS_DBM[-1]:g} dBm available")
+    write_time(folder, "tone", step, t)
+    run_deck(folder, "tone", deck_path("tone"), header, netlist, timeout=1800)
     data = read_wrdata(os.path.join(folder, "tone.dat"), ["vs", "vg"])
     ratio = []
     for (start, stop) in windows:
@@ -458,30 +297,25 @@ def unit_run(folder, header, netlist):
                          flags=re.M)
     text_header = re.sub(r"^\.option seed=.*$", "", text_header, flags=re.M)
     text_header += f"\n.option seed={UNIT_SEED}\n"
+    text_header = (f"* Generated for this run by benches/model.py: {header} with mismatch on "
+                   f"and seed {UNIT_SEED}\n" + text_header)
     mm_header = os.path.join(folder, "header_mismatch.spice")
     with open(mm_header, "w") as handle:
         handle.write(text_header)
-    units = "\n".join(UNIT_STACK.format(k=k) for k in range(UNIT_SAMPLES))
-    lets = "\n".join(f"let y{k} = -i(vd{k}) / v(gu, vba1)" for k in range(UNIT_SAMPLES))
-    names = " ".join(f"y{k}" for k in range(UNIT_SAMPLES))
-    text = UNIT.format(includes=includes(mm_header, netlist), supply=SUPPLY, bias=BIAS.format(n=1),
-                       units=units, lets=lets, names=names)
-    run_deck(folder, "unit", text)
+    run_deck(folder, "unit", deck_path("unit"), header, netlist)
     data = read_wrdata(os.path.join(folder, "unit.dat"), [f"y{k}" for k in range(UNIT_SAMPLES)])
     return np.array([one_point(data, f"y{k}") for k in range(UNIT_SAMPLES)])
 
 
 def noise_run(folder, header, netlist):
     """Output noise density at rfout (V/sqrt(Hz)) and each generator's, from print all"""
-    text = NOISE.format(includes=includes(header, netlist, [SEG]), supply=SUPPLY)
-    run_deck(folder, "noise", text)
+    run_deck(folder, "noise", deck_path("noise"), header, netlist)
     return noise.read_print(os.path.join(folder, "noise.txt"))
 
 
 def sp_run(folder, header, netlist):
     """The transistors' high-range transducer gain at 4.5 GHz, dB"""
-    text = SP.format(includes=includes(header, netlist, [SEG]), supply=SUPPLY)
-    run_deck(folder, "sp", text)
+    run_deck(folder, "sp", deck_path("sp"), header, netlist)
     names = [f"S_{i}_{j}" for j in (1, 2, 3) for i in (1, 2, 3)]
     data = read_wrdata(os.path.join(folder, "sp.dat"), names)
     s2 = mixed_mode_3port(s_from_columns(data))
@@ -501,7 +335,7 @@ def figures(folder, header, netlist, vdd):
     for b, path in ((seg, SEG), (plain, PLAIN)):
         if abs(b.f0 - F0) > 1e-9 * F0:
             raise BenchError(f"{path}: f0 = {b.f0} Hz, not {F0} Hz")
-    blocks = block_runs(folder, header, netlist, vdd)
+    blocks = block_runs(folder, header, netlist)
     hi, lo = blocks["hi"], blocks["lo"]
 
     # gain, each range and supply; the plain winding's tuning rescaled to resonate it

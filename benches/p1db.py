@@ -8,6 +8,12 @@ step holds HOLD_CYCLES; the fundamental at rfout is taken over its last MEASURE_
 reference's, interpolated as the model's is.  Prints p1db_tr_dbm and the gain at the
 reference; writes p1db.json (pin_dbm, pout_dbm) in $SIGNOFF_DIR.  Any failed run or
 unreadable value exits non-zero.
+
+The deck is benches/p1db.sp beside this script, copied into $SIGNOFF_DIR and run there
+(benches/model.py's run_deck: $SIGNOFF_HEADER and $SIGNOFF_NETLIST from the environment,
+cells/ and balun/ on the project's root).  This script writes the two files that the
+deck includes for the drive: p1db_drive.inc (the envelope's PWL) and p1db_time.inc (the
+tran's time step and stop time), each saying on its first line that it is generated.
 """
 
 import json
@@ -19,7 +25,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches.model import SEG, SUPPLY, BenchError, includes, run_deck  # noqa: E402
+from benches.model import BenchError, run_deck, write_include, write_time  # noqa: E402
 from measure.rf import MeasureError  # noqa: E402
 from measure.tgain import fundamental, load_power_dbm  # noqa: E402
 from measure.wrdata import WrdataError, read_wrdata  # noqa: E402
@@ -33,33 +39,7 @@ STEPS_DBM = tuple(float(p) for p in range(-15, 0))
 RAMP_CYCLES, HOLD_CYCLES, MEASURE_CYCLES = 1, 200, 8
 POINTS_PER_CYCLE = 32
 
-DECK = """* Nitrel P1dB: the transistors' power sweep, high range
-{includes}
-.param rngv = 1
-{supply}
-iref 0 iref 100u
-rirefsrc iref 0 100meg
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
-rload rfout 0 50
-* 100 ohm differential source; env is half the EMF's peak, stepped up in power
-venv env 0 pwl({pwl})
-bsp ep 0 v = v(env) * sin(2 * pi * {f0} * time)
-bsn en 0 v = -v(env) * sin(2 * pi * {f0} * time)
-rsp ep inp 50
-rsn en inn 50
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt = 15
-save v(rfout) v(ep) v(en) v(xdut.xcore.outp)
-tran {step} {stop} 0 {step}
-let vout = v(rfout)
-let vemf = v(ep) - v(en)
-let outp = v(xdut.xcore.outp)
-wrdata p1db.dat vout vemf outp
-.endc
-.end
-"""
+DECK = os.path.join(ROOT, "benches", "p1db.sp")
 
 
 def main():
@@ -79,9 +59,12 @@ def main():
         stop = t + period
         pwl.append(f"{stop:.6e} {level:.9e}")
         step = period / POINTS_PER_CYCLE
-        text = DECK.format(includes=includes(header, netlist, [SEG]), supply=SUPPLY,
-                           pwl=" ".join(pwl), f0=F0, step=f"{step:.6e}", stop=f"{stop:.6e}")
-        run_deck(folder, "p1db", text, timeout=3600)
+        write_include(folder, "p1db_drive.inc", [f"venv env 0 pwl({' '.join(pwl)})"],
+                      f"the envelope of the tone, half the EMF's peak: {REFERENCE_DBM:g} dBm, "
+                      f"then {STEPS_DBM[0]:g} to {STEPS_DBM[-1]:g} dBm available",
+                      by="benches/p1db.py")
+        write_time(folder, "p1db", step, stop, by="benches/p1db.py")
+        run_deck(folder, "p1db", DECK, header, netlist, timeout=3600)
         data = read_wrdata(os.path.join(folder, "p1db.dat"), ["vout", "vemf", "outp"])
         pin, pout, swing = [], [], []
         for start, end in windows:
