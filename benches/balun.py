@@ -1,4 +1,10 @@
-"""Nitrel bench balun: minimum insertion loss, k and Q of the two windings"""
+"""Nitrel bench balun: minimum insertion loss, k and Q of the two windings
+
+The decks are benches/balun_seg_z.sp and benches/balun_plain_z.sp beside this script, one
+for each winding: its two-port from 4 to 5 GHz, written as a Touchstone file.  Each is
+copied into the run folder and run there by ngspice, which finds balun/ on the project's
+root (sourcepath, in the folder's .spiceinit); nothing in them is computed per run.
+"""
 
 import os
 import re
@@ -19,23 +25,8 @@ SPEC = {
     "plain": {"lp": 0.66, "ls": 0.55, "qp": 10.87, "qs": 11.73, "k": 0.49},
 }
 
-NETLISTS = {"seg": "balun/balun_seg.sp", "plain": "balun/balun_plain.sp"}
-
-# The primary is driven across p1 and p2 with its centre tap grounded, as vdd is an AC
-# ground in the amplifier; the secondary across s1 and s2, s2 grounded as rfgnd.
-DECK = """* Nitrel balun Z-parameters, {cell}
-.include {netlist}
-xbalun p1 p2 0 s1 0 {cell}
-vprimary p1 p2 dc 0 ac 1 portnum 1 z0 50
-vsecondary s1 0 dc 0 ac 1 portnum 2 z0 50
-.csparam Rbase=50
-.control
-set num_threads=1
-sp lin 3 4e9 5e9
-wrs2p {touchstone}
-.endc
-.end
-"""
+# Each winding's deck; it includes balun/balun_NAME.sp and writes balun_NAME.s2p
+DECKS = {name: os.path.join(ROOT, "benches", f"balun_{name}_z.sp") for name in ("seg", "plain")}
 
 DECK_TIMEOUT = 60
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -46,13 +37,16 @@ class BenchError(Exception):
 
 
 def write_deck(name, folder):
-    """The two-port deck of winding name in folder; returns (deck, touchstone) paths"""
+    """Copy the two-port deck of winding name into folder, with a .spiceinit that finds the
+    project's files; returns (deck, touchstone) paths"""
     cell = f"balun_{name}"
-    touchstone = f"{cell}.s2p"
+    if not os.path.isfile(DECKS[name]):
+        raise BenchError(f"{DECKS[name]} is missing")
     deck = os.path.join(folder, f"{cell}_z.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(cell=cell, netlist=os.path.join(ROOT, NETLISTS[name]), touchstone=touchstone))
-    return deck, os.path.join(folder, touchstone)
+    shutil.copyfile(DECKS[name], deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    return deck, os.path.join(folder, f"{cell}.s2p")
 
 
 def run_deck(deck, touchstone):

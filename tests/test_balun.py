@@ -200,7 +200,14 @@ def test_bench_figures(tmp_path):
 
 def test_bench_fails_on_a_failed_run(tmp_path, monkeypatch, capsys):
     """A netlist that ngspice cannot read: exit 1 and an ERROR line, no figure."""
-    monkeypatch.setitem(balun.NETLISTS, "plain", str(tmp_path / "absent.sp"))
+    # the plain winding's deck, its netlist swapped for one that does not exist
+    text = open(balun.DECKS["plain"]).read()
+    assert ".include balun/balun_plain.sp\n" in text
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "balun_plain_z.sp").write_text(
+        text.replace(".include balun/balun_plain.sp\n", f".include {tmp_path / 'absent.sp'}\n"))
+    monkeypatch.setitem(balun.DECKS, "plain", str(decks / "balun_plain_z.sp"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     status = balun.main()
     out = capsys.readouterr().out
