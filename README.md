@@ -268,7 +268,7 @@ make plots RUN="run D"  # the datasheet's plots and results table from a sign-of
 | cells/ | one hand-written SPICE subcircuit per block, and the top `nitrel.sp` |
 | layout/ | the Magic script of the drawn output core, and the script of its PNG |
 | balun/ | the segmented and plain balun models |
-| benches/ | ngspice decks and their post-processing scripts |
+| benches/ | ngspice decks and their post-processing scripts; a command bench's decks sit beside its script (model.py runs model_*.sp, balun.py balun_*_z.sp, p1db.py p1db.sp, silicon.py silicon.sp) |
 | measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick, damping of a resonance, Touchstone writing) |
 | model/ | the Python model of the amplifier, the balun's minimum insertion loss and the Z-parameter extraction of k and Q |
 | touchstone/ | the script of `make touchstone` |
