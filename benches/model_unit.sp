@@ -15,11 +15,12 @@ vsup vdd 0 {vdd}
 vrng rngs 0 {rngv * vdd}
 rrng rngs rng 1k
 
-* the output stack's bias and cascode blocks set the gate line and the cascode gate
+* the output stack's bias and cascode blocks set the gate line and the cascode gate; the
+* cascode block is xcas1, as xc1 is unit 1's cascode finger below
 iref1 0 iref1 100u
 rir1 iref1 0 100meg
 xb1 vdd 0 iref1 rng vca1 vbi1 vba1 vbb1 icas1 so1 so1 nitrel_bias
-xc1 vdd 0 icas1 vca1 nitrel_cas
+xcas1 vdd 0 icas1 vca1 nitrel_cas
 
 * 24 unit stacks on one gate drive, each one CS finger under one cascode finger, as drawn
 * (W 4 um, L 0.15 um, own diffusion), its drain held at the supply; the stacks are alike
