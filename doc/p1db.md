@@ -1,6 +1,6 @@
 # Nitrel's P1dB: transistors against the model
 
-Written by `make p1db` (p1db/run.py); do not edit by hand. Run of 2026-12-25 14:56 UTC on commit 80af5fd with uncommitted changes, outside CI.
+Written by `make p1db` (p1db/run.py); do not edit by hand. Run of 2026-12-25 21:53 UTC on commit ac115ab, outside CI.
 
 At each corner of the sign-off configuration, bench p1db (benches/p1db.py) drives the
 whole amplifier, high range, nitrel_out extracted, into 50 ohm from a 100 ohm
@@ -15,11 +15,12 @@ at least +2 dBm); its input pair's transfer comes from a tone stepped every 7 cy
 
 | Corner | Transistors, P1dB | Model, P1dB | Model minus transistors | Transistors, gain at -25 dBm | Model, gain |
 |---|---|---|---|---|---|
-| tt | +4.19 dBm | +4.00 dBm | -0.18 dB | 13.95 dB | 14.26 dB |
-| ss_hot | +2.95 dBm | +2.44 dBm | -0.52 dB | 11.13 dB | 11.23 dB |
-| ss_cold | +2.85 dBm | +3.12 dBm | +0.27 dB | 13.91 dB | 14.28 dB |
-| ff_cold | +4.31 dBm | +4.45 dBm | +0.13 dB | 15.99 dB | 16.43 dB |
+| tt | +4.94 dBm | +4.91 dBm | -0.02 dB | 14.13 dB | 14.37 dB |
+| ss_hot | +3.38 dBm | +3.08 dBm | -0.30 dB | 10.95 dB | 10.99 dB |
+| ss_cold | +3.84 dBm | +4.24 dBm | +0.40 dB | 14.38 dB | 14.72 dB |
+| ff_cold | +5.33 dBm | +5.61 dBm | +0.28 dB | 16.42 dB | 16.82 dB |
+| ss_hot_rch | +2.22 dBm | +2.61 dBm | +0.40 dB | 11.69 dB | 12.01 dB |
 
 Both are at least +2 dBm at every corner.
 
-The four sweeps took 16 minutes of wall time (signoff sim runs the corners side by side on the cores it is given).
+The 5 sweeps took 12 minutes of wall time (signoff sim runs the corners side by side on the cores it is given).
