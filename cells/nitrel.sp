@@ -35,12 +35,14 @@ xout vsso dp dn vba vbb vca outp outn nitrel_out
 xbalun outp outn vdd rfout rfgnd balun_seg
 
 * damped decoupling of the output stage's supply loop
-* It keeps the output stage's RF current on chip. Before the drains' common-mode damper,
+* 98 pF from vdd to vsso behind 3.2 ohm. Before the drains' common-mode damper,
 * the split grounds without it still oscillated at ff_cold with vssi's bond beside vsso's
 * (k = 0.4): at 1 nH with no substrate path, at 2 nH with the 20 ohm below; the mutual
 * inductance brought the output's current back onto vssi. With the damper and the present
 * input stage, bench pkg stays quiet without it (envelope ratio 0.05 at most, ss_cold with
-* 0.5 nH bonds), and so it does with vssi and vsso joined (scratch copies, 2026-12-25).
+* 0.5 nH bonds), and so it does with vssi and vsso joined; on the 1 nH package the gain,
+* S11 and K move by under 0.01 dB and 1 % without it (bench pkgsp; scratch copies,
+* 2026-12-25). It stays for the supply's own noise, which no bench here drives.
 xdec vdd vsso nitrel_dec
 
 * drain loads outside the core: wires and the common-mode damper
