@@ -1,21 +1,25 @@
 Nitrel design review
 ====================
 
-Four reviews are kept here. The plan was reviewed before any circuit was designed, from
+Six reviews are kept here. The plan was reviewed before any circuit was designed, from
 the specification and the plan alone (DR1 to DR10 and the logic row), and a second review
 of the plan added R1 to R5; both worked by reading and calculation. The first built design
 was then reviewed by simulation, run at points outside the lock and put behind a package
 (L1 to L6), and the plan changed after it was reviewed once more by reading (P1 to P5).
 Two faults found later by the benches of the drawn core and of the model, not by a
-review, changed the circuit and are kept as C1 and C2.
-The table gives the fix and the run or test that covers each case today. A row that says
+review, changed the circuit and are kept as C1 and C2. The design signed off at four
+corners was then reviewed by reading and by runs outside CI (S1 to S11), and the plan's
+modes by reading and hand calculation (M1 to M6); each has its own table below.
+The first table gives the fix and the run or test that covers each case today. A row that says
 "not covered yet" names the part that is still to be built; its item is on the pending
 list (signoff/pending).
 
 Figures quoted here come from run C, ``.ci/run`` (``make check``) in a clean clone on
 2026-12-25, with the output core drawn and extracted and the other blocks schematic,
 unless a row names another run. Run D is ``make check`` of the design with the model,
-the common-mode damper and the raised cascode gate, on the same day.
+the common-mode damper and the raised cascode gate, on the same day. Run F is ``.ci/run``
+in a clean clone with an empty HOME on 2026-12-25, on the design with the fifth corner
+ss_hot_rch; the tables of S and M items quote it.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +293,178 @@ the common-mode damper and the raised cascode gate, on the same day.
        moved to 1.4 to 1.6 V with it.
      - Rows p1db (model) and cs_vds (bench bias), every corner, run D; ``make p1db``
        for the transistors.
+
+Review of the signed-off design
+-------------------------------
+
+The design signed off at four corners was read and run outside CI (S1 to S11): netlists
+and operating points, the held-out operating points with every bench and the transistors'
+power sweep, S-parameters across the channel, a late and an absent iref, device voltages
+to bulk, a fresh clone's first command, and slips planted in the measurement code.
+Figures below are from run F unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - P1dB and S11 missed at ss, 85 C, 1.71 V with R and C high: P1dB +1.40 dBm (model)
+       and +1.11 dBm (transistors) against +2 dBm; s11_hi -9.06 dB extracted. The
+       crossings had been run without the model.
+     - serious
+     - The corner is locked as ss_hot_rch. Input pair at 60 fingers on 160 ohm,
+       feedback 146 ohm, 1.75 kohm across the input pins, output replicas at 150 uA,
+       tuning MIMs at 23.2 um sized for the silicon tank (Nitrel design failures, "P1dB and
+       s11_hi missed at ss, 85 C, 1.71 V with R and C high").
+     - Every row at ss_hot_rch in CI: p1db +2.61 dBm (model), s11_hi -11.87 dB,
+       s11_lo -13.36 dB, run F. ``make p1db`` at five corners: transistors +2.22 dBm against the model's +2.61 dBm at ss_hot_rch, the two within 0.40 dB at every corner (page "Nitrel's P1dB: transistors against the model"); at the three crossings within 0.5 dB except x_ff_hot_lv, where the model is 0.55 dB the lower (listed in signoff/pending).
+   * - S2
+     - No defined off state: iref arriving after a long absence sends 151 mA for 225 ns
+       at ff_cold (77 mA at tt) through the output stack.
+     - serious
+     - Not built yet: the enable pin with a defined off state is the plan's next mode
+       ("Enable and power-down").
+     - Not covered yet. Bench late_iref (``make crossings``, five corners) records the
+       bias lines' settling and the gain after a late iref today; it holds no current
+       peak.
+   * - S3
+     - xmpc, which sources icas, sat 0.016 V from triode at ss_hot; vca followed vdd at
+       0.22 V/V there.
+     - serious
+     - icas from its own low-density PMOS pair (0.6 uA a finger), vca's filter at
+       490 ohm (Nitrel design failures, "The cascode-gate source sat at the edge of triode").
+     - Row cas_source_headroom (bench bias, at least 0.1 V, every corner):
+       0.114 V least at ss_hot_rch, run F; vca_supply printed
+       (11.2 to 13.7 mV over 1.71 to 1.89 V).
+   * - S4
+     - The tank is off-centre across UWB channel 3 at the cap corners, and S22 is poor
+       at ss_hot.
+     - serious for the use
+     - Not built yet: the tuning trim is the plan's next mode ("Tuning trim").
+     - Not covered yet. Bench silicon prints S22 and the gain's peak frequency at every
+       corner (silicon_s22_hi -4.39 (ss_hot) dB worst, silicon_f_peak 4.31 to 4.79 GHz, run F).
+   * - S5
+     - The extraction counts each MIM's plates twice: 49.0 fF beside a lone 23.5 um MIM's
+       1120 fF; the tuning MIMs were sized on it.
+     - serious for centring
+     - The tuning MIMs sized on the corrected figure (23.2 um); bench silicon removes each
+       MIM's excess, computed from its drawn geometry and the kit's overlap figures, from
+       the extracted netlist (Nitrel design failures, "The extraction counts each MIM's plates
+       twice").
+     - tests/test_mim_excess.py (lone MIMs of 8, 23.5 and 28 um extracted against the
+       computed excess); bench silicon's rows silicon_gain_hi, silicon_s11_hi,
+       silicon_s11_lo and silicon_gain_step at every corner, run F. No locked row misses
+       only in the command's extraction, so no 'tool:' row is listed.
+   * - S6
+     - Output drains reach 2.35 V to bulk at ff_cold with +5.9 dBm out; the stress rows
+       held Vds, Vgs and Vgd only.
+     - moderate
+     - Junction rows against the kit's documented ranges for nfet_01v8 (SkyWater SKY130
+       PDK documentation, "Device Details", "1.8V NMOS FET"): source junction 1.95 V,
+       drain junction 3.9 V, forward bias 0.3 V; the device rows tightened from 1.98 to
+       1.95 V; the datasheet's absolute maximum ratings.
+     - Rows stress_*_junction_tran (every corner) and stress_*_junction_full (ff_cold):
+       drain 2.44 V, source 1.00 V at full drive, run F.
+   * - S7
+     - The low range draws 19.0 mA against 41.7 mA at tt for 10.4 dB less gain: the vbb
+       replica's current flows on in the low range.
+     - moderate
+     - Not built yet: switching the replica off in the low range is part of the plan's
+       next mode ("Enable and power-down").
+     - Not covered yet. Bench idd prints the low range's current (21.18 mA at tt,
+       run F).
+   * - S8
+     - ``make sim`` failed on a fresh clone (no layout), then ran 11 min on every core
+       with no progress line and ten mismatch samples.
+     - serious for users
+     - ``make sim`` builds the layout, runs benches sp, tran and idd at tt without
+       samples, prints a line as each starts and ends, and ends with their tables.
+     - .ci/run runs ``make sim`` in its fresh clone before ``make check`` (run F).
+   * - S9
+     - Of 20 slips planted in the measurement code 11 were caught; no test imported eight
+       of the post scripts; four garbled-table tests passed on a missing file.
+     - moderate
+     - Known-answer tests of every post script, worst picked in both orders, missing and
+       garbled inputs each asserting its message.
+     - ``make test``; tests/slips.py (run by hand) planted 74 slips, one at a time in
+       copies: 73 caught, the miss listed in tests/slips.md.
+   * - S10
+     - CI took 32 min 55 s on 8 cores with four corners; the package fault's three-bond
+       sweep took 1492 s alone.
+     - moderate
+     - Transient benches at steps of at most 5 ps with KLU (four times sooner); bench pkg
+       one bond a run, its rows at the two cold corners where they bind, the package
+       fault at 2 nH only; pkgtone and the long sweeps as make targets (``make pkgtone``,
+       ``make p1db``, ``make crossings``).
+     - .ci/run prints its wall time: 13 min 26 s on 8 cores, run F. CPU per bench:
+       page "Nitrel: CPU per bench".
+   * - S11
+     - The datasheet lacked S22, reverse isolation, the low range's current, the current
+       per corner, absolute maximum ratings and group delay; cs_vds's text and the P1dB
+       worst disagreed between pages; the crossings page was stale.
+     - moderate
+     - The datasheet's results, figures and plots regenerated from one run with those
+       figures added; the P1dB page and the crossings page remade on the same circuit.
+     - The datasheet (run F), the pages "Nitrel's P1dB: transistors against the model" and
+       "Nitrel at the crossings", each naming its run.
+
+Review of the modes plan
+------------------------
+
+The plan's next part (tuning trim, enable and power-down) was reviewed by reading and
+hand calculation before it is built. None of it is built yet; each row names what will
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Wake-up surges whether vca is discharged or held on its string when off.
+     - serious
+     - Off disconnects icas and the string and holds vca on its MIM; vbi, vba and vbb
+       clamped until vca is near its level; off current also at ff, 85 C, 1.89 V.
+     - Not built yet (wake and off-current benches).
+   * - M2
+     - A two-bit trim reaches one step on one side of the MIM's corner spread.
+     - serious
+     - Four binary-weighted bits, least step about 40 fF, mid-scale default reaching at
+       least 225 fF each way.
+     - Not built yet (bench trim at every corner).
+   * - M3
+     - S22 across the channel cannot reach -6 dB with the tank centred.
+     - serious
+     - The code picked by the channel figures, S22 first; channel S22 budget -5 dB,
+       -10 dB at the centre.
+     - Not built yet (bench trim).
+   * - M4
+     - Locked rows pay the trim switches' loss without their tuning: up to 0.3 dB off
+       P1dB at the default code.
+     - serious
+     - The design closes ss_hot_rch by its own means, with P1dB's budget (+2.5 dBm from
+       the model) leaving room for the switches.
+     - Row p1db at five corners (model +2.61 dBm at ss_hot_rch, run F) and
+       ``make p1db``; the switches themselves are not built yet.
+   * - M5
+     - CI could not hold 30 minutes with a fifth corner, the trim and enable benches and
+       more configurations.
+     - serious
+     - As S10.
+     - .ci/run's printed wall time (13 min 26 s, run F); the trim and enable benches are
+       not built yet.
+   * - M6
+     - The trim switch's sides, pulled to ground when off, swing below ground and the
+       off switch conducts; pulled to vdd, its gate-to-side voltage reaches 2.2 V.
+     - serious
+     - Hold the off switch's sides near vdd/2.
+     - Not built yet (stress rows with the trim at code 0000 and full swing).

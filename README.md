@@ -30,9 +30,10 @@ decoupling through vsso, and the balun's secondary through rfgnd.
 
 ## Results
 
-Every figure below is from run D: `make check` on 2026-12-25 (ngspice 45 with the kit's
-models), at the four corners of the configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C,
-R and C low; ss_cold: 1.71 V, -40 C, R and C high; ff_cold: 1.89 V, -40 C, R and C high),
+Every figure below is from run F: `.ci/run` in a clean clone with an empty HOME on
+2026-12-25 (ngspice 45 with the kit's models), at the five corners of the configuration
+(tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low; ss_cold: 1.71 V, -40 C, R and C
+high; ff_cold: 1.89 V, -40 C, R and C high; ss_hot_rch: 1.71 V, 85 C, R and C high),
 with ten fixed-seed mismatch samples where a row asks for them. The output core nitrel_out
 is drawn and simulated extracted (capacitance only); the other blocks are simulated from
 their schematics, with estimated wire loads. Rows p1db, model_gain and the two winding
@@ -41,81 +42,91 @@ corner; il_seg and il_plain come from the balun's closed form. The sign-off comm
 the whole table to `build/signoff/nitrel/spec/table.md` (and
 `build/signoff/nitrel_out/spec/table.md` for the drawn core). It labels every row of this
 configuration "on the schematic", because some blocks are schematic, even where the core
-is extracted. `signoff/nitrel.toml` ended SIGNOFF PASS and `signoff/nitrel_out.toml`
-SIGNOFF PASS; `make check` took 50 min 42 s of wall time on 6 of the 8 cores.
+is extracted. The datasheet (doc/datasheet.md) holds every row, the figures at each
+corner and the curves. `signoff/nitrel.toml` ended SIGNOFF OPEN, its one open item the
+package fault (below, and in signoff/pending), and `signoff/nitrel_out.toml` SIGNOFF PASS;
+`.ci/run` took 13 min 26 s of wall time on 8 cores, `make sim` included (CPU per bench:
+page "Nitrel: CPU per bench", doc/cpu.md).
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| gain_hi, high-range gain at 4.5 GHz | at least 7 dB | 11.10 dB | ss_hot | transistors |
-| gain_hi_mismatch, the same, 10 mismatch samples at ss_hot | at least 7 dB | 10.66 dB | ss_hot, sample 9 | transistors |
-| gain_step, high minus low range | 8.5 to 11.5 dB | 10.39 to 10.60 dB | every corner | transistors |
-| gain_step_mismatch, the same, 10 mismatch samples at tt | 8.5 to 11.5 dB | 10.08 to 10.65 dB | 10 samples | transistors |
-| s11_hi, input reflection, high range | at most -10 dB | -11.41 dB | ss_cold | transistors |
-| s11_lo, input reflection, low range | at most -10 dB | -13.46 dB | ss_hot | transistors |
+| gain_hi, high-range gain at 4.5 GHz | at least 7 dB | 10.90 dB | ss_hot | transistors |
+| gain_hi_mismatch, the same, 10 mismatch samples at ss_hot | at least 7 dB | 10.43 dB | ss_hot, sample 2 | transistors |
+| gain_step, high minus low range | 8.5 to 11.5 dB | 10.58 to 10.78 dB | every corner | transistors |
+| gain_step_mismatch, the same, 10 mismatch samples at tt | 8.5 to 11.5 dB | 10.20 to 10.85 dB | 10 samples | transistors |
+| s11_hi, input reflection, high range | at most -10 dB | -11.87 dB | ss_hot_rch | transistors |
+| s11_lo, input reflection, low range | at most -10 dB | -13.36 dB | ss_hot_rch | transistors |
 | supply_gain, gain change over 1.71 to 1.89 V | at most 0.6 dB | 0.45 dB | ff_cold | transistors |
-| k_hi, least Rollett K, 0.1 to 20 GHz, high range | above 1 | 27.8 | ff_cold | transistors |
-| k_lo, least Rollett K, low range | above 1 | 73.0 | ff_cold | transistors |
-| p1db, output 1 dB compression, high range | at least +2 dBm | +2.44 dBm | ss_hot | model |
-| p1db_stretch, the same (stretch) | at least +5 dBm | +2.44 dBm, missed | ss_hot | model |
-| idd_hi, high-range supply current | at most 48 mA at tt | 41.72 mA | tt | transistors |
-| model_gain, model against the transistors, high-range gain | at most 0.5 dB | 0.28 dB | ff_cold | model and transistors |
+| k_hi, least Rollett K, 0.1 to 20 GHz, high range | above 1 | 30.7 | ff_cold | transistors |
+| k_lo, least Rollett K, low range | above 1 | 81.9 | ff_cold | transistors |
+| p1db, output 1 dB compression, high range | at least +2 dBm | +2.61 dBm | ss_hot_rch | model |
+| p1db_stretch, the same (stretch) | at least +5 dBm | +2.61 dBm, missed | ss_hot_rch | model |
+| idd_hi, high-range supply current | at most 48 mA at tt | 43.23 mA | tt | transistors |
+| model_gain, model against the transistors, high-range gain | at most 0.5 dB | 0.25 dB | ff_cold | model and transistors |
 | il_seg, minimum insertion loss, segmented balun | 1.115 to 1.125 dB | 1.1161 dB | no corner | closed form |
 | il_plain, minimum insertion loss, plain winding | 1.555 to 1.565 dB | 1.5614 dB | no corner | closed form |
-| gain_seg_model, driver gain with the segmented balun (printed) | none | 11.23 to 16.43 dB | ss_hot to ff_cold | model |
-| gain_plain_model, driver gain with the plain winding (printed) | none | 12.61 to 16.97 dB | ss_hot to ff_cold | model |
-| function, transient gain from power-up | at least 7 dB | 11.08 dB | ss_hot | transistors |
-| function_modes, gain after a range round trip | at least 7 dB | 13.99 dB | tt | transistors |
-| loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.914 | ff_cold | transistors |
-| servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.814 | ff_cold | transistors |
+| function, transient gain from power-up | at least 7 dB | 10.91 dB | ss_hot | transistors |
+| function_modes, gain after a range round trip | at least 7 dB | 14.15 dB | tt | transistors |
+| loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.900 | ff_cold | transistors |
+| servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.817 | ff_cold | transistors |
 
-The configuration also holds rows of the project's own, all met in run D. Row cs_vds had
-only its lower bound in run D; its upper bound (0.6 V, the plan's) was added after it and
-met at the four corners and the four crossings (`signoff sim ... bias`, 0.500 to 0.584 V),
-but CI has not run it.
+The configuration also holds rows of the project's own:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| idd_hi_mismatch, supply current, 10 samples at tt, mean + 3 sigma | at most 48 mA | 44.29 mA | tt, 10 samples |
-| settled, bias lines within 1 % after power-up | at most 200 ns | 192.0 ns | ff_cold |
-| tran_vs_ac, transient against AC gain | at most 0.3 dB | 0.16 dB | ff_cold |
-| stress_tran, largest device voltage, -25 dBm tone | at most 1.98 V | 1.36 V | ff_cold |
-| stress_full, largest device voltage at +5 dBm out, both ranges | at most 1.98 V | 1.67 V | ff_cold |
-| stress_drive, output power of that run | at least 5 dBm | 6.12 dBm | ff_cold |
-| vca_excursion, vca moved by a range edge | at most 10 mV | 8.2 mV | tt |
-| vba_excursion, vba moved by a range edge | at most 10 mV | 4.8 mV | tt |
-| range_settle, vbb settled after a range edge | at most 200 ns | 102 ns | tt |
-| bias_current, bias block current | at most 1 mA | 0.937 mA | tt |
-| cas_current, cascode-bias current | at most 0.5 mA | 0.274 mA | tt |
-| vca_window, cascode gate voltage | 1.4 to 1.6 V | 1.456 to 1.496 V | every corner |
-| cs_vds, output CS devices' Vds (upper bound added after run D) | 0.4 to 0.6 V | 0.500 to 0.584 V | every corner |
-| core_cm_damping, damping ratio of the drains' common mode | at least 0.02 | 0.038 | ss_cold |
-| pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 1.9e-3 | ss_cold |
-| pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 4.6e-4 | ss_cold |
-| pkg_quiet_2n0, the same, 2 nH bonds | at most 0.5 | 1.2e-4 | ss_cold |
-| pkg_gain_hi, high-range gain on the 1 nH package | at least 7 dB | 11.04 dB | ss_hot |
-| pkg_s11_hi, S11, high range, 1 nH package | at most -10 dB | -11.41 dB | ss_cold |
-| pkg_s11_lo, S11, low range, 1 nH package | at most -10 dB | -13.46 dB | ss_hot |
-| pkg_k, least K, both ranges, 1 nH package | above 1 | 28.1 | ff_cold |
-| pkg_mu, least mu, both ranges, 1 nH package (printed) | none | 1.047 | ss_hot |
-| rfgnd_cost, gain lost to a 1 nH bond on rfgnd (printed) | none | -0.17 to 1.07 dB | every corner |
+| idd_hi_mismatch, supply current, 10 samples at tt, mean + 3 sigma | at most 48 mA | 46.28 mA | tt, 10 samples |
+| settled, bias lines within 1 % after power-up | at most 200 ns | 179.2 ns | ss_hot_rch |
+| tran_vs_ac, transient against AC gain | at most 0.3 dB | 0.20 dB | ff_cold |
+| stress_tran, largest \|Vds\|, \|Vgs\|, \|Vgd\| of an output device, -25 dBm tone | at most 1.95 V | 1.37 V | ff_cold |
+| stress_full, the same at +5 dBm out or more, both ranges | at most 1.95 V | 1.71 V | ff_cold |
+| stress_drive, output power of that run | at least 5 dBm | 7.15 dBm | ff_cold |
+| stress_drain_junction_tran / _full, largest Vdb | at most 3.9 V | 1.97 / 2.44 V | ff_cold |
+| stress_source_junction_tran / _full, largest Vsb | at most 1.95 V | 0.61 / 1.00 V | ff_cold |
+| stress_forward_tran / _full, largest forward junction bias | at most 0.3 V | 0 V | every corner |
+| vca_excursion, vca moved by a range edge | at most 10 mV | 7.4 mV | tt |
+| vba_excursion, vba moved by a range edge | at most 10 mV | 4.3 mV | tt |
+| range_settle, vbb settled after a range edge | at most 200 ns | 104 ns | tt |
+| bias_current, bias block current | at most 1 mA | 0.965 mA | tt |
+| cas_current, cascode-bias current | at most 0.5 mA | 0.271 mA | tt |
+| vca_window, cascode gate voltage | 1.4 to 1.6 V | 1.450 to 1.500 V | every corner |
+| cs_vds, output CS devices' Vds | 0.4 to 0.6 V | 0.501 to 0.582 V | every corner |
+| cas_source_headroom, xmpc's Vds - Vdsat (icas's source) | at least 0.1 V | 0.114 V | ss_hot_rch |
+| core_cm_damping, damping ratio of the drains' common mode | at least 0.02 | 0.034 | ss_hot_rch |
+| pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 3.7e-3 | ss_cold |
+| pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 8.9e-4 | ss_cold |
+| pkg_quiet_2n0, the same, 2 nH bonds | at most 0.5 | 2.4e-4 | ss_cold |
+| pkg_gain_hi, high-range gain on the 1 nH package | at least 7 dB | 10.85 dB | ss_hot |
+| pkg_s11_hi, pkg_s11_lo, S11 on the 1 nH package | at most -10 dB | -11.85, -13.35 dB | ss_hot_rch |
+| pkg_k, least K, both ranges, 1 nH package | above 1 | 31.0 | ff_cold |
+| silicon_gain_hi, gain with the MIMs' plate double count taken out | at least 7 dB | 10.41 dB | ss_hot |
+| silicon_s11_hi, silicon_s11_lo, the same for S11 | at most -10 dB | -11.87, -13.37 dB | ss_hot_rch |
+| silicon_gain_step, the same for the range step | 8.5 to 11.5 dB | 10.57 to 10.80 dB | every corner |
 
-The model also prints the low-range gain (0.54 dB at ss_hot to 5.86 dB at ff_cold), the
-gain at 1.71 and 1.89 V, the pair imbalance at the balun from the output units' mismatch
-(3 sigma 0.055 to 0.070 dB and 0.06 to 0.10 degrees) and an output noise floor
-(estimated from .noise: -155.1 to -153.4 dBm/Hz at rfout, 21 % of it from the
-res_high_po resistors). The datasheet (doc/datasheet.md) shows the curves, and its
-section "Segmented against plain winding" compares the two windings.
+The pkg_quiet rows run at ff_cold and ss_cold, where the package's stability binds (the
+most gain, and the least decay in earlier runs); the stress rows at full drive and the
+range round trip run at one corner each, with their reasons in signoff/nitrel.toml.
+Printed rows gate nothing: the low-range current is 20.78 to 21.28 mA (high range 40.82
+to 43.23 mA) over the corners; S22 at 4.5 GHz is -5.97 dB at worst (ss_hot, where the tank
+sits highest) and -16.23 dB at tt; the reverse isolation is -53.5 dB or better; the group
+delay is 0.30 to 0.35 ns at 4.5 GHz and 0.21 to 0.38 ns over UWB channel 3. Bench silicon
+puts the silicon tank's gain peak at 4.54 GHz at tt (4.31 to 4.79 GHz over the corners);
+the tuning trim of the plan's next step is what centres it on the channel.
 
 `make p1db`, outside CI, checks the model's P1dB against a transistor power sweep at each
-corner (page "Nitrel's P1dB: transistors against the model", doc/p1db.md): +2.95 dBm
-(transistors) against +2.44 dBm (model) at ss_hot, +2.85 against +3.12 dBm at ss_cold,
-and within 0.52 dB at every corner.
+corner (page "Nitrel's P1dB: transistors against the model", doc/p1db.md, run of
+2026-12-25 on commit ac115ab): at ss_hot_rch the transistors give +2.22 dBm against the
+model's +2.61 dBm, and the two are within 0.40 dB at every corner. The transistors' figure
+there is read on the command's extraction, which counts the tuning MIMs' plates twice and
+so sets the tank low; bench silicon's model gives +3.12 dBm there.
 
-What is not built, and each row not met, is listed in `signoff/pending`; `make check`
-prints it. Stretch row p1db_stretch (+5 dBm) is missed at every corner (+2.44 to +4.45
-dBm) and gates nothing. The five planted faults (range pin ignored; one tuning MIM at twice
-its area, aimed at gain_hi and at p1db; the decoupling left out; one unit finger of side P
-wired to side N) each fail their row or check in run D.
+What is not built, and each item not met, is listed in `signoff/pending`; `make check`
+prints it. It holds the package fault (with the decoupling left out the amplifier stays
+quiet on its package, so row pkg_quiet_2n0 does not fail; two more package fixes undone
+were tried, and no design is made weaker for a fault) and two misses at the crossings.
+Stretch row p1db_stretch (+5 dBm) is missed at four corners (+2.61 to +5.61 dBm) and
+gates nothing. The other planted faults (range pin ignored; one tuning MIM at twice its
+area, aimed at gain_hi and at p1db; one unit finger of side P wired to side N) each fail
+their row or check in run F.
 
 Outside CI, `make crossings` (crossings/run.py) runs every bench of the sign-off
 configuration and the transistors' P1dB sweep once at each of three further corners that the
@@ -127,13 +138,13 @@ of its bench's rows (bench pkg runs once for each bond) and without mismatch sam
 with samples is judged there through the row of the same figure and limits, nominal. WORKERS
 runs go side by side, one core each. Rows whose corner list names other corners are judged at
 the crossings all the same and marked "judged outside its corner list". The script writes the
-page "Nitrel at the crossings" (doc/crossings.md): each row's figure against its limit, met
-or MISSED; the model's P1dB against the transistors' sweep (within 0.5 dB); each run's wall
-and CPU time; the date, commit and command. A run that fails or cannot be read is written as
-such, and the exit status is then 1 (2 for a miss). The page now in the tree was written by
-an earlier version of the script, which ran each block's shortest bench at four crossings (its
-header names that run); it predates the common-mode damper, the raised cascode gate, the
-23.3 um tuning MIMs and the fifth corner ss_hot_rch, and the next whole run rewrites it.
+page "Nitrel at the crossings" (doc/crossings.md). Its run of 2026-12-25 (commit bd462e3,
+this circuit; 56 runs, 36 min on 4 workers) met every row except two, both listed in
+signoff/pending: at x_ff_hot_lv the stress bench's drive gives +4.10 dBm, under row
+stress_drive's +5 dBm (a row whose corner is ff_cold), and the model's P1dB (+3.72 dBm)
+is 0.55 dB under the transistors' (+4.27 dBm), against the plan's 0.5 dB. With iref 1 us
+late, the bias lines settled in 155 to 180 ns and the gain was 10.9 dB or more at the five
+corners.
 
 ## Package
 
@@ -149,7 +160,7 @@ this order along one edge:
 vssi and vsso sit side by side, so the output stage's current couples onto the input
 stage's ground (M = 0.4 nH at 1 nH). The RF pins (inp, inn, rfout, rfgnd) must be taken to
 the board's RF ground as by a ground-signal-ground probe. If rfgnd is bonded like a supply
-pin, its 1 nH costs up to 1 dB of gain (bench pkgtone). iref and rng carry no RF current
+pin, its 1 nH costs up to 1.2 dB of gain (`make pkgtone`). iref and rng carry no RF current
 and are not modelled as bonds.
 
 On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance
@@ -160,24 +171,29 @@ Q of about 1. The other capacitors to ground are those of the bias lines (vca 14
 vbi, vba and vbb filters) on vssi. The substrate between the two ground domains is
 estimated at 20 ohm.
 
-In run D (the core extracted, the other blocks schematic, the four corners) the amplifier
-stays quiet on this package. After a 5 mA kick into each ground pin, the envelope of
-rfout, vdd, vssi, vsso and vca 43 ns later is at most 1.9e-3 of its first value (0.5 nH,
-ss_cold), against a bar of 0.5; an oscillation that holds reads about 1. With 1 nH bonds
-the high-range gain is 11.04 dB at ss_hot, 0.06 dB under the ideal supply's, S11 is at
-most -11.41 dB (high range, ss_cold) and -13.46 dB (low range, ss_hot), K is at least
-28.1 (ff_cold) and mu at least 1.047. rfgnd's own bond costs 0.22 dB at tt and 1.07 dB at
-ss_hot, and gives up to 0.17 dB back at the cold corners. With the coupling at the top of
-its range (k = 0.5) the worst envelope ratio was 0.00092 at ff_cold on the schematic
-(`signoff sim signoff/nitrel.toml pkg --corner ff_cold --samples 0 --at kbond=0.5`, before
-the core was drawn); that case was not run again.
+In run F (the core extracted, the other blocks schematic) the amplifier stays quiet on
+this package. After a 5 mA kick into each ground pin, the envelope of rfout, vdd, vssi,
+vsso and vca 43 ns later is at most 3.7e-3 of its first value (0.5 nH, ss_cold), against
+a bar of 0.5; an oscillation that holds reads about 1. These rows run at ff_cold and
+ss_cold. With 1 nH bonds the high-range gain is 10.85 dB at ss_hot, 0.05 dB under the ideal
+supply's, S11 is at most -11.85 dB (high range) and -13.35 dB (low range), both at
+ss_hot_rch, K is at least 31.0 (ff_cold) and mu at least 1.047. rfgnd's own bond costs
+0.39 dB at tt and 1.22 dB at ss_hot, and gives up to 0.16 dB back at the cold corners and
+at ss_hot_rch (page "Nitrel: gain lost to rfgnd's bond", `make pkgtone`, 2026-12-25, commit
+62b3773). The amplifier also stays quiet with the decoupling left out, with vssi and vsso
+joined, or with the drains' damper's resistor left out (envelope ratio 0.05 at most; scratch
+copies, 2026-12-25): the planted package fault therefore does not fail its row, and it is
+listed in signoff/pending. With the coupling at the top of its range (k = 0.5) the worst
+envelope ratio was 0.00092 at ff_cold on the schematic (`signoff sim signoff/nitrel.toml
+pkg --corner ff_cold --samples 0 --at kbond=0.5`, before the core was drawn); that case was
+not run again.
 
 You can run the package benches at one corner like this:
 
 ```
-signoff sim signoff/nitrel.toml pkg --corner tt --samples 0     # envelope decay after a ground kick
+signoff sim signoff/nitrel.toml pkg --corner tt --samples 0 --at lbond=2n  # envelope decay after a ground kick, 2 nH bonds (the deck's default is 1 nH)
 signoff sim signoff/nitrel.toml pkgsp --corner tt --samples 0   # gain, S11, K and mu with 1 nH bonds
-signoff sim signoff/nitrel.toml pkgtone --corner tt --samples 0 # gain lost to rfgnd's bond
+make pkgtone                                                    # gain lost to rfgnd's bond, five corners (package/nitrel_pkgtone.toml)
 ```
 
 ## Drawn output core
@@ -195,46 +211,55 @@ checkerboard mirrored about the vertical axis, and the odd columns are mirrored 
 drain sits beside the other side's cascode source. Segment A's 27 units a side are spread
 among B's 73, so each group's centroid lies within 0.06 column of the centre. Each row has
 its vss band, its outp and outn bands and a substrate tie, one metal-4 plane takes vss, and
-a guard ring ties the substrate. The anti-parallel tuning MIMs (23.5 um) sit above the array,
+a guard ring ties the substrate. The anti-parallel tuning MIMs (23.2 um) sit above the array,
 each the mirror of the other. The coupling MIMs (A 28 um, B four 23 um units) and the
 gate-bias resistors sit beside it. The script computes the wiring's series resistance from
 the drawn geometry: 0.039 and 0.036 ohm at each tuning MIM's top and bottom plate,
 0.039 ohm of source strap a side, and 0.32 and 0.31 ohm of drain strap (P, N).
 
-In run D, `signoff run signoff/nitrel_out.toml` ends SIGNOFF PASS: DRC (the kit's KLayout
+In run F, `signoff run signoff/nitrel_out.toml` ends SIGNOFF PASS: DRC (the kit's KLayout
 deck and Magic's full rules), netgen LVS and capacitance extraction pass, and the layout
 fault (one unit finger of side P wired to side N) fails lvs. High-range gain at 4.5 GHz:
 
-| Corner | Schematic as drawn | Extracted | With the wiring resistances (bench wires) |
-|---|---|---|---|
-| tt | 15.09 dB | 14.02 dB | 13.89 dB (-0.14 dB) |
-| ss_hot | 10.65 dB | 11.10 dB | 10.98 dB (-0.12 dB) |
-| ss_cold | 17.05 dB | 14.07 dB | 13.94 dB (-0.13 dB) |
-| ff_cold | 18.89 dB | 16.16 dB | 16.01 dB (-0.15 dB) |
+| Corner | Schematic as drawn | Extracted | With the wiring resistances (bench wires) | Extracted, the MIMs' plate double count taken out (bench silicon) |
+|---|---|---|---|---|
+| tt | 14.61 dB | 14.18 dB | 14.04 dB (-0.14 dB) | 14.19 dB |
+| ss_hot | 10.08 dB | 10.90 dB | 10.79 dB (-0.11 dB) | 10.41 dB |
+| ss_cold | 16.92 dB | 14.53 dB | 14.39 dB (-0.14 dB) | 15.03 dB |
+| ff_cold | 18.69 dB | 16.57 dB | 16.42 dB (-0.15 dB) | 17.03 dB |
+| ss_hot_rch | 14.38 dB | 11.84 dB | 11.71 dB (-0.13 dB) | 12.34 dB |
 
-The schematic column is from `signoff sim signoff/nitrel.toml sp --corner tt,ss_hot,ss_cold,ff_cold
---samples 0 --schematic` on the same tree. The drawn core adds about 0.3 pF across the
-tank and about 0.15 to 0.2 pF on each output gate, which loads the input stage. The tuning
-MIMs were cut from 25 to 23.5 um to place the extracted tank between the cap corners, so
-the schematic without the drawn capacitance resonates above 4.5 GHz, most at ss_hot
-(MIMs low). Extraction costs 1.07 dB at tt against the 0.5 dB of the budget; the gate
-loading, about 1.3 dB when it was measured on the first drawn core, is not mended (Nitrel
-design failures, "Extraction detunes the output tank and loads the input stage").
+The schematic column is from `signoff sim signoff/nitrel.toml sp --corner
+tt,ss_hot,ss_cold,ff_cold,ss_hot_rch --samples 0 --schematic` on commit 62b3773, the tree
+of run F. The drawn core adds about 0.3 pF across the tank and about 0.15 to 0.2 pF on
+each output gate, which loads the input stage. The kit's extraction counts each MIM's
+plates twice (Nitrel design failures, "The extraction counts each MIM's plates twice"):
+bench silicon takes that excess out, and the tuning MIMs (23.2 um) are sized on its
+figures, so the schematic without the drawn capacitance resonates above 4.5 GHz, most at
+ss_hot (MIMs low). The gate loading, about 1.3 dB when it was measured on the first drawn
+core, is not mended (Nitrel design failures, "Extraction detunes the output tank and loads
+the input stage").
 
 ## Commands
 
 ```
-make sim        # the whole amplifier at tt: S-parameters, the tone transient, supply current
+make sim        # first command on a fresh clone: builds the layout, then the whole amplifier at tt
+                # without mismatch samples (S-parameters, the tone transient, supply current),
+                # a line as each bench starts and ends, then each bench's table
 make layout     # the drawn output core: build/layout/nitrel_out.gds and wires.txt
+make test       # the tests of the measurement, model and document code
 make check      # the tests, the layout, then signoff run on every configuration in signoff/
 make crossings  # outside CI: every bench at the crossing corners, late_iref at the five corners; rewrites doc/crossings.md
+make p1db       # outside CI: transistor power sweeps against the model's P1dB at five corners; rewrites doc/p1db.md
+make pkgtone    # outside CI: gain lost to a 1 nH bond on rfgnd at five corners; rewrites doc/pkgtone.md
 make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout module
 make touchstone # build/touchstone/: S-parameters per range and corner for system simulation
-make p1db       # outside CI: transistor power sweeps against the model's P1dB; see doc/p1db.md
-make plots RUN="run D"  # the datasheet's plots and results table from a sign-off run's folder
+make plots RUN="run F"  # the datasheet's plots and results table from a sign-off run's folder
+make cpu RUN="run F"    # doc/cpu.md: each bench's run times from a sign-off run's folders
 ```
 
-`.ci/run` installs what CI needs and calls `make check`. It needs no HOME.
+`.ci/run` installs what CI needs, runs `make sim` as a fresh clone would, then `make
+check`, and prints its own wall time at the end. It needs no HOME.
 
 ## Tools
 
@@ -266,17 +291,18 @@ make plots RUN="run D"  # the datasheet's plots and results table from a sign-of
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top `nitrel.sp` |
-| layout/ | the Magic script of the drawn output core, and the script of its PNG |
+| layout/ | the Magic script of the drawn output core, the script of its PNG, and `mim_excess.py` (each MIM's plate-to-plate excess in the kit's extraction, from the technology file's figures) |
+| package/ | the configuration of `make pkgtone` (outside CI) |
 | balun/ | the segmented and plain balun models |
 | benches/ | ngspice decks and their post-processing scripts; a command bench's decks sit beside its script (model.py runs model_*.sp, balun.py balun_*_z.sp, p1db.py p1db.sp, silicon.py silicon.sp) |
 | measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick, damping of a resonance, Touchstone writing) |
 | model/ | the Python model of the amplifier, the balun's minimum insertion loss and the Z-parameter extraction of k and Q |
 | touchstone/ | the script of `make touchstone` |
 | p1db/ | the configuration and script of `make p1db` (outside CI) |
-| tests/ | pytest tests of the measurement code and of bench wires' netlist edit; `tests/cases` holds the networks they use, `tests/faults` the planted bugs |
+| tests/ | pytest tests of the measurement code, the post scripts, the model, bench wires' and bench silicon's netlist edits, the MIM excess (lone MIMs extracted with Magic), the crossings script and the datasheet script; `tests/cases` holds the inputs they use, `tests/faults` the planted bugs; `tests/slips.py`, run by hand, plants slips in copies and writes `tests/slips.md` |
 | crossings/ | the configuration of the crossing corners and the script that writes the crossings page |
 | signoff/ | the configurations (the amplifier, and the drawn core), the locked limits and the pending list |
-| doc/ | the datasheet and its plot script, the design review, the design failures, the crossings page, the P1dB check and the PNGs |
+| doc/ | the datasheet and its plot script, the design review, the design failures, the crossings page, the P1dB check, the rfgnd bond page, the CPU table of the benches and the PNGs |
 
 ## Design notes
 
@@ -297,11 +323,17 @@ The blocks follow the plan, with these changes, each found in simulation and rec
 - The balun's secondary returns through its own pin rfgnd, and the grounds are split
   (vssi, vsso) with damped decoupling (nitrel_dec) on vsso: with one vss behind a 1 nH
   bond the first build oscillated in common mode at about 1.7 GHz.
-- The output replicas carry 155 uA, not 170 uA, and the PMOS mirror's diode is twice as
+- The output replicas carry 150 uA, not 170 uA, and the PMOS mirror's diode is twice as
   large, so the supply current's mean + 3 sigma over mismatch stays under 48 mA.
-- The shunt feedback resistor is 166 ohm, not 185 ohm, for S11 at ss, 85 C with R and C
-  high, and the tuning MIMs are 23.5 um, not 25 um, for the drawn core's extra 0.3 pF
-  and to share the tank's detuning between the cap corners.
+- The input pair has 60 fingers (6 mA a side) on 160 ohm loads, not 48 on 200 ohm, so
+  that it compresses less at P1dB at ss, 85 C, 1.71 V with R and C high (corner
+  ss_hot_rch); the shunt feedback resistor is 146 ohm, not 185 ohm, and 1.75 kohm of
+  res_high_po across the input pins pulls the input there towards 100 ohm, for S11.
+- The tuning MIMs are 23.2 um, not 25 um: sized for the silicon tank, that is on the
+  extracted netlist with the kit's double count of each MIM's plates taken out (bench
+  silicon), and to share the tank's detuning between the two slow hot corners.
+- icas comes from its own low-density PMOS pair, not from the block's mirror, so its
+  source stays out of triode at 1.71 V (row cas_source_headroom).
 - A common-mode damper sits at the drains in the top: an 8 um MIM from each drain to one
   node, and res_high_po from there to vsso. The drains' common mode rings near 26 GHz
   with the balun halves' leakage inductance; the first drawn core oscillated there, and

@@ -67,22 +67,20 @@ breakdown. The bulk of every output device is vsso.
 
 | Quantity | Limit | How the limit follows | Rows | Worst | Where | Run |
 |---|---|---|---|---|---|---|
-| Source junction, reverse (Vsb, the source being the lower diffusion) | 1.95 V | V_BS down to -1.95 V | stress_source_junction_tran, stress_source_junction_full | 0.604 V with the -25 dBm tone; 0.998 V at full drive | ff_cold; full drive: low range, segment B's source with its CS device off | helper run of bench tran at corners tt, ss_hot, ss_cold, ff_cold and ss_hot_rch, 2026-12-25; helper run of bench stress at corner ff_cold, 2026-12-25 |
-| Drain junction, reverse (Vdb) | 3.9 V | V_DB = V_DS - V_BS: 1.95 + 1.95 V within the documented V_DS and V_BS ranges; the section gives the drain junction no range of its own | stress_drain_junction_tran, stress_drain_junction_full | 1.967 V with the -25 dBm tone; 2.438 V at full drive (+7.2 dBm out) | ff_cold, cascode drain | as above |
+| Source junction, reverse (Vsb, the source being the lower diffusion) | 1.95 V | V_BS down to -1.95 V | stress_source_junction_tran, stress_source_junction_full | 0.607 V with the -25 dBm tone; 0.997 V at full drive | ff_cold; full drive: low range, segment B's source with its CS device off | run F (bench tran at the five corners, bench stress at ff_cold) |
+| Drain junction, reverse (Vdb) | 3.9 V | V_DB = V_DS - V_BS: 1.95 + 1.95 V within the documented V_DS and V_BS ranges; the section gives the drain junction no range of its own | stress_drain_junction_tran, stress_drain_junction_full | 1.967 V with the -25 dBm tone; 2.439 V at full drive (+7.15 dBm out) | ff_cold, cascode drain | as above |
 | Forward bias of either junction | 0.3 V | V_BS up to +0.3 V; with V_DS >= 0 the same holds the drain | stress_forward_tran, stress_forward_full | 0 V (no junction forward-biased) | every corner run | as above |
-| \|Vds\|, \|Vgs\|, \|Vgd\| | 1.95 V | the documented V_DS and V_GS ranges (the plan's 1.98 V before) | stress_tran, stress_full | 1.369 V with the -25 dBm tone; 1.717 V at full drive | ff_cold | as above |
+| \|Vds\|, \|Vgs\|, \|Vgd\| | 1.95 V | the documented V_DS and V_GS ranges (the plan's 1.98 V before) | stress_tran, stress_full | 1.366 V with the -25 dBm tone; 1.706 V at full drive | ff_cold | as above |
 
 With the -25 dBm tone the idle drains sit at vdd, so at ff_cold (1.89 V) the drain
 junction already exceeds the V_BS range's 1.95 V; that range bounds the source junction
 only, and the drain junction is judged against 3.9 V. At full drive the source junction's
 worst is segment B's source in the low range, where its CS device is off and the cascode
-pulls the node up by its leakage: 0.998 V at the end of the window, still rising by about
+pulls the node up by its leakage: 0.997 V at the end of the window, still rising by about
 0.15 mV/ns. The cascode cannot pull its source above its gate, so the node stays under vca
 (1.45 V at ff_cold, at most 1.6 V by row vca_window), under the 1.95 V limit.
 
-Commands: `signoff sim signoff/nitrel.toml tran --corner ff_cold,ss_hot_rch,tt,ss_hot,ss_cold
---samples 0 -j 2` and `signoff sim signoff/nitrel.toml stress --corner ff_cold --samples 0`,
-with nitrel_out extracted (capacitance only) and the other blocks from their schematics.
+The figures are run F's (benches tran and stress of signoff/nitrel.toml), with nitrel_out extracted (capacitance only) and the other blocks from their schematics.
 The benches tie vsso to an ideal ground: the bounce of the vsso bond (bench pkg) is not in
 these figures. The supply was simulated from 1.71 to 1.89 V only, and no higher supply is
 rated: at 1.89 V the drains already swing to 2.44 V at full drive.
@@ -128,13 +126,15 @@ vba_excursion), and the new range has settled within the time of row range_settl
 the range between transmissions, not during one.
 
 Feed iref with 100 uA into the pin. The pin sinks it into an NMOS diode to vssi and sat at
-0.75 to 0.79 V over the four corners in run D (bench bias, printed figure iref_v). Every
+0.75 to 0.79 V over the five corners in run F (bench bias, printed figure iref_v). Every
 current of the amplifier is a ratio of iref, so an error in iref moves the supply current
 and the gain with it. The bias lines settle within the time of row settled after the
 supply and iref are up. iref may also arrive later than the supply. With iref 1 us late,
-the lines settled 139 to 195 ns after it at the four corners, with the core extracted
-(bench late_iref, page "Nitrel at the crossings", 2026-12-25). That run predates the
-raised cascode gate and was not repeated. Start transmitting only
+the lines settled 155 to 180 ns after it at the five corners, and the gain was then 10.9
+dB or more, with the core extracted (bench late_iref, page "Nitrel at the crossings",
+2026-12-25, commit bd462e3). With iref absent for long, the amplifier has no defined off
+state: when iref then arrives, the supply current surges (151 mA for 225 ns at ff_cold in
+the review of the signed-off design, S2); an enable pin is the plan's next step. Start transmitting only
 after the lines have settled.
 
 ## Results
@@ -149,69 +149,92 @@ and the plots below are generated by doc/plots.py (`make plots RUN="..."`) from 
 folder, so they are remade from a later run as a whole.
 
 <!-- generated by doc/plots.py (make plots) from the run's values.csv: results; do not edit -->
-Every figure below is from run D, which ended SIGNOFF PASS. Transistor rows ran with nitrel_out extracted (capacitance only) and the other blocks from their schematics with estimated wire loads. Model rows come from the Python model.
+Every figure below is from run F, which ended SIGNOFF OPEN. Transistor rows ran with nitrel_out extracted (capacitance only) and the other blocks from their schematics with estimated wire loads. Model rows come from the Python model.
 
 ### Rows of the specification
 
 | Row | What | Limit | Worst | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| gain_hi | high-range transducer gain at 4.5 GHz, 100 ohm differential source to 50 ohm single-ended load through the segmented balun | at least 7 dB | 11.1 dB | ss_hot | nitrel_out extracted | met | run D |
-| gain_hi_mismatch | high-range transducer gain at 4.5 GHz with fixed-seed mismatch, every sample | at least 7 dB | 10.66 dB | ss_hot sample 9 | nitrel_out extracted | met | run D |
-| gain_step | high-range gain minus low-range gain at 4.5 GHz: 10 dB within 1.5 dB, every corner | 8.5 to 11.5 dB | 10.39 to 10.6 dB | ff_cold to ss_hot | nitrel_out extracted | met | run D |
-| gain_step_mismatch | range step with fixed-seed mismatch at the typical corner, every sample (segment B's share matters) | 8.5 to 11.5 dB | 10.08 to 10.65 dB | tt sample 10 to tt sample 1 | nitrel_out extracted | met | run D |
-| s11_hi | differential input reflection at 4.5 GHz, high range, 100 ohm reference | at most -10 dB | -11.41 dB | ss_cold | nitrel_out extracted | met | run D |
-| s11_lo | differential input reflection at 4.5 GHz, low range, 100 ohm reference | at most -10 dB | -13.46 dB | ss_hot | nitrel_out extracted | met | run D |
-| supply_gain | high-range gain at 4.5 GHz, largest minus smallest over supplies 1.71, 1.80 and 1.89 V | at most 0.6 dB | 0.4548 dB | ff_cold | nitrel_out extracted | met | run D |
-| k_hi | smallest Rollett K from 0.1 to 20 GHz, high range (K above 1) | at least 1 | 27.82 | ff_cold | nitrel_out extracted | met | run D |
-| k_lo | smallest Rollett K from 0.1 to 20 GHz, low range (K above 1) | at least 1 | 73 | ff_cold | nitrel_out extracted | met | run D |
-| p1db | high-range output 1 dB compression point into 50 ohm, from the model | at least 2 dBm | 2.435 dBm | ss_hot | model | met | run D |
-| idd_hi | high-range quiescent current into vdd, from a transient after power-up | at most 48 mA | 41.72 mA | tt | nitrel_out extracted | met | run D |
-| p1db_stretch | stretch goal of the specification: output P1dB of at least +5 dBm, from the model | at least 5 dBm | 2.435 dBm | ss_hot | model | stretch, printed | run D |
-| model_gain | model's high-range gain at 4.5 GHz against the transistors with the drawn core extracted, simulated in the same run at the same corner, absolute difference | at most 0.5 dB | 0.2788 dB | ff_cold | model against nitrel_out extracted | met | run D |
-| il_seg | minimum insertion loss of the segmented balun from the specification's k and Q (1.1161 dB, stated as 1.12 dB) | 1.115 to 1.125 dB | 1.116 to 1.116 dB | tt to ff_cold | model | met | run D |
-| il_plain | minimum insertion loss of the plain winding from the specification's k and Q (1.5614 dB, stated as 1.56 dB) | 1.555 to 1.565 dB | 1.561 to 1.561 dB | tt to ff_cold | model | met | run D |
-| gain_seg_model | driver gain at 4.5 GHz with the segmented balun, from the model (printed for comparison) | none, printed | 11.23 to 16.43 dB | ss_hot to ff_cold | model | stretch, printed | run D |
-| gain_plain_model | driver gain at 4.5 GHz with the plain winding and its tuning capacitance rescaled to 4.5 GHz, from the model (printed for comparison) | none, printed | 12.61 to 16.97 dB | ss_hot to ff_cold | model | stretch, printed | run D |
-| function | whole circuit from a supply ramp: a 4.5 GHz tone from the 100 ohm source reaches the 50 ohm load with at least 7 dB gain | at least 7 dB | 11.08 dB | ss_hot | nitrel_out extracted | met | run D |
-| function_modes | whole circuit: high-range gain after a round trip through the low range, range pin switched with real edges | at least 7 dB | 13.99 dB | tt | nitrel_out extracted | met | run D |
-| loop_margin | stability of the shunt-feedback input pair: smallest \|1 + T\| over 10 MHz to 50 GHz, loop opened at the feedback return, differential and common mode, both ranges | at least 0.5 | 0.9137 | ff_cold | nitrel_out extracted | met | run D |
-| servo_margin | stability of the vbi replica's servo amplifier: smallest \|1 + T\| from 1 kHz to 50 GHz, loop opened at the servo's output | at least 0.5 | 0.8138 | ff_cold | nitrel_out extracted | met | run D |
+| gain_hi | high-range transducer gain at 4.5 GHz, 100 ohm differential source to 50 ohm single-ended load through the segmented balun | at least 7 dB | 10.9 dB | ss_hot | nitrel_out extracted | met | run F |
+| gain_hi_mismatch | high-range transducer gain at 4.5 GHz with fixed-seed mismatch, every sample | at least 7 dB | 10.43 dB | ss_hot sample 2 | nitrel_out extracted | met | run F |
+| gain_step | high-range gain minus low-range gain at 4.5 GHz: 10 dB within 1.5 dB, every corner | 8.5 to 11.5 dB | 10.58 to 10.78 dB | ff_cold to ss_hot | nitrel_out extracted | met | run F |
+| gain_step_mismatch | range step with fixed-seed mismatch at the typical corner, every sample (segment B's share matters) | 8.5 to 11.5 dB | 10.2 to 10.85 dB | tt sample 2 to tt sample 8 | nitrel_out extracted | met | run F |
+| s11_hi | differential input reflection at 4.5 GHz, high range, 100 ohm reference | at most -10 dB | -11.87 dB | ss_hot_rch | nitrel_out extracted | met | run F |
+| s11_lo | differential input reflection at 4.5 GHz, low range, 100 ohm reference | at most -10 dB | -13.36 dB | ss_hot_rch | nitrel_out extracted | met | run F |
+| supply_gain | high-range gain at 4.5 GHz, largest minus smallest over supplies 1.71, 1.80 and 1.89 V | at most 0.6 dB | 0.4533 dB | ff_cold | nitrel_out extracted | met | run F |
+| k_hi | smallest Rollett K from 0.1 to 20 GHz, high range (K above 1) | at least 1 | 30.73 | ff_cold | nitrel_out extracted | met | run F |
+| k_lo | smallest Rollett K from 0.1 to 20 GHz, low range (K above 1) | at least 1 | 81.9 | ff_cold | nitrel_out extracted | met | run F |
+| p1db | high-range output 1 dB compression point into 50 ohm, from the model | at least 2 dBm | 2.612 dBm | ss_hot_rch | model | met | run F |
+| idd_hi | high-range quiescent current into vdd, from a transient after power-up | at most 48 mA | 43.23 mA | tt | nitrel_out extracted | met | run F |
+| p1db_stretch | stretch goal of the specification: output P1dB of at least +5 dBm, from the model | at least 5 dBm | 2.612 dBm | ss_hot_rch | model | stretch, printed | run F |
+| model_gain | model's high-range gain at 4.5 GHz against the transistors with the drawn core extracted, simulated in the same run at the same corner, absolute difference | at most 0.5 dB | 0.2471 dB | ff_cold | model against nitrel_out extracted | met | run F |
+| il_seg | minimum insertion loss of the segmented balun from the specification's k and Q (1.1161 dB, stated as 1.12 dB) | 1.115 to 1.125 dB | 1.116 to 1.116 dB | tt to ss_hot_rch | model | met | run F |
+| il_plain | minimum insertion loss of the plain winding from the specification's k and Q (1.5614 dB, stated as 1.56 dB) | 1.555 to 1.565 dB | 1.561 to 1.561 dB | tt to ss_hot_rch | model | met | run F |
+| gain_seg_model | driver gain at 4.5 GHz with the segmented balun, from the model (printed for comparison) | none, printed | 10.99 to 16.82 dB | ss_hot to ff_cold | model | stretch, printed | run F |
+| gain_plain_model | driver gain at 4.5 GHz with the plain winding and its tuning capacitance rescaled to 4.5 GHz, from the model (printed for comparison) | none, printed | 12.22 to 17.56 dB | ss_hot to ff_cold | model | stretch, printed | run F |
+| function | whole circuit from a supply ramp: a 4.5 GHz tone from the 100 ohm source reaches the 50 ohm load with at least 7 dB gain | at least 7 dB | 10.91 dB | ss_hot | nitrel_out extracted | met | run F |
+| function_modes | whole circuit: high-range gain after a round trip through the low range, range pin switched with real edges | at least 7 dB | 14.15 dB | tt | nitrel_out extracted | met | run F |
+| loop_margin | stability of the shunt-feedback input pair: smallest \|1 + T\| over 10 MHz to 50 GHz, loop opened at the feedback return, differential and common mode, both ranges | at least 0.5 | 0.9003 | ff_cold | nitrel_out extracted | met | run F |
+| servo_margin | stability of the vbi replica's servo amplifier: smallest \|1 + T\| from 1 kHz to 50 GHz, loop opened at the servo's output | at least 0.5 | 0.8168 | ff_cold | nitrel_out extracted | met | run F |
 
 ### The project's own rows
 
 | Row | What | Limit | Worst | Where | Netlist | Status | Run |
 |---|---|---|---|---|---|---|---|
-| settled | slowest bias line (vbi, vba, vbb, vca) within 1 % of its final value, after the supply and reference ramp | at most 200 ns | 192 ns | ff_cold | nitrel_out extracted | met | run D |
-| tran_vs_ac | transient gain against the same circuit's small-signal gain at 4.5 GHz, absolute difference | at most 0.3 dB | 0.1608 dB | ff_cold | nitrel_out extracted | met | run D |
-| stress_tran | largest \|Vds\|, \|Vgs\| or \|Vgd\| of any output device, high range, idle and with the -25 dBm tone | at most 1.98 V | 1.361 V | ff_cold | nitrel_out extracted | met | run D |
-| stress_full | largest \|Vds\|, \|Vgs\| or \|Vgd\| of any output device in both ranges with the drive that gives +5 dBm in the high range | at most 1.98 V | 1.674 V | ff_cold | nitrel_out extracted | met | run D |
-| stress_drive | high-range output power of the stress run | at least 5 dBm | 6.118 dBm | ff_cold | nitrel_out extracted | met | run D |
-| vca_excursion | largest change of vca after either range edge | at most 10 mV | 8.242 mV | tt | nitrel_out extracted | met | run D |
-| vba_excursion | largest change of vba after either range edge | at most 10 mV | 4.803 mV | tt | nitrel_out extracted | met | run D |
-| range_settle | vbb settled after either range edge | at most 200 ns | 101.8 ns | tt | nitrel_out extracted | met | run D |
-| bias_current | current of the bias block from vdd, high range, with the icas it sources and without the reference current | at most 1 mA | 0.9368 mA | tt | nitrel_out extracted | met | run D |
-| cas_current | current of the cascode-gate bias, drawn through icas | at most 0.5 mA | 0.2739 mA | tt | nitrel_out extracted | met | run D |
-| vca_window | cascode gate voltage | 1.4 to 1.6 V | 1.456 to 1.496 V | ff_cold to ss_cold | nitrel_out extracted | met | run D |
-| cs_vds | output CS devices' Vds at the operating point (the lesser of segments A and B), which vca sets | at least 0.4 V | 0.5004 V | ss_cold | nitrel_out extracted | met | run D |
-| core_cm_damping | least damping ratio of the drains' common-mode resonance (near 26 GHz), both ranges, from the admittance at the drains with the drawn core extracted | at least 0.02 | 0.03762 | ss_cold | nitrel_out extracted | met | run D |
-| pkg_quiet_0n5 | no self-oscillation with 0.5 nH coupled bonds: envelope of rfout, vdd, vssi, vsso and vca 44 to 59 ns after a ground kick over that of 1 to 16 ns, worst node and range | at most 0.5 | 0.001925 | ss_cold | nitrel_out extracted | met | run D |
-| pkg_quiet_1n0 | no self-oscillation with 1 nH coupled bonds: envelope ratio as in pkg_quiet_0n5, worst node and range | at most 0.5 | 4.57e-04 | ss_cold | nitrel_out extracted | met | run D |
-| pkg_quiet_2n0 | no self-oscillation with 2 nH coupled bonds: envelope ratio as in pkg_quiet_0n5, worst node and range | at most 0.5 | 1.19e-04 | ss_cold | nitrel_out extracted | met | run D |
-| pkg_gain_hi | high-range transducer gain at 4.5 GHz with vdd, vssi and vsso behind 1 nH coupled bonds | at least 7 dB | 11.04 dB | ss_hot | nitrel_out extracted | met | run D |
-| pkg_s11_hi | differential input reflection at 4.5 GHz, high range, on the 1 nH package | at most -10 dB | -11.41 dB | ss_cold | nitrel_out extracted | met | run D |
-| pkg_s11_lo | differential input reflection at 4.5 GHz, low range, on the 1 nH package | at most -10 dB | -13.46 dB | ss_hot | nitrel_out extracted | met | run D |
-| pkg_k | smallest Rollett K of the differential two-port from 0.1 to 20 GHz at 100 points a decade, both ranges, on the 1 nH package | at least 1 | 28.14 | ff_cold | nitrel_out extracted | met | run D |
-| pkg_mu | smallest mu of the differential two-port from 0.1 to 20 GHz, both ranges, on the 1 nH package (printed) | none, printed | 1.047 to 1.047 | ss_hot to ff_cold | nitrel_out extracted | stretch, printed | run D |
-| rfgnd_cost | tone gain lost when rfgnd is put behind its own 1 nH bond, beside vdd (printed) | none, printed | -0.1747 to 1.065 dB | ss_cold to ss_hot | nitrel_out extracted | stretch, printed | run D |
-| idd_hi_mismatch | high-range quiescent current into vdd over fixed-seed mismatch, mean + 3 sigma | at most 48 mA | 44.29 mA | tt, 3sigma of 10 samples | nitrel_out extracted | met | run D |
+| settled | slowest bias line (vbi, vba, vbb, vca) within 1 % of its final value, after the supply and reference ramp | at most 200 ns | 179.1 ns | ss_hot_rch | nitrel_out extracted | met | run F |
+| tran_vs_ac | transient gain against the same circuit's small-signal gain at 4.5 GHz, absolute difference | at most 0.3 dB | 0.1991 dB | ff_cold | nitrel_out extracted | met | run F |
+| stress_tran | largest \|Vds\|, \|Vgs\| or \|Vgd\| of any output device, high range, idle and with the -25 dBm tone | at most 1.95 V | 1.366 V | ff_cold | nitrel_out extracted | met | run F |
+| stress_full | largest \|Vds\|, \|Vgs\| or \|Vgd\| of any output device in both ranges with the drive that gives +5 dBm in the high range | at most 1.95 V | 1.706 V | ff_cold | nitrel_out extracted | met | run F |
+| stress_source_junction_tran | largest Vsb of any output device (both segments' cascodes and CS devices, both sides | at most 1.95 V | 0.6066 V | ff_cold | nitrel_out extracted | met | run F |
+| stress_drain_junction_tran | largest Vdb of any output device, as in stress_source_junction_tran, against the largest V_DS - V_BS within the documented V_DS and V_BS ranges of nfet_01v8 | at most 3.9 V | 1.967 V | ff_cold | nitrel_out extracted | met | run F |
+| stress_forward_tran | largest forward bias of any output device's junctions (bulk above the lower diffusion | at most 0.3 V | 0 V | ss_hot_rch | nitrel_out extracted | met | run F |
+| stress_source_junction_full | largest Vsb of any output device (the source is the lower diffusion) in both ranges with the drive that gives +5 dBm in the high range, against the documented V_BS range of nfet_01v8 | at most 1.95 V | 0.9974 V | ff_cold | nitrel_out extracted | met | run F |
+| stress_drain_junction_full | largest Vdb of any output device, as in stress_source_junction_full, against the largest V_DS - V_BS within the documented V_DS and V_BS ranges of nfet_01v8 | at most 3.9 V | 2.439 V | ff_cold | nitrel_out extracted | met | run F |
+| stress_forward_full | largest forward bias of any output device's junctions (0 when none is forward), as in stress_source_junction_full, against the documented +0.3 V end of V_BS | at most 0.3 V | 0 V | ff_cold | nitrel_out extracted | met | run F |
+| stress_drive | high-range output power of the stress run | at least 5 dBm | 7.15 dBm | ff_cold | nitrel_out extracted | met | run F |
+| vca_excursion | largest change of vca after either range edge | at most 10 mV | 7.39 mV | tt | nitrel_out extracted | met | run F |
+| vba_excursion | largest change of vba after either range edge | at most 10 mV | 4.335 mV | tt | nitrel_out extracted | met | run F |
+| range_settle | vbb settled after either range edge | at most 200 ns | 103.6 ns | tt | nitrel_out extracted | met | run F |
+| bias_current | current of the bias block from vdd, high range, with the icas it sources and without the reference current | at most 1 mA | 0.9646 mA | tt | nitrel_out extracted | met | run F |
+| cas_current | current of the cascode-gate bias, drawn through icas | at most 0.5 mA | 0.271 mA | tt | nitrel_out extracted | met | run F |
+| vca_window | cascode gate voltage | 1.4 to 1.6 V | 1.45 to 1.5 V | ff_cold to ss_hot_rch | nitrel_out extracted | met | run F |
+| cs_vds | output CS devices' Vds at the operating point (the lesser of segments A and B), which vca sets: the plan's 0.4 to 0.6 V, the upper bound in place of the old vca window's, as it leaves the cascode its headroom | 0.4 to 0.6 V | 0.5007 to 0.5816 V | ss_cold to ff_cold | nitrel_out extracted | met | run F |
+| cas_source_headroom | Vds - Vdsat of xmpc, the PMOS that sources icas into the cascode-gate multiplier, from the device model | at least 0.1 V | 0.1144 V | ss_hot_rch | nitrel_out extracted | met | run F |
+| vca_supply | change of vca from 1.71 to 1.89 V of supply at the corner's process and temperature (printed) | none, printed | 11.23 to 13.7 mV | ss_cold to ss_hot_rch | nitrel_out extracted | stretch, printed | run F |
+| core_cm_damping | least damping ratio of the drains' common-mode resonance (near 26 GHz), both ranges, from the admittance at the drains with the drawn core extracted | at least 0.02 | 0.03436 | ss_hot_rch | nitrel_out extracted | met | run F |
+| pkg_quiet_0n5 | no self-oscillation with 0.5 nH coupled bonds: envelope of rfout, vdd, vssi, vsso and vca 44 to 59 ns after a ground kick over that of 1 to 16 ns, worst node and range | at most 0.5 | 0.003698 | ss_cold lbond=0.5n | nitrel_out extracted | met | run F |
+| pkg_quiet_1n0 | no self-oscillation with 1 nH coupled bonds: envelope ratio as in pkg_quiet_0n5, worst node and range | at most 0.5 | 8.91e-04 | ss_cold lbond=1n | nitrel_out extracted | met | run F |
+| pkg_quiet_2n0 | no self-oscillation with 2 nH coupled bonds: envelope ratio as in pkg_quiet_0n5, worst node and range | at most 0.5 | 2.38e-04 | ss_cold lbond=2n | nitrel_out extracted | met | run F |
+| pkg_gain_hi | high-range transducer gain at 4.5 GHz with vdd, vssi and vsso behind 1 nH coupled bonds | at least 7 dB | 10.85 dB | ss_hot | nitrel_out extracted | met | run F |
+| pkg_s11_hi | differential input reflection at 4.5 GHz, high range, on the 1 nH package | at most -10 dB | -11.85 dB | ss_hot_rch | nitrel_out extracted | met | run F |
+| pkg_s11_lo | differential input reflection at 4.5 GHz, low range, on the 1 nH package | at most -10 dB | -13.35 dB | ss_hot_rch | nitrel_out extracted | met | run F |
+| pkg_k | smallest Rollett K of the differential two-port from 0.1 to 20 GHz at 100 points a decade, both ranges, on the 1 nH package | at least 1 | 31.05 | ff_cold | nitrel_out extracted | met | run F |
+| pkg_mu | smallest mu of the differential two-port from 0.1 to 20 GHz, both ranges, on the 1 nH package (printed) | none, printed | 1.047 to 1.047 | ss_hot to ff_cold | nitrel_out extracted | stretch, printed | run F |
+| idd_hi_mismatch | high-range quiescent current into vdd over fixed-seed mismatch, mean + 3 sigma | at most 48 mA | 46.28 mA | tt, 3sigma of 10 samples | nitrel_out extracted | met | run F |
+| silicon_gain_hi | silicon-corrected stand-in for gain_hi: high-range gain at 4.5 GHz with the extracted core's MIM plate double count taken out (bench silicon) | at least 7 dB | 10.41 dB | ss_hot | nitrel_out extracted | met | run F |
+| silicon_s11_hi | silicon-corrected stand-in for s11_hi: differential input reflection at 4.5 GHz, high range, with the extracted core's MIM plate double count taken out (bench silicon) | at most -10 dB | -11.87 dB | ss_hot_rch | nitrel_out extracted | met | run F |
+| silicon_s11_lo | silicon-corrected stand-in for s11_lo: differential input reflection at 4.5 GHz, low range, with the extracted core's MIM plate double count taken out (bench silicon) | at most -10 dB | -13.37 dB | ss_hot_rch | nitrel_out extracted | met | run F |
+| silicon_gain_step | silicon-corrected stand-in for gain_step: high-range minus low-range gain at 4.5 GHz with the extracted core's MIM plate double count taken out (bench silicon) | 8.5 to 11.5 dB | 10.57 to 10.8 dB | ff_cold to ss_hot | nitrel_out extracted | met | run F |
+| silicon_s22_hi | output reflection at rfout at 4.5 GHz, high range, silicon-corrected core (printed) | none, printed | -15.82 to -4.391 dB | ff_cold to ss_hot | nitrel_out extracted | stretch, printed | run F |
+| silicon_f_peak | frequency of the high-range gain's peak (3.5 to 5.5 GHz, 10 MHz grid, parabola through the peak), silicon-corrected core | none, printed | 4.307 to 4.787 GHz | ss_hot_rch to ss_hot | nitrel_out extracted | stretch, printed | run F |
+| s22_hi | output reflection at rfout at 4.5 GHz, high range, 50 ohm reference, each input terminated in 50 ohm (printed) | none, printed | -16.23 to -5.971 dB | tt to ss_hot | nitrel_out extracted | stretch, printed | run F |
+| s22_lo | output reflection at rfout at 4.5 GHz, low range, 50 ohm reference, each input terminated in 50 ohm (printed) | none, printed | -15.19 to -5.903 dB | tt to ss_hot | nitrel_out extracted | stretch, printed | run F |
+| rev_hi | reverse isolation: S12 of the differential two-port, rfout to the differential input, at 4.5 GHz, high range (printed) | none, printed | -55.88 to -53.49 dB | ss_cold to tt | nitrel_out extracted | stretch, printed | run F |
+| rev_lo | reverse isolation: S12 of the differential two-port, rfout to the differential input, at 4.5 GHz, low range (printed) | none, printed | -53.53 to -51.33 dB | ss_cold to tt | nitrel_out extracted | stretch, printed | run F |
+| gd_hi | group delay of the differential S21 at 4.5 GHz, high range: minus the slope of its unwrapped phase against angular frequency, central difference on a 2.4 MHz grid (printed) | none, printed | 0.3018 to 0.3503 ns | ff_cold to tt | nitrel_out extracted | stretch, printed | run F |
+| gd_min_hi | least group delay of the differential S21 over UWB channel 3 (4243.2 to 4742.4 MHz, edges included), high range (printed) | none, printed | 0.2079 to 0.2846 ns | ss_cold to tt | nitrel_out extracted | stretch, printed | run F |
+| gd_max_hi | greatest group delay of the differential S21 over UWB channel 3 (4243.2 to 4742.4 MHz, edges included), high range (printed) | none, printed | 0.3373 to 0.3766 ns | ss_hot to ss_hot_rch | nitrel_out extracted | stretch, printed | run F |
+| idd_hi_corners | high-range quiescent current into vdd at every corner, from a transient after power-up (mean over 250 to 270 ns) | none, printed | 40.82 to 43.23 mA | ss_cold to tt | nitrel_out extracted | stretch, printed | run F |
+| idd_lo_corners | low-range quiescent current into vdd at every corner, from the same transient after the range pin falls at 280 ns (mean over 480 to 500 ns) | none, printed | 20.78 to 21.28 mA | ss_cold to ff_cold | nitrel_out extracted | stretch, printed | run F |
 <!-- end of generated results -->
 
-Outside the configuration's corners, the page "Nitrel at the crossings" (make crossings,
-2026-12-25, core extracted) predates the common-mode damper, the raised cascode gate and
-the 23.5 um tuning MIMs. For this design, benches sp, bias, loop and corecm were run at
-those four corners (`signoff sim crossings/nitrel_crossings.toml BENCH`, 2026-12-25):
-every row is met except s11_hi, -9.06 dB at ss, 85 C, 1.71 V with R and C high, which
-stays open in signoff/pending. The transient benches were not run there again.
+Outside the configuration's corners, the page "Nitrel at the crossings" (`make crossings`,
+2026-12-25, commit bd462e3, core extracted) ran every bench at the three crossings that the
+specification's ranges allow (ss, -40 C, 1.89 V; ff, 85 C, 1.71 V; ff, -40 C, 1.89 V with R
+and C low). Every row is met there except two, both listed in signoff/pending: at ff, 85 C,
+1.71 V the stress bench's fixed drive gives +4.10 dBm, under row stress_drive's +5 dBm
+(whose corner is ff_cold), and the model's P1dB, +3.72 dBm, is 0.55 dB under the
+transistors' power sweep (+4.27 dBm), against the plan's 0.5 dB.
 
 ![Gain and input match](nitrel_gain.png)
 
@@ -244,7 +267,24 @@ part figures) from the run's values.csv, and a figure that the run does not hold
 "missing".
 
 <!-- generated by doc/plots.py (make plots) from the run's values.csv: small-signal and current figures; do not edit -->
-Not yet generated.
+From run F: the nominal figure at each corner of the configuration, without mismatch samples; nitrel_out extracted (capacitance only), the other blocks from their schematics.
+
+Corners: tt (tt, 1.8 V, 27 C); ss_hot (ss, 1.71 V, 85 C, R and C low); ss_cold (ss, 1.71 V, -40 C, R and C high); ff_cold (ff, 1.89 V, -40 C, R and C high); ss_hot_rch (ss, 1.71 V, 85 C, R and C high).
+
+| Figure | Unit | Rows | tt | ss_hot | ss_cold | ff_cold | ss_hot_rch |
+|---|---|---|---|---|---|---|---|
+| Gain, high range | dB | gain_hi | 14.18 | 10.90 | 14.53 | 16.57 | 11.84 |
+| Gain, low range: the high range's less the range step | dB | gain_hi, gain_step | 3.55 | 0.12 | 3.85 | 5.98 | 1.22 |
+| S11, high range | dB | s11_hi | -15.1 | -14.1 | -14.8 | -16.8 | -11.9 |
+| S11, low range | dB | s11_lo | -15.8 | -14.2 | -16.3 | -17.4 | -13.4 |
+| S22, high range | dB | s22_hi | -16.2 | -6.0 | -10.7 | -11.5 | -10.7 |
+| S22, low range | dB | s22_lo | -15.2 | -5.9 | -10.5 | -11.1 | -10.4 |
+| S12, high range | dB | rev_hi | -53.5 | -54.2 | -55.9 | -54.8 | -55.6 |
+| S12, low range | dB | rev_lo | -51.3 | -51.8 | -53.5 | -52.7 | -53.0 |
+| Group delay at 4.5 GHz, high range | ns | gd_hi | 0.350 | 0.304 | 0.305 | 0.302 | 0.307 |
+| Group delay over channel 3, high range | ns | gd_min_hi, gd_max_hi | 0.285 to 0.352 | 0.221 to 0.337 | 0.208 to 0.374 | 0.208 to 0.364 | 0.210 to 0.377 |
+| Supply current, high range | mA | idd_hi, idd_hi_corners | 43.2 | 42.4 | 40.8 | 42.7 | 42.8 |
+| Supply current, low range | mA | idd_lo_corners | 21.2 | 21.3 | 20.8 | 21.3 | 21.1 |
 <!-- end of generated small-signal and current figures -->
 
 ## Segmented against plain winding
@@ -265,16 +305,17 @@ and its lower loss would count with a load nearer the balun's optimum: into 50 o
 stays below 1/IL_min for both windings.
 
 <!-- generated by doc/plots.py (make plots) from the model's figures: windings; do not edit -->
-From the model in run D, high range at 4.5 GHz into 50 ohm.
+From the model in run F, high range at 4.5 GHz into 50 ohm.
 
 | Corner | Gain, segmented (dB) | Gain, plain (dB) | P1dB, segmented (dBm) | P1dB, plain (dBm) | Drain swing, segmented (V) | Drain swing, plain (V) |
 |---|---|---|---|---|---|---|
-| tt | 14.26 | 15.68 | 4.00 | 5.30 | 0.380 | 0.717 |
-| ss_hot | 11.23 | 12.61 | 2.44 | 3.73 | 0.320 | 0.601 |
-| ss_cold | 14.28 | 14.83 | 3.12 | 3.62 | 0.343 | 0.588 |
-| ff_cold | 16.43 | 16.97 | 4.45 | 4.83 | 0.395 | 0.669 |
+| tt | 14.37 | 15.89 | 4.91 | 6.27 | 0.423 | 0.802 |
+| ss_hot | 10.99 | 12.22 | 3.08 | 4.21 | 0.345 | 0.636 |
+| ss_cold | 14.72 | 15.48 | 4.24 | 4.93 | 0.391 | 0.685 |
+| ff_cold | 16.82 | 17.56 | 5.61 | 6.13 | 0.452 | 0.777 |
+| ss_hot_rch | 12.01 | 12.79 | 2.61 | 3.32 | 0.327 | 0.574 |
 
-Over the corners, the plain winding's gain exceeds the segmented winding's by 0.53 to 1.42 dB, the plain winding's P1dB exceeds the segmented winding's by 0.38 to 1.30 dB, and the plain winding swings 1.70 to 1.89 times as far at the drains. The balun bench gives a minimum insertion loss of 1.1161 dB for the segmented winding and 1.5614 dB for the plain one (run D).
+Over the corners, the plain winding's gain exceeds the segmented winding's by 0.74 to 1.52 dB, the plain winding's P1dB exceeds the segmented winding's by 0.52 to 1.36 dB, and the plain winding swings 1.72 to 1.90 times as far at the drains. The balun bench gives a minimum insertion loss of 1.1161 dB for the segmented winding and 1.5614 dB for the plain one (run F).
 
 ![Compression](nitrel_compression.png)
 <!-- end of generated windings -->

@@ -532,8 +532,9 @@ tt, ss_hot, ss_cold, ff_cold, ss_hot_rch, each within 0.38 dB of the other. The 
 +2.57 dBm meets the budget of +2.5 dBm; the transistors' +2.21 dBm leaves 0.21 dB over
 the limit, less than the trim switches' 0.3 dB to come, and is read on the command's
 extraction, whose tank sits about 2 % low; bench silicon's model gives +3.11 dBm there.
-Supply current at tt 43.87 mA nominal, 46.46 mA at mean + 3 sigma (bench idd, ten
-fixed-seed samples; limit 48 mA).
+That design then missed row idd_hi_mismatch (note "Supply current over mismatch with the
+60-finger input pair"); its fix moved these figures to those of the page "Nitrel's P1dB:
+transistors against the model" (model +2.61 dBm, transistors +2.22 dBm at ss_hot_rch).
 
 ## The cascode-gate source sat at the edge of triode
 Cause: xmpc, the PMOS that sources icas into nitrel_cas's Vgs multiplier, shared the
@@ -584,3 +585,19 @@ and _full (Vdb at most 3.9 V) and stress_forward_tran and _full (forward bias at
 0.998 V (segment B's source in the low range), Vdb 2.438 V, none forward (helper runs of
 2026-12-25, commands in the datasheet's "Absolute maximum ratings"). The datasheet states
 the limits and their source.
+
+## Supply current over mismatch with the 60-finger input pair
+Cause: the input pair's 2.4 mA more raised the nominal supply current at tt to 44.15 mA,
+and the row's ten fixed-seed samples read 48.53 mA at mean + 3 sigma (limit 48 mA;
+`signoff run signoff/nitrel.toml -j 4` in a scratch clone, 2026-12-25). The spread is the
+output replicas' (a sample with vbb 11 mV high read 46.66 mA, one with vbb 15 mV low
+41.35 mA), as in the note "Supply current over mismatch: mean + 3 sigma 48.7 mA at tt";
+the new devices of the input stage also reshuffle which device draws which number, so the
+set of ten is not the one that read 44.29 mA before.
+Fix: the output replicas at 150 uA (xmpa and xmpb at 30 fingers, from 31), about 1 mA
+less: 43.23 mA nominal and 46.28 mA at mean + 3 sigma (run F). It costs about 0.1 dB of
+P1dB; the tuning MIMs went from 23.3 to 23.2 um to win it back at ss_hot_rch. Model P1dB
+in scratch clones (`signoff sim signoff/nitrel.toml model` and bench silicon at ss_hot and
+ss_hot_rch): at 23.3 um +3.15 and +2.48 dBm extracted; at 23.2 um +3.08 and +2.61 dBm
+extracted, +2.59 and +3.12 dBm in silicon; at 23.1 um +3.00 and +2.74 dBm extracted, but
++2.49 dBm in silicon at ss_hot. 23.2 um is kept.
