@@ -188,7 +188,8 @@ envelope ratio was 0.00092 at ff_cold on the schematic (`signoff sim signoff/nit
 pkg --corner ff_cold --samples 0 --at kbond=0.5`, before the core was drawn); that case was
 not run again.
 
-You can run the package benches at one corner like this:
+You can run the package benches at one corner like this, after `make venv` and with
+`build/venv/bin` first on PATH (post scripts and command benches run `python3` from PATH):
 
 ```
 signoff sim signoff/nitrel.toml pkg --corner tt --samples 0 --at lbond=2n  # envelope decay after a ground kick, 2 nH bonds (the deck's default is 1 nH)
