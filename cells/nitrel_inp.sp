@@ -38,7 +38,9 @@ xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 * shunt feedback
 * 146 ohm: Rin near 50 ohm with the output gates as load. The match is worst at ss, 85 C
 * with R and C high, where the input sits high and capacitive: 185 ohm read -9.8 dB there,
-* 166 ohm -9.1 dB with the core extracted (its gate wiring loads these drains).
+* 166 ohm -9.1 dB with the core extracted (its gate wiring loads these drains). 146 ohm
+* with the 60-finger pair and the resistor across the pins reads -11.9 dB there (run F);
+* 138 ohm matched better still but cost 0.12 dB of P1dB there (scratch copy).
 xrfp dp rfp vss sky130_fd_pr__res_high_po w=5.73 l=1.30
 xrfn dn rfn vss sky130_fd_pr__res_high_po w=5.73 l=1.30
 * 2.5 pF DC block, 14 ohm at 4.5 GHz: small, because the gate sees it times (1 + A)

@@ -52,7 +52,8 @@ xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 * +2.61 dBm on the extraction as the sign-off command gives it (ss_hot_rch), the two slow
 * hot corners pulling opposite ways (bench silicon, bench model; output replicas at
 * 150 uA). 23.1 um left ss_hot +2.49 dBm in silicon, 23.3 um ss_hot_rch +2.48 dBm
-* extracted; 23.5 um, sized on the extraction with the excess, +2.29 dBm there.
+* extracted; 23.5 um, sized on the extraction with the excess, +2.29 dBm there (with
+* the replicas at 155 uA).
 xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 

@@ -250,7 +250,7 @@ def test_pkg_runs_with_its_rows_at_values(plan):
 
 def test_rows_judged_outside_their_corner_list(plan):
     assert plan.binds(plan.row("idd_hi"))[0] == "outside"
-    assert plan.binds(plan.row("pkg_quiet_1n0")) == ("outside", "judged outside its corner list (ff_cold, ss_cold)")
+    assert plan.binds(plan.row("pkg_quiet_1n0")) == ("outside", "judged outside its corner list (ff_cold, ss_cold, ss_hot_rch)")
     assert plan.binds(plan.row("gain_hi"))[0] == "binds"
     assert plan.binds(plan.row("p1db_stretch"))[0] == "stretch"
 

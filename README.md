@@ -102,8 +102,9 @@ The configuration also holds rows of the project's own:
 | silicon_s11_hi, silicon_s11_lo, the same for S11 | at most -10 dB | -11.87, -13.37 dB | ss_hot_rch |
 | silicon_gain_step, the same for the range step | 8.5 to 11.5 dB | 10.57 to 10.80 dB | every corner |
 
-The pkg_quiet rows run at ff_cold and ss_cold, where the package's stability binds (the
-most gain, and the least decay in earlier runs); the stress rows at full drive and the
+The pkg_quiet rows run at ff_cold, ss_cold and ss_hot_rch, where the package's stability
+binds (the most gain, and the least decay; ss_hot_rch added after run F, where it read
+3.71e-3 at 0.5 nH against ss_cold's 3.70e-3 in `signoff sim` on commit d9416d6, 2026-12-25); the stress rows at full drive and the
 range round trip run at one corner each, with their reasons in signoff/nitrel.toml.
 Printed rows gate nothing: the low-range current is 20.78 to 21.28 mA (high range 40.82
 to 43.23 mA) over the corners; S22 at 4.5 GHz is -5.97 dB at worst (ss_hot, where the tank
@@ -175,7 +176,7 @@ In run F (the core extracted, the other blocks schematic) the amplifier stays qu
 this package. After a 5 mA kick into each ground pin, the envelope of rfout, vdd, vssi,
 vsso and vca 43 ns later is at most 3.7e-3 of its first value (0.5 nH, ss_cold), against
 a bar of 0.5; an oscillation that holds reads about 1. These rows run at ff_cold and
-ss_cold. With 1 nH bonds the high-range gain is 10.85 dB at ss_hot, 0.05 dB under the ideal
+ss_cold in run F, and at ss_hot_rch too since (3.71e-3 there). With 1 nH bonds the high-range gain is 10.85 dB at ss_hot, 0.05 dB under the ideal
 supply's, S11 is at most -11.85 dB (high range) and -13.35 dB (low range), both at
 ss_hot_rch, K is at least 31.0 (ff_cold) and mu at least 1.047. rfgnd's own bond costs
 0.39 dB at tt and 1.22 dB at ss_hot, and gives up to 0.16 dB back at the cold corners and
