@@ -19,7 +19,9 @@ vrng rngs 0 pwl(0 0 {tup} {vdd} 400n {vdd} 401n 0 700n 0 701n {vdd})
 rrng rngs rng 1k
 
 * blocks, servo loop closed
-xbias vdd 0 iref rng vca vbi vba vbb icas sg sg nitrel_bias
+* trim pins tied to the default code, 1000; the core's switched units take its lines
+xbias vdd 0 iref rng vca vbi vba vbb icas sg sg vdd 0 0 0
++ tg3 tg2 tg1 tg0 tb3 tb2 tb1 tb0 nitrel_bias
 * The cascode bias's current arrives through icas; the bias block's current includes it.
 vicas icas icasin 0
 xcas vddcas 0 icasin vca nitrel_cas
@@ -34,7 +36,7 @@ vload vload 0 pwl(0 0 {tup} {vdd})
 rsp pinp 0 50
 rsn pinn 0 50
 xinp vload 0 pinp pinn gip gin gip gin dip din vbi nitrel_inp
-xout 0 dip din vba vbb vca outp outn nitrel_out
+xout 0 dip din vba vbb vca outp outn tg3 tg2 tg1 tg0 tb3 tb2 tb1 tb0 nitrel_out
 xbalun outp outn vload rfout 0 balun_seg
 rload rfout 0 50
 

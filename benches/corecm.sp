@@ -21,7 +21,8 @@ rsp inp 0 50
 rsn inn 0 50
 rload rfout 0 50
 
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 
 * AC current into both drains: same sign for common mode, opposite for differential
 iinjp 0 xdut.xcore.outp dc 0 ac 1

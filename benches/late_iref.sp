@@ -28,7 +28,8 @@ ven en 0 dc 0 ac 0.5 180 sin(0 {vemf / 2} {f0} {ttone} 0 180)
 rsp ep inp 50
 rsn en inn 50
 
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 rload rfout 0 50
 
 .control

@@ -23,7 +23,8 @@ rsn inn 0 50
 rload rfout 0 50
 
 * amplifier with both loops broken
-xdut vdd 0 0 inp inn rfout 0 iref rng fp fn gp gn so sg nitrel_open
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 fp fn gp gn so sg nitrel_open
 
 * injection at the feedback return
 vinjp gp fp dc 0 ac {vac_p}

@@ -26,17 +26,20 @@ rrng rngs rng 1k
 * 1: input stage with its real load (the top, the balun held at the centre tap)
 iref1 0 iref1 100u
 rir1 iref1 0 100meg
-xin vdd 0 0 inp inn rfo 0 iref1 rng nitrel
+* trim pins tied to the default code, 1000
+xin vdd 0 0 inp inn rfo 0 iref1 rng vdd 0 0 0 nitrel
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac 0.5 180
 
-* 2: output stack, gates driven, drains at AC ground; its own bias and cascode blocks
+* 2: output stack, gates driven, drains at AC ground; its own bias and cascode blocks, the
+* trim at the default code 1000
 iref2 0 iref2 100u
 rir2 iref2 0 100meg
-xb2 vdd 0 iref2 rng vca2 vbi2 vba2 vbb2 icas2 so2 so2 nitrel_bias
+xb2 vdd 0 iref2 rng vca2 vbi2 vba2 vbb2 icas2 so2 so2 vdd 0 0 0
++ t2g3 t2g2 t2g1 t2g0 t2b3 t2b2 t2b1 t2b0 nitrel_bias
 xc2 vdd 0 icas2 vca2 nitrel_cas
 
-xo2 0 g2p g2n vba2 vbb2 vca2 d2p d2n nitrel_out
+xo2 0 g2p g2n vba2 vbb2 vca2 d2p d2n t2g3 t2g2 t2g1 t2g0 t2b3 t2b2 t2b1 t2b0 nitrel_out
 vg2p g2p 0 dc 0 ac 0.5
 vg2n g2n 0 dc 0 ac 0.5 180
 vd2p d2p 0 dc {vdd}
@@ -45,10 +48,11 @@ vd2n d2n 0 dc {vdd}
 * 3: output stack, drains driven, gates at AC ground
 iref3 0 iref3 100u
 rir3 iref3 0 100meg
-xb3 vdd 0 iref3 rng vca3 vbi3 vba3 vbb3 icas3 so3 so3 nitrel_bias
+xb3 vdd 0 iref3 rng vca3 vbi3 vba3 vbb3 icas3 so3 so3 vdd 0 0 0
++ t3g3 t3g2 t3g1 t3g0 t3b3 t3b2 t3b1 t3b0 nitrel_bias
 xc3 vdd 0 icas3 vca3 nitrel_cas
 
-xo3 0 g3p g3n vba3 vbb3 vca3 d3p d3n nitrel_out
+xo3 0 g3p g3n vba3 vbb3 vca3 d3p d3n t3g3 t3g2 t3g1 t3g0 t3b3 t3b2 t3b1 t3b0 nitrel_out
 xl3 d3p d3n 0 nitrel_drains
 vg3p g3p 0 dc 0
 vg3n g3n 0 dc 0

@@ -18,7 +18,8 @@ rrng rngs rng 1k
 * the whole amplifier, 100 uA reference, into 50 ohm
 iref 0 iref 100u
 rirefsrc iref 0 100meg
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 * 100 ohm differential source (its resistors are noisy); the load is noiseless
 vs ep 0 dc 0 ac 1
 esn en 0 ep 0 -1

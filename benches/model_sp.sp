@@ -18,7 +18,8 @@ rrng rngs rng 1k
 * the whole amplifier, 100 uA reference
 iref 0 iref 100u
 rirefsrc iref 0 100meg
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 * ports: inp, inn, rfout, 50 ohm each
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
 v2 inn 0 dc 0 ac 1 portnum 2 z0 50

@@ -26,7 +26,8 @@ rrng rngs rng 1k
 
 iref1 0 iref1 100u
 rir1 iref1 0 100meg
-xin vdd 0 0 inp inn rfo 0 iref1 rng nitrel
+* trim pins tied to the default code, 1000
+xin vdd 0 0 inp inn rfo 0 iref1 rng vdd 0 0 0 nitrel
 * 100 ohm differential source; env is half the EMF's peak, stepped up in power
 .include tone_drive.inc
 bsp ep 0 v = v(env) * sin(2 * pi * 4.5e9 * time)

@@ -19,7 +19,8 @@ rrng rngs rng 1k
 * cascode block is xcas1, as xc1 is unit 1's cascode finger below
 iref1 0 iref1 100u
 rir1 iref1 0 100meg
-xb1 vdd 0 iref1 rng vca1 vbi1 vba1 vbb1 icas1 so1 so1 nitrel_bias
+xb1 vdd 0 iref1 rng vca1 vbi1 vba1 vbb1 icas1 so1 so1 vdd 0 0 0
++ t1g3 t1g2 t1g1 t1g0 t1b3 t1b2 t1b1 t1b0 nitrel_bias
 xcas1 vdd 0 icas1 vca1 nitrel_cas
 
 * 24 unit stacks on one gate drive, each one CS finger under one cascode finger, as drawn

@@ -29,7 +29,8 @@ rsp ep inp 50
 rsn en inn 50
 
 * amplifier into 50 ohm
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 rload rfout 0 50
 
 .control

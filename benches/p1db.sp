@@ -22,7 +22,8 @@ rrng rngs rng 1k
 * the whole amplifier, high range, 100 uA reference, into 50 ohm
 iref 0 iref 100u
 rirefsrc iref 0 100meg
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 rload rfout 0 50
 * 100 ohm differential source; env is half the EMF's peak, stepped up in power
 .include p1db_drive.inc

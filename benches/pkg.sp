@@ -38,7 +38,8 @@ rsp inp 0 50
 rsn inn 0 50
 rload rfout 0 50
 
-xdut vdd vssi vsso inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd vssi vsso inp inn rfout 0 iref rng vdd vssi vssi vssi nitrel
 
 .control
 set wr_singlescale

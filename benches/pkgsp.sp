@@ -28,7 +28,8 @@ k1 lvssi lvsso {kbond}
 k2 lvsso lvdd {kbond}
 
 * amplifier, rfgnd on the RF reference
-xdut vdd vssi vsso inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd vssi vsso inp inn rfout 0 iref rng vdd vssi vssi vssi nitrel
 
 * ports: inp, inn, rfout
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50

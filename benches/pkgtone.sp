@@ -40,7 +40,8 @@ rsp ep inp 50
 rsn en inn 50
 
 * amplifier into 50 ohm on the reference
-xdut vdd vssi vsso inp inn rfout rfgnd iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd vssi vsso inp inn rfout rfgnd iref rng vdd vssi vssi vssi nitrel
 rload rfout 0 50
 
 .control

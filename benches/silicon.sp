@@ -22,7 +22,8 @@ vrng rngs 0 {rngv * vdd}
 rrng rngs rng 1k
 
 * amplifier
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 
 * ports: inp, inn, rfout
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50

@@ -33,7 +33,8 @@ iref 0 iref 100u
 rirefsrc iref 0 100meg
 vrng rngs 0 {{vdd}}
 rrng rngs rng 1k
-xdut vdd 0 0 inp inn rfout 0 iref rng nitrel
+* trim pins tied to the default code, 1000
+xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
 v1 inp 0 dc 0 ac 1 portnum 1 z0 50
 v2 inn 0 dc 0 ac 1 portnum 2 z0 50
 v3 rfout 0 dc 0 ac 1 portnum 3 z0 50

@@ -24,13 +24,15 @@ xrcd cmd vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * amplifier with its loops open
 * The shunt-feedback loop (fp-gp, fn-gn) and the vbi servo (so-sg) are ports here, so the
 * loop bench can break them; nitrel below closes both.
-.subckt nitrel_open vdd vssi vsso inp inn rfout rfgnd iref rng fp fn gp gn so sg
+.subckt nitrel_open vdd vssi vsso inp inn rfout rfgnd iref rng trim3 trim2 trim1 trim0
++ fp fn gp gn so sg
 * The input stage and the bias lines return through vssi, the output stage through
 * vsso, so the output's class-A current does not bounce the input pair's sources.
-xbias vdd vssi iref rng vca vbi vba vbb icas so sg nitrel_bias
+xbias vdd vssi iref rng vca vbi vba vbb icas so sg
++ trim3 trim2 trim1 trim0 tg3 tg2 tg1 tg0 tb3 tb2 tb1 tb0 nitrel_bias
 xcas vdd vssi icas vca nitrel_cas
 xinp vdd vssi inp inn gp gn fp fn dp dn vbi nitrel_inp
-xout vsso dp dn vba vbb vca outp outn nitrel_out
+xout vsso dp dn vba vbb vca outp outn tg3 tg2 tg1 tg0 tb3 tb2 tb1 tb0 nitrel_out
 * the secondary returns through its own pin, beside rfout
 xbalun outp outn vdd rfout rfgnd balun_seg
 
@@ -53,6 +55,7 @@ xdrains outp outn vsso nitrel_drains
 rsub vssi vsso 20
 .ends nitrel_open
 
-.subckt nitrel vdd vssi vsso inp inn rfout rfgnd iref rng
-xcore vdd vssi vsso inp inn rfout rfgnd iref rng gp gn gp gn sg sg nitrel_open
+.subckt nitrel vdd vssi vsso inp inn rfout rfgnd iref rng trim3 trim2 trim1 trim0
+xcore vdd vssi vsso inp inn rfout rfgnd iref rng trim3 trim2 trim1 trim0 gp gn gp gn sg sg
++ nitrel_open
 .ends nitrel

@@ -11,7 +11,23 @@ xr5 t4 t5 vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 xr6 t5 bottom vss sky130_fd_pr__res_high_po w=5.73 l=1.54
 .ends nitrel_bias_load6
 
+* one trim bit's drivers
+* tg follows the pin through two inverters, and gates the core's switch (up to 320 um of
+* gate, static). tb, the switch sides' bias, is vss when the unit is on and vmid when it
+* is off, through a transmission gate: vmid sits mid-rail, where neither device alone
+* passes it well at 1.71 V and -40 C. Minimum devices: nothing here switches at speed.
+.subckt nitrel_bias_trimbit trim tg tb vmid vdd vss
+xmn1 nb trim vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 nb trim vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 tg nb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2 tg nb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn vmid nb tb vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp vmid tg tb vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpull tb tg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends nitrel_bias_trimbit
+
 .subckt nitrel_bias vdd vss iref rng vca vbi vba vbb icas so sg
++ trim3 trim2 trim1 trim0 tg3 tg2 tg1 tg0 tb3 tb2 tb1 tb0
 * Every current is a ratio of iref and no loop biases itself, so the block needs no start-up
 * path. The servo's output so and the replica's gate line sg are joined outside.
 
@@ -157,10 +173,36 @@ xmoff drb rngb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=4 ad=5.8 as=8.7 pd
 xrfb drb vbb vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xcfb vbb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
+* tuning trim's drivers
+* vmid: two strings of four 0.35 um res_high_po units, about 185 kohm each, 5 uA from
+* the supply; the MIM holds it against the sides' common-mode swing through 20 kohm.
+xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrm4 vm3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrm5 vmid vm5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrm6 vm5 vm6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrm7 vm6 vm7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrm8 vm7 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xt3 trim3 tg3 tb3 vmid vdd vss nitrel_bias_trimbit
+xt2 trim2 tg2 tb2 vmid vdd vss nitrel_bias_trimbit
+xt1 trim1 tg1 tb1 vmid vdd vss nitrel_bias_trimbit
+xt0 trim0 tg0 tb0 vmid vdd vss nitrel_bias_trimbit
+
 * wire loads, estimated
 * Lines to the amplifier's gate resistors, about 30 um each, until the block is drawn
 cwvbi vbi vss 5f
 cwvba vba vss 5f
 cwvbb vbb vss 5f
 cwsg sg vss 3f
+* trim lines, about 100 um each to the core's switched units
+cwtg3 tg3 vss 10f
+cwtg2 tg2 vss 10f
+cwtg1 tg1 vss 10f
+cwtg0 tg0 vss 10f
+cwtb3 tb3 vss 10f
+cwtb2 tb2 vss 10f
+cwtb1 tb1 vss 10f
+cwtb0 tb0 vss 10f
 .ends nitrel_bias

@@ -1,6 +1,6 @@
 * Nitrel output pair
 
-.subckt nitrel_out vss gp gn vba vbb vca outp outn
+.subckt nitrel_out vss gp gn vba vbb vca outp outn tg3 tg2 tg1 tg0 tb3 tb2 tb1 tb0
 
 * gate coupling from the input drains
 * Sized in proportion to each segment's gate capacitance, so A and B see the same drive
@@ -46,15 +46,52 @@ xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 
 * drain tuning capacitors
 * Anti-parallel pair, so each drain sees one top and one bottom plate. Sized for silicon:
-* the kit's extraction adds 47 fF between each MIM's plates that the top plate shields in
-* silicon (bench silicon takes it out). 23.2 um puts the corrected tank's peak near
-* 4.54 GHz at tt and keeps the model's P1dB at least +2.59 dBm in silicon (ss_hot) and
-* +2.61 dBm on the extraction as the sign-off command gives it (ss_hot_rch), the two slow
-* hot corners pulling opposite ways (bench silicon, bench model; output replicas at
-* 150 uA). 23.1 um left ss_hot +2.49 dBm in silicon, 23.3 um ss_hot_rch +2.48 dBm
-* extracted; 23.5 um, sized on the extraction with the excess, +2.29 dBm there (with
-* the replicas at 155 uA).
-xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
-xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
+* the kit's extraction adds about 40 fF between each MIM's plates that the top plate
+* shields in silicon (bench silicon takes it out). SIZE_NOTE
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
+
+* tuning trim: four binary-weighted switched units across the tank
+* Each unit is a MIM from each drain to its side node and a switch between the side nodes,
+* at the tank's virtual ground, so the switch's Ron sits in series with the two MIMs. The
+* gate tgK is trimK buffered; the sides' bias line tbK is vss when the unit is on and
+* about vdd/2 when it is off (nitrel_bias): pulled to vss, 0.5 V peak a side took the off
+* sides below ground and the switch conducted; pulled to vdd, its gate-to-side voltage
+* reached 2.2 V.
+* Least unit 6.8 um MIMs and 40 um of switch: on 48 fF, off 8.6 fF at tt, a step of 33 fF
+* at ss, 85 C with the MIMs low, so that the seven steps above the default code still
+* reach 225 fF there; Q on 25 at ss, 85 C, 1.71 V with R and C high (39 at tt), which
+* keeps the default code's loss near 0.2 dB (scratch unit deck). The other units double
+* the MIMs' area and the switch. Each switch is two mirrored halves, drain to one side and
+* to the other, so both side nodes carry the same diffusion.
+* 20 kohm of res_high_po a side: off, the side nodes see it in parallel with about
+* 9 fF, so it adds no loss worth counting; 2 ns to follow a code change.
+xt0p outp tp0 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xt0n outn tn0 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrt0p tp0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrt0n tn0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+xt1p outp tp1 sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xt1n outn tn1 sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrt1p tp1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrt1n tn1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+xt2p outp tp2 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xt2n outn tn2 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xrt2p tp2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrt2n tn2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+xt3p outp tp3 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xt3n outn tn3 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xrt3p tp3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrt3n tn3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 .ends nitrel_out
