@@ -175,7 +175,8 @@ xcfb vbb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * tuning trim's drivers
 * vmid: two strings of four 0.35 um res_high_po units, about 185 kohm each, 5 uA from
-* the supply; the MIM holds it against the sides' common-mode swing through 20 kohm.
+* the supply. The MIM holds it against the off sides' common-mode swing, which reaches it
+* through 20 kohm; 0.2 pF on the strings' 92 kohm follows the supply's ramp in 18 ns.
 xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -184,7 +185,7 @@ xrm5 vmid vm5 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrm6 vm5 vm6 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrm7 vm6 vm7 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrm8 vm7 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xt3 trim3 tg3 tb3 vmid vdd vss nitrel_bias_trimbit
 xt2 trim2 tg2 tb2 vmid vdd vss nitrel_bias_trimbit
 xt1 trim1 tg1 tb1 vmid vdd vss nitrel_bias_trimbit
