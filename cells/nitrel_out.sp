@@ -47,7 +47,8 @@ xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 * drain tuning capacitors
 * Anti-parallel pair, so each drain sees one top and one bottom plate. Sized for silicon:
 * the kit's extraction adds about 40 fF between each MIM's plates that the top plate
-* shields in silicon (bench silicon takes it out). SIZE_NOTE
+* shields in silicon (bench silicon takes it out). Sized with the trim at its default
+* code: see below.
 xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 
