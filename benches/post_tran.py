@@ -18,7 +18,16 @@ F0 = 4.5e9
 NS = 1e-9
 RAMP_END = 20 * NS
 LINES = ("vbi", "vba", "vbb", "vca")
-STRESS_NODES = ("outp", "outn", "xap", "xan", "xbp", "xbn", "gap", "gan", "gbp", "gbn", "vca")
+# The tuning trim's units, most significant first: unit K's sides tpK and tnK (the
+# core's xout.tpK, xout.tnK) and its switch's gate tgK (the driver's output in the top)
+TRIM_UNITS = (3, 2, 1, 0)
+TRIM_NODES = (tuple(f"tp{k}" for k in TRIM_UNITS) + tuple(f"tn{k}" for k in TRIM_UNITS)
+              + tuple(f"tg{k}" for k in TRIM_UNITS))
+STRESS_NODES = ("outp", "outn", "xap", "xan", "xbp", "xbn", "gap", "gan", "gbp", "gbn", "vca") + TRIM_NODES
+# A switch's gate is read as low under this mean over the stress windows, high above the
+# other (the supply is 1.71 to 1.89 V); between them its unit's state is undefined
+GATE_LOW_V = 0.3
+GATE_HIGH_V = 1.4
 
 # Windows of each bench, in ns: (label, start, stop)
 TONE_WINDOWS = {
@@ -174,12 +183,53 @@ def junction_figures(t, junctions, bulk, windows):
     return values, worst
 
 
+def stress_peak(t, drain, gate, source, start, stop):
+    """Largest of |Vds|, |Vgs| and |Vgd| of one device over the window (ns).
+
+    Returns (kind, volts, time in s), kind one of "vds", "vgs", "vgd"; ties go to the
+    first kind in that order and to the first time. The arrays are device_stress's, checked.
+    """
+    keep = np.nonzero((t >= start * NS) & (t <= stop * NS))[0]
+    best = None
+    for kind, (a, b) in (("vds", (drain, source)), ("vgs", (gate, source)), ("vgd", (gate, drain))):
+        magnitude = np.abs(np.asarray(a, dtype=float)[keep] - np.asarray(b, dtype=float)[keep])
+        index = int(np.argmax(magnitude))
+        if best is None or magnitude[index] > best[1]:
+            best = (kind, float(magnitude[index]), float(t[keep[index]]))
+    return best
+
+
+def trim_code(t, gates, windows):
+    """The trim code that the switches' gates hold over the stress windows.
+
+    gates maps unit K to its gate's waveform tgK; each gate's mean from the first window's
+    start to the last one's stop must be under GATE_LOW_V (off, 0) or over GATE_HIGH_V (on,
+    1). Returns the code as its bits written out as digits, most significant unit first
+    (1000 for unit 3 alone on).
+    """
+    start = min(window[1] for window in windows) * NS
+    stop = max(window[2] for window in windows) * NS
+    keep = (t >= start) & (t <= stop)
+    digits = ""
+    for unit in TRIM_UNITS:
+        level = float(np.mean(gates[unit][keep]))
+        if level < GATE_LOW_V:
+            digits += "0"
+        elif level > GATE_HIGH_V:
+            digits += "1"
+        else:
+            raise MeasureError(f"tg{unit}: mean {level:.4g} V from {start / NS:g} to {stop / NS:g} ns, "
+                               f"neither under {GATE_LOW_V} V nor over {GATE_HIGH_V} V: unit {unit}'s "
+                               f"state is undefined")
+    return digits
+
+
 def stress_figures(folder, bench):
     data = read_wrdata(os.path.join(folder, "stress.dat"), list(STRESS_NODES))
     t = data.scale
     ground = np.zeros_like(t)
     node = data.get
-    devices = {
+    output = {
         "cs_ap": (node("xap"), node("gap"), ground),
         "cs_an": (node("xan"), node("gan"), ground),
         "cs_bp": (node("xbp"), node("gbp"), ground),
@@ -189,22 +239,50 @@ def stress_figures(folder, bench):
         "cas_bp": (node("outp"), node("vca"), node("xbp")),
         "cas_bn": (node("outn"), node("vca"), node("xbn")),
     }
+    # Trim switch swK is unit K's two mirrored halves xsKa and xsKb: drain tpK, gate tgK,
+    # source tnK for the first, drain and source swapped for the second, so one set of
+    # terminal voltages judges both
+    switches = {f"sw{k}": (node(f"tp{k}"), node(f"tg{k}"), node(f"tn{k}")) for k in TRIM_UNITS}
+    devices = {**output, **switches}
+    windows = STRESS_WINDOWS[bench]
     values = {}
-    for label, start, stop in STRESS_WINDOWS[bench]:
+    # The switches' worst (device, kind, time in s, volts), for the log
+    trim_worst = None
+    for label, start, stop in windows:
         worst = 0.0
+        worst_trim = 0.0
         for name, (drain, gate, source) in devices.items():
             stress = device_stress(t, drain, gate, source, start * NS, stop * NS, what=name)
             worst = max(worst, *stress.values())
             for kind in ("vds", "vgs", "vgd"):
                 key = f"{kind}_max_{label}_v"
                 values[key] = max(values.get(key, 0.0), stress[kind])
+            if name in switches:
+                worst_trim = max(worst_trim, *stress.values())
+                for kind in ("vds", "vgs", "vgd"):
+                    key = f"{kind}_trim_v"
+                    values[key] = max(values.get(key, 0.0), stress[kind])
+                kind, volts, when = stress_peak(t, drain, gate, source, start, stop)
+                if trim_worst is None or volts > trim_worst[3]:
+                    trim_worst = (name, kind, when, volts)
         values[f"vstress_{label}_v"] = worst
-    values["vstress_v"] = max(values[f"vstress_{label}_v"] for label, _, _ in STRESS_WINDOWS[bench])
-    # Add each device's junctions: every output device's bulk is vsso, which the benches
-    # tie to their ground (the top's vssi and vsso pins are node 0)
+        values[f"vstress_trim_{label}_v"] = worst_trim
+    values["vstress_v"] = max(values[f"vstress_{label}_v"] for label, _, _ in windows)
+    values["vstress_trim_v"] = max(values[f"vstress_trim_{label}_v"] for label, _, _ in windows)
+    values["vstress_trim_t_ns"] = trim_worst[2] / NS
+    # Add each device's junctions: every output device's bulk and every trim switch's is
+    # vsso, which the benches tie to their ground (the top's vssi and vsso pins are node 0)
     junctions = {name: (drain, source) for name, (drain, _, source) in devices.items()}
-    figures, worst = junction_figures(t, junctions, ground, STRESS_WINDOWS[bench])
+    figures, worst = junction_figures(t, junctions, ground, windows)
     values.update(figures)
+    # The switches' own junction figures, under their own names
+    trim_junctions = {name: junctions[name] for name in switches}
+    trim_figures, trim_worst_junction = junction_figures(t, trim_junctions, ground, windows)
+    for key in ("vdb_v", "vdb_t_ns", "vsb_v", "vsb_t_ns", "vfwd_v"):
+        values[key.replace("_", "_trim_", 1)] = trim_figures[key]
+    code = trim_code(t, {k: node(f"tg{k}") for k in TRIM_UNITS}, windows)
+    values["trim_code"] = int(code)
+    print(f"post_tran {bench}: trim code {code} on the switches' gates", file=sys.stderr)
     for kind, words in (("db", "drain junction"), ("sb", "source junction"), ("fwd", "forward bias")):
         device, terminal, when, volts = worst[kind]
         if kind == "fwd" and volts <= 0:
@@ -212,6 +290,16 @@ def stress_figures(folder, bench):
             continue
         print(f"post_tran {bench}: largest {words} {volts:.4g} V, {device}'s {terminal} at {when / NS:.4g} ns",
               file=sys.stderr)
+    device, kind, when, volts = trim_worst
+    print(f"post_tran {bench}: trim switches' largest |{kind[0].upper()}{kind[1:]}| {volts:.4g} V, "
+          f"{device} at {when / NS:.4g} ns", file=sys.stderr)
+    for kind, words in (("db", "drain junction"), ("sb", "source junction"), ("fwd", "forward bias")):
+        device, terminal, when, volts = trim_worst_junction[kind]
+        if kind == "fwd" and volts <= 0:
+            print(f"post_tran {bench}: no trim switch junction forward-biased", file=sys.stderr)
+            continue
+        print(f"post_tran {bench}: trim switches' largest {words} {volts:.4g} V, {device}'s {terminal} "
+              f"at {when / NS:.4g} ns", file=sys.stderr)
     return values
 
 

@@ -5,9 +5,13 @@
 
 .options klu
 .param vdd = 1.8
-* -6 dBm available: at least +5 dBm out in the high range at the most-gain corner, with the
-* core extracted (-10 dBm gave +3.8 dBm there, -8 dBm +4.9 dBm)
-.param vemf = {sqrt(8 * 100 * 1e-3 * 10 ** (-6 / 10))}
+* Available power of the tone, dBm. -6 dBm: at least +5 dBm out in the high range at the
+* most-gain corner at the default trim code, with the core extracted (-10 dBm gave +3.8 dBm
+* there, -8 dBm +4.9 dBm). The rows at code 0000 set their own in their at.
+.param pav = -6
+* in watts; V^2 / (8 x 100 ohm) with V the differential EMF amplitude
+.param pavw = {10**(pav/10) * 1e-3}
+.param vemf = {sqrt(8 * 100 * pavw)}
 .param f0 = 4.5e9
 .param tup = 20n
 * 0 for the power-up transient, 1 for the operating point of the settled circuit
@@ -29,9 +33,22 @@ ven en 0 dc 0 sin(0 {vemf / 2} {f0} {ttone} 0 180)
 rsp ep inp 50
 rsn en inn 50
 
+* tuning trim code, its four bits written out as digits, trim3 first: 1000 is the default
+* code, 0000 (or 0) every unit off. Each digit must be 0 or 1; post_tran prints the code
+* that it reads on the switches' gates (trim_code).
+.param trim = 1000
+.param bit3 = {floor(trim / 1000)}
+.param bit2 = {floor(trim / 100) - 10 * floor(trim / 1000)}
+.param bit1 = {floor(trim / 10) - 10 * floor(trim / 100)}
+.param bit0 = {trim - 10 * floor(trim / 10)}
+* static pins, ramped with the supply
+vtrim3 trim3 0 pwl(0 {settled * vdd * bit3} {tup} {vdd * bit3})
+vtrim2 trim2 0 pwl(0 {settled * vdd * bit2} {tup} {vdd * bit2})
+vtrim1 trim1 0 pwl(0 {settled * vdd * bit1} {tup} {vdd * bit1})
+vtrim0 trim0 0 pwl(0 {settled * vdd * bit0} {tup} {vdd * bit0})
+
 * amplifier into 50 ohm
-* trim pins tied to the default code, 1000
-xdut vdd 0 0 inp inn rfout 0 iref rng vdd 0 0 0 nitrel
+xdut vdd 0 0 inp inn rfout 0 iref rng trim3 trim2 trim1 trim0 nitrel
 rload rfout 0 50
 
 .control
@@ -42,6 +59,9 @@ save v(rfout) v(ep) v(en) i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xco
 + v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xout.xap) v(xdut.xcore.xout.xan)
 + v(xdut.xcore.xout.xbp) v(xdut.xcore.xout.xbn) v(xdut.xcore.xout.gap) v(xdut.xcore.xout.gan)
 + v(xdut.xcore.xout.gbp) v(xdut.xcore.xout.gbn)
++ v(xdut.xcore.xout.tp3) v(xdut.xcore.xout.tp2) v(xdut.xcore.xout.tp1) v(xdut.xcore.xout.tp0)
++ v(xdut.xcore.xout.tn3) v(xdut.xcore.xout.tn2) v(xdut.xcore.xout.tn1) v(xdut.xcore.xout.tn0)
++ v(xdut.xcore.tg3) v(xdut.xcore.tg2) v(xdut.xcore.tg1) v(xdut.xcore.tg0)
 * Steps of at most 5 ps (45 a cycle; the trapezoidal rule's amplitude error at 4.5 GHz is
 * (2 pi f0 h)^2 / 12, 0.014 dB). Against 2 ps at ff_cold: stress 3.5 mV lower (of 1.71 V),
 * output power 0.045 dB lower; 244 s in place of 1326 s. KLU gives the same figures sooner
@@ -72,7 +92,20 @@ let gap = v(xdut.xcore.xout.gap)
 let gan = v(xdut.xcore.xout.gan)
 let gbp = v(xdut.xcore.xout.gbp)
 let gbn = v(xdut.xcore.xout.gbn)
-wrdata stress.dat outp outn xap xan xbp xbn gap gan gbp gbn vca
+* trim switches: unit K's sides tpK and tnK, its gate tgK
+let tp3 = v(xdut.xcore.xout.tp3)
+let tp2 = v(xdut.xcore.xout.tp2)
+let tp1 = v(xdut.xcore.xout.tp1)
+let tp0 = v(xdut.xcore.xout.tp0)
+let tn3 = v(xdut.xcore.xout.tn3)
+let tn2 = v(xdut.xcore.xout.tn2)
+let tn1 = v(xdut.xcore.xout.tn1)
+let tn0 = v(xdut.xcore.xout.tn0)
+let tg3 = v(xdut.xcore.tg3)
+let tg2 = v(xdut.xcore.tg2)
+let tg1 = v(xdut.xcore.tg1)
+let tg0 = v(xdut.xcore.tg0)
+wrdata stress.dat outp outn xap xan xbp xbn gap gan gbp gbn vca tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 tg3 tg2 tg1 tg0
 
 * operating point of the settled circuit, the final value of every line
 alterparam settled = 1

@@ -41,6 +41,9 @@ save v(rfout) v(ep) v(en) i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xco
 + v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.xout.xap) v(xdut.xcore.xout.xan)
 + v(xdut.xcore.xout.xbp) v(xdut.xcore.xout.xbn) v(xdut.xcore.xout.gap) v(xdut.xcore.xout.gan)
 + v(xdut.xcore.xout.gbp) v(xdut.xcore.xout.gbn)
++ v(xdut.xcore.xout.tp3) v(xdut.xcore.xout.tp2) v(xdut.xcore.xout.tp1) v(xdut.xcore.xout.tp0)
++ v(xdut.xcore.xout.tn3) v(xdut.xcore.xout.tn2) v(xdut.xcore.xout.tn1) v(xdut.xcore.xout.tn0)
++ v(xdut.xcore.tg3) v(xdut.xcore.tg2) v(xdut.xcore.tg1) v(xdut.xcore.tg0)
 * Steps of at most 5 ps (45 a cycle): the trapezoidal rule's amplitude error at 4.5 GHz is
 * (2 pi f0 h)^2 / 12, 0.014 dB. Against 2 ps at tt the gain read 0.013 dB lower and the run
 * took 129 s in place of 330 s (9 ps: 0.052 dB lower). KLU gives the same figures about
@@ -71,7 +74,20 @@ let gap = v(xdut.xcore.xout.gap)
 let gan = v(xdut.xcore.xout.gan)
 let gbp = v(xdut.xcore.xout.gbp)
 let gbn = v(xdut.xcore.xout.gbn)
-wrdata stress.dat outp outn xap xan xbp xbn gap gan gbp gbn vca
+* trim switches: unit K's sides tpK and tnK, its gate tgK
+let tp3 = v(xdut.xcore.xout.tp3)
+let tp2 = v(xdut.xcore.xout.tp2)
+let tp1 = v(xdut.xcore.xout.tp1)
+let tp0 = v(xdut.xcore.xout.tp0)
+let tn3 = v(xdut.xcore.xout.tn3)
+let tn2 = v(xdut.xcore.xout.tn2)
+let tn1 = v(xdut.xcore.xout.tn1)
+let tn0 = v(xdut.xcore.xout.tn0)
+let tg3 = v(xdut.xcore.tg3)
+let tg2 = v(xdut.xcore.tg2)
+let tg1 = v(xdut.xcore.tg1)
+let tg0 = v(xdut.xcore.tg0)
+wrdata stress.dat outp outn xap xan xbp xbn gap gan gbp gbn vca tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 tg3 tg2 tg1 tg0
 
 * small-signal gain of the same circuit from its operating point
 alterparam settled = 1

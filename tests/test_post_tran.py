@@ -5,10 +5,14 @@ time is found exactly: a line that stands d above its end value op + e at 20 ns 
 reaches it T later leaves the 1 % band about op at s = T (1 - (0.01 |op| - |e|) / |d|).
 The tones are sines of known amplitude (G = 8 B^2 / V^2) with harmonics of known level,
 and the supply current is flat in each window but for two equal and opposite steps.
-Mode stress (the largest device voltage) is not tested here: its stress.dat is flat.
+Mode stress (the largest device voltage) is tested in tests/test_stress.py; here its
+stress.dat is flat, and only the flat figures that tran and modes print are checked: the on
+trim switch's gate-to-side 1.8 V is the largest, an off switch's sides (0.9 V) the largest
+Vsb, and the code read on the gates is 1000.
 """
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -26,6 +30,11 @@ END = {"tran": 302, "modes": 732, "idd": 502}
 FINE = {"tran": [(280, 300)], "modes": [(250, 270), (480, 500), (710, 730)], "idd": []}
 STRESS = {"outp": 1.8, "outn": 1.8, "xap": 0.5, "xan": 0.5, "xbp": 0.52, "xbn": 0.52,
           "gap": 0.6, "gan": 0.6, "gbp": 0.6, "gbn": 0.6, "vca": 1.45}
+# the trim at the benches' code 1000: unit 3 on (gate at 1.8 V, sides on ground), the
+# others off (gates at 0 V, sides at 0.9 V)
+STRESS.update({"tp3": 0.0, "tn3": 0.0, "tg3": 1.8})
+STRESS.update({f"{side}{k}": 0.9 for side in ("tp", "tn") for k in (2, 1, 0)})
+STRESS.update({f"tg{k}": 0.0 for k in (2, 1, 0)})
 
 # power-up of each line: (op, e, d, T in ns); settling by hand s = T (1 - (0.01 op - |e|) / |d|)
 POWER_UP = {
@@ -200,6 +209,26 @@ def test_tran_main_prints_figures(tmp_path):
     assert values["settle_max_ns"] == pytest.approx(190.333, abs=1e-3)
     assert values["gain_hi_db"] == pytest.approx(11.1, abs=1e-3)
     assert values["dgain_ac_db"] == pytest.approx(0.15, abs=1e-3)
+    # the flat stress.dat: unit 3's switch, gate at 1.8 V over sides on ground
+    assert values["vstress_v"] == pytest.approx(1.8, abs=1e-6)
+    assert values["vstress_trim_v"] == pytest.approx(1.8, abs=1e-6)
+    assert values["vsb_trim_v"] == pytest.approx(0.9, abs=1e-6)
+    assert values["vsb_v"] == pytest.approx(0.9, abs=1e-6)
+    assert values["vfwd_trim_v"] == 0
+    assert values["trim_code"] == 1000
+
+
+@pytest.mark.parametrize("bench, folder", [("tran", tran_folder), ("modes", modes_folder)])
+@pytest.mark.parametrize("node", ["tp3", "tn0", "tg1"])
+def test_stress_table_without_a_trim_node_fails(tmp_path, bench, folder, node):
+    # drop one trim node from stress.dat
+    folder(tmp_path)
+    message = garble(tmp_path / "stress.dat", "remove", node)
+    status, lines = run_post(tmp_path, "post_tran.py", bench)
+    print(lines, "expecting", message)
+    assert status == 1 and len(lines) == 1
+    assert lines[0].startswith(f"ERROR: post_tran {bench}: ")
+    assert re.search(message, lines[0])
 
 
 @pytest.mark.parametrize("name", ["lines.dat", "lines_op.dat", "tone.dat", "ac.dat", "stress.dat"])
@@ -275,6 +304,8 @@ def test_modes_main_prints_figures(tmp_path):
     assert values["settle_edge_max_ns"] == pytest.approx(52.0, abs=1e-4)
     assert values["settle_max_ns"] == pytest.approx(settle_by_hand(1.45, 0.0, 0.30, 200), abs=1e-3)
     assert values["gain_hi2_db"] == pytest.approx(13.6, abs=1e-3)
+    assert values["vstress_trim_v"] == pytest.approx(1.8, abs=1e-6)
+    assert values["trim_code"] == 1000
 
 
 @pytest.mark.parametrize("name, how, vector", [

@@ -1,10 +1,13 @@
-"""Tests of the output devices' junction figures
+"""Tests of the output devices' and the trim switches' stress figures
 
 Known-answer tests of the junction figures of benches/post_tran.py: synthetic waveforms
 whose largest drain and source junction voltage, forward bias, device and time are set by
 construction; the worst picked in both orders; a terminal that falls below the other
 judged as the source; a missing, a garbled and a cut input, each with the error it must
-raise.
+raise. The trim switches (drain tpK, gate tgK, source tnK, bulk at ground): each unit in
+turn carries known |Vds|, |Vgs|, |Vgd| and junction voltages, so a switch left out, two of
+its terminals swapped or a swing counted twice or half reads otherwise; the code read on
+the gates; a stress.dat without one of the switches' nodes.
 """
 
 import importlib.util
@@ -179,8 +182,15 @@ def test_no_window_raises():
 
 # ---- the bench's table ----
 
-NODES = ("outp", "outn", "xap", "xan", "xbp", "xbn", "gap", "gan", "gbp", "gbn", "vca")
+UNITS = (3, 2, 1, 0)
+TRIM_NODES = tuple(f"tp{k}" for k in UNITS) + tuple(f"tn{k}" for k in UNITS) + tuple(f"tg{k}" for k in UNITS)
+NODES = ("outp", "outn", "xap", "xan", "xbp", "xbn", "gap", "gan", "gbp", "gbn", "vca") + TRIM_NODES
 QUIET = dict(zip(NODES, (1.89, 1.89, 0.58, 0.58, 0.58, 0.58, 0.9, 0.9, 0.9, 0.9, 1.45)))
+# The switches quiet at code 0000 with their sides at 0.5 V: under the cascodes' sources
+# (0.58 V) and every other output figure, so the output devices' answers below stand
+QUIET.update({f"tp{k}": 0.5 for k in UNITS})
+QUIET.update({f"tn{k}": 0.5 for k in UNITS})
+QUIET.update({f"tg{k}": 0.0 for k in UNITS})
 
 
 def stress_table(**waves):
@@ -249,4 +259,143 @@ def test_bench_table_without_a_node_raises(tmp_path):
     kept = [" ".join(field for index, field in enumerate(line.split()) if index != 6) for line in text]
     (tmp_path / "stress.dat").write_text("\n".join(kept) + "\n")
     with pytest.raises(WrdataError, match=r"vector\(s\) 'xbn' not in the file"):
+        post_tran.stress_figures(str(tmp_path), "stress")
+
+
+# ---- the trim switches ----
+
+VDD = 1.89
+VMID = 0.945
+# 2 ns a cycle on the 0.1 ns grid: the crests at 0.5 + 2k ns and the troughs at 1.5 + 2k ns
+# fall on grid points, and so do the zero crossings at every ns
+SWING = np.sin(2 * np.pi * TIME / (2 * NS))
+
+
+@pytest.mark.parametrize("unit", UNITS)
+def test_switch_off_at_mid_rail(tmp_path, capsys, unit):
+    """An off unit's sides swing 0.5 V peak each, in antiphase about vmid, gate at 0 V.
+
+    |Vds| 1.0 V (the two sides' swings add), |Vgs| and |Vgd| 1.445 V (a side's crest under
+    the gate), drain junction 1.445 V, source junction 0.945 V (where the two sides cross),
+    no forward bias. The switch's figures are the whole table's |V| and Vsb.
+    """
+    waves = {f"tp{unit}": VMID + 0.5 * SWING, f"tn{unit}": VMID - 0.5 * SWING}
+    (tmp_path / "stress.dat").write_text(stress_table(**waves))
+    values = post_tran.stress_figures(str(tmp_path), "stress")
+    assert values["vds_trim_v"] == pytest.approx(1.0, abs=1e-12)
+    assert values["vgs_trim_v"] == pytest.approx(1.445, abs=1e-12)
+    assert values["vgd_trim_v"] == pytest.approx(1.445, abs=1e-12)
+    assert values["vstress_trim_v"] == pytest.approx(1.445, abs=1e-12)
+    assert values["vstress_trim_hi_v"] == pytest.approx(1.445, abs=1e-12)
+    assert values["vstress_trim_lo_v"] == pytest.approx(1.445, abs=1e-12)
+    assert values["vdb_trim_v"] == pytest.approx(1.445, abs=1e-12)
+    assert values["vsb_trim_v"] == pytest.approx(VMID, abs=1e-9)
+    assert values["vfwd_trim_v"] == 0.0
+    # The whole table: the switch's 1.445 V over the cascodes' 1.31 V, its 0.945 V of Vsb
+    # over their 0.58 V; the drains' 1.89 V is still the largest Vdb
+    assert values["vstress_v"] == pytest.approx(1.445, abs=1e-12)
+    assert values["vsb_v"] == pytest.approx(VMID, abs=1e-9)
+    assert values["vdb_v"] == pytest.approx(1.89, abs=1e-12)
+    assert values["vfwd_v"] == 0.0
+    assert values["trim_code"] == 0
+    err = capsys.readouterr().err
+    assert "trim code 0000 on the switches' gates" in err
+    assert f"trim switches' largest drain junction 1.445 V, sw{unit}'s" in err
+    assert "no trim switch junction forward-biased" in err
+
+
+@pytest.mark.parametrize("unit", UNITS)
+def test_switch_sides_on_ground(tmp_path, capsys, unit):
+    """An off unit's sides swing 0.5 V peak about 0 V: each trough forward-biases a junction."""
+    waves = {f"tp{unit}": 0.5 * SWING, f"tn{unit}": -0.5 * SWING}
+    (tmp_path / "stress.dat").write_text(stress_table(**waves))
+    values = post_tran.stress_figures(str(tmp_path), "stress")
+    assert values["vfwd_trim_v"] == pytest.approx(0.5, abs=1e-12)
+    assert values["vfwd_v"] == pytest.approx(0.5, abs=1e-12)
+    assert values["vds_trim_v"] == pytest.approx(1.0, abs=1e-12)
+    assert values["vgs_trim_v"] == pytest.approx(0.5, abs=1e-12)
+    assert values["vgd_trim_v"] == pytest.approx(0.5, abs=1e-12)
+    assert values["vdb_trim_v"] == pytest.approx(0.5, abs=1e-12)
+    # The other units' sides at 0.5 V are the switches' largest Vsb
+    assert values["vsb_trim_v"] == pytest.approx(0.5, abs=1e-12)
+    # The first trough in the first window: tn's at 250.5 ns, the netlist's source (tp's
+    # comes at 251.5 ns)
+    err = capsys.readouterr().err
+    assert f"largest forward bias 0.5 V, sw{unit}'s source at 250.5 ns" in err
+    assert f"trim switches' largest forward bias 0.5 V, sw{unit}'s source at 250.5 ns" in err
+
+
+@pytest.mark.parametrize("unit", UNITS)
+def test_switch_on_gate_to_side(tmp_path, capsys, unit):
+    """An on unit (gate at 1.89 V, sides on ground) whose source side dips 0.12 V at 333 ns.
+
+    |Vgs| 2.01 V and |Vgd| 1.89 V, |Vds| 0.12 V; the source junction forward by 0.12 V.
+    """
+    waves = {f"tg{unit}": flat(VDD), f"tp{unit}": flat(0.0), f"tn{unit}": -bump(0.12, 333.0)}
+    (tmp_path / "stress.dat").write_text(stress_table(**waves))
+    values = post_tran.stress_figures(str(tmp_path), "stress")
+    assert values["vgs_trim_v"] == pytest.approx(2.01, abs=1e-12)
+    assert values["vgd_trim_v"] == pytest.approx(1.89, abs=1e-12)
+    assert values["vds_trim_v"] == pytest.approx(0.12, abs=1e-12)
+    assert values["vstress_trim_v"] == pytest.approx(2.01, abs=1e-12)
+    assert values["vstress_trim_t_ns"] == pytest.approx(333.0, abs=1e-9)
+    assert values["vstress_trim_hi_v"] == pytest.approx(1.89, abs=1e-12)
+    assert values["vstress_trim_lo_v"] == pytest.approx(2.01, abs=1e-12)
+    assert values["vstress_v"] == pytest.approx(2.01, abs=1e-12)
+    assert values["vfwd_trim_v"] == pytest.approx(0.12, abs=1e-12)
+    assert values["trim_code"] == int("".join("1" if k == unit else "0" for k in UNITS))
+    err = capsys.readouterr().err
+    assert f"trim switches' largest |Vgs| 2.01 V, sw{unit} at 333 ns" in err
+    assert f"trim switches' largest forward bias 0.12 V, sw{unit}'s source at 333 ns" in err
+
+
+def test_switch_worst_is_the_largest_unit(tmp_path, capsys):
+    """Every unit swings, unit 1 the most: its figures, not the first or the last unit's."""
+    waves = {}
+    for unit, peak in zip(UNITS, (0.30, 0.40, 0.55, 0.35)):
+        waves[f"tp{unit}"] = VMID + peak * SWING
+        waves[f"tn{unit}"] = VMID - peak * SWING
+    (tmp_path / "stress.dat").write_text(stress_table(**waves))
+    values = post_tran.stress_figures(str(tmp_path), "stress")
+    assert values["vds_trim_v"] == pytest.approx(1.1, abs=1e-12)
+    assert values["vgs_trim_v"] == pytest.approx(VMID + 0.55, abs=1e-12)
+    assert values["vdb_trim_v"] == pytest.approx(VMID + 0.55, abs=1e-12)
+    assert "sw1 at" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("levels, code", [
+    ((0.0, 0.0, 0.0, 0.0), 0),
+    ((VDD, 0.0, 0.0, 0.0), 1000),
+    ((0.0, 0.0, 1.71, 1.71), 11),
+    ((1.71, 1.71, 1.71, 1.71), 1111),
+])
+def test_trim_code_from_the_gates(tmp_path, levels, code):
+    waves = {f"tg{unit}": flat(level) + 0.05 * SWING for unit, level in zip(UNITS, levels)}
+    (tmp_path / "stress.dat").write_text(stress_table(**waves))
+    assert post_tran.stress_figures(str(tmp_path), "stress")["trim_code"] == code
+
+
+def test_gate_between_the_rails_raises(tmp_path):
+    (tmp_path / "stress.dat").write_text(stress_table(tg2=flat(0.9)))
+    with pytest.raises(MeasureError, match="tg2: mean 0.9 V from 250 to 500 ns, neither under 0.3 V nor over "
+                                           "1.4 V: unit 2's state is undefined"):
+        post_tran.stress_figures(str(tmp_path), "stress")
+
+
+@pytest.mark.parametrize("name", TRIM_NODES)
+def test_bench_table_without_a_switch_node_raises(tmp_path, name):
+    """A stress.dat that lacks one of the switches' sides or gates."""
+    text = stress_table().splitlines()
+    column = text[0].split().index(name)
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != column) for line in text]
+    (tmp_path / "stress.dat").write_text("\n".join(kept) + "\n")
+    with pytest.raises(WrdataError, match=rf"vector\(s\) '{name}' not in the file"):
+        post_tran.stress_figures(str(tmp_path), "stress")
+
+
+def test_nan_on_a_switch_raises(tmp_path):
+    wave = flat(VMID)
+    wave[3000] = math.nan
+    (tmp_path / "stress.dat").write_text(stress_table(tn2=wave))
+    with pytest.raises(WrdataError, match=r"stress.dat:3002: field 18 \('tn2'\) is 'nan' \(not finite\)"):
         post_tran.stress_figures(str(tmp_path), "stress")
