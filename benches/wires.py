@@ -3,7 +3,9 @@
 Sign-off extracts capacitance only.  This command takes the extracted core
 ($SIGNOFF_NETLIST), inserts the series resistances that layout/nitrel_out.tcl computed
 from the drawn geometry (build/layout/wires.txt), each marked by a comment, at the tuning
-MIMs' plates and at the output devices' sources and drains, and runs the high-range
+MIMs' plates, at the output devices' sources and drains, and at the drain-side (bottom)
+plate of each trim unit's MIMs (xtKp, xtKn: top plate on the side node tpK or tnK, bottom
+plate on outp or outn), and runs the high-range
 S-parameters with and without them.  It prints the gain with the wires, the gain without
 them, and the change.  Any failed run, missing file or unmatched device exits non-zero.
 """
@@ -126,6 +128,12 @@ def wire(lines, ohms):
         insert(lines, mim, plates(top, bottom, 0), top, ohms[f"{name}_top"], f"{name}_top")
         insert(lines, mim, plates(f"{name}_top", bottom, 1), bottom, ohms[f"{name}_bottom"],
                f"{name}_bottom")
+    # trim units: the bottom plate of each MIM, on its drain strap
+    for k in range(4):
+        for side in "pn":
+            name = f"xt{k}{side}"
+            insert(lines, mim, plates(f"t{side}{k}", f"out{side}", 1), f"out{side}",
+                   ohms[f"{name}_bottom"], f"{name}_bottom")
     for side in "pn":
         # CS sources (the other end on the side's mid nodes); cascode drains on its out
         mids = {f"xa{side}", f"xb{side}"}

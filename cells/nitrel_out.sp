@@ -63,34 +63,39 @@ xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 * reach 225 fF there; Q on 25 at ss, 85 C, 1.71 V with R and C high (39 at tt), which
 * keeps the default code's loss near 0.2 dB (scratch unit deck). The other units double
 * the MIMs' area and the switch. Each switch is two mirrored halves, drain to one side and
-* to the other, so both side nodes carry the same diffusion.
+* to the other, so both side nodes carry the same diffusion. Junction areas as drawn
+* (layout/nitrel_out.tcl): 0.33 um strips between fingers, 0.31 um at a row's ends; units 2
+* and 3 draw each half as two rows (8 and 16 fingers), each with its own end strips.
+* Each unit MIM has its top plate (first terminal) on the side node and its bottom plate,
+* the metal3 with the larger parasitic to the substrate, on the drain strap, so the side
+* node carries the smaller parasitic and the on/off ratio stays high.
 * 20 kohm of res_high_po a side: off, the side nodes see it in parallel with about
 * 9 fF, so it adds no loss worth counting; 2 ns to follow a code change.
-xt0p outp tp0 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xt0n outn tn0 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xt0p tp0 outp sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xt0n tn0 outn sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
 xrt0p tp0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt0n tn0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt1p outp tp1 sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-xt1n outn tn1 sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xt1p tp1 outp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xt1n tn1 outn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=8.05 pd=42.64 ps=53.22
+xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=8.05 pd=42.64 ps=53.22
 xrt1p tp1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt1n tn1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt2p outp tp2 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
-xt2n outn tn2 sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
-xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xt2p tp2 outp sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xt2n tn2 outn sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=13.2 as=16.1 pd=85.28 ps=106.44
+xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=13.2 as=16.1 pd=85.28 ps=106.44
 xrt2p tp2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt2n tn2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt3p outp tp3 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xt3n outn tn3 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
-xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xt3p tp3 outp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xt3n tn3 outn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=26.4 as=29.3 pd=170.56 ps=191.72
+xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=26.4 as=29.3 pd=170.56 ps=191.72
 xrt3p tp3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt3n tn3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 

@@ -1,8 +1,9 @@
 # Nitrel output core nitrel_out, drawn with the kit's device generators.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/nitrel_out.tcl
 # Writes build/layout/nitrel_out.gds and build/layout/wires.txt (generated): the series
-# resistances of the tuning MIMs' plate connections and of each side's source and drain
-# straps, from the drawn geometry and the kit's sheet and via resistances.
+# resistances of the tuning MIMs' plate connections, of each side's source and drain
+# straps and of each trim unit MIM's drain-side plate connection, from the drawn geometry
+# and the kit's sheet and via resistances.
 #
 # Floorplan (um, x right, y up; side P left, side N right, mirrored about x = XC):
 #   array      4 rows x 54 columns of unit stacks, each a CS finger under its cascode finger
@@ -16,7 +17,18 @@
 #   edges      M1 verticals join each net's tracks across rows (P nets left, N right),
 #              inside a substrate-tie guard ring; the vss bands go up to one M4 plane
 #   out        each side's out bands run out to its M3 strap; the straps carry the
-#              anti-parallel tuning MIMs above the array, each the mirror of the other
+#              anti-parallel tuning MIMs (TW, 20.6 um) above the array, each the mirror
+#              of the other
+#   trim       above them, the four switched units, unit 3 lowest: each unit's MIMs sit
+#              on the straps (bottom plate the strap's own M3, on outp and outn), their
+#              top plates (tpK, tnK) run in M4 to the switch on the axis, half a left and
+#              its mirror, half b, right (rows of 5 um fingers, tpK buses up, tnK buses
+#              down), with a substrate tie above and below each row on an M5 vss spine
+#              from the array's vss plane; gate lines tgK in M4 beside the axis; M3 lines
+#              from tpK and tnK up to two blocks of four 20 kohm resistors over the units,
+#              whose outer ends join across the top (tbK, M2)
+#   top edge   tg3..tg0 and tb3..tb0 end in M4 within 3.4 um of the axis, for lines
+#              from the bias block above
 #   sides      coupling MIMs (A 28 um, B 2 x 2 units of 23 um) and gate-bias resistors
 #              beside the straps; vba and vbb cross over the array on M5
 
@@ -60,9 +72,10 @@ set nf [dict create w 4 l 0.15 nf 1 guard 0]
 # CS finger, gate contact at the bottom; cascode finger, gate contact at the top
 set CS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 0 botc 1]
 set CAS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 1 botc 0]
-# tuning MIMs: 23.2 um, sized for the silicon tank (cells/nitrel_out.sp says why); TH is
-# half a side, for the straps drawn round them
-set TW 23.2
+# tuning MIMs: 20.6 um, sized for the silicon tank (cells/nitrel_out.sp says why); TH is
+# half a side, for the straps drawn round them. The drawing holds for any side from 19.5 to
+# 21.5 um: everything above the two MIMs is placed from their top.
+set TW 20.6
 set TH [expr {$TW / 2.0}]
 set CT [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $TW l $TW]
 # the upper MIM (xctn) is the lower one's mirror, of the same side TWU; TU is its half side
@@ -73,6 +86,20 @@ set C28 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28 l 28]
 set C23 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23 l 23]
 set R10 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 10 guard 0]
 set R095 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 0.95 guard 0]
+# tuning trim, unit K = 0..3: its two MIMs of side WK, each switch half drawn as RK rows of
+# NK fingers of 5 um (nf 4, 8, 16, 32 a half in all), and one block of four 20 kohm
+# resistors a side (nx 4: four separate resistors on one implant)
+set WK {6.8 9.6 13.6 19.2}
+set NK {4 8 8 16}
+set RK {1 1 2 2}
+foreach k {0 1 2 3} {
+    set w [lindex $WK $k]
+    set CM($k) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+}
+foreach n {4 8 16} {
+    set SW($n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $n guard 0]
+}
+set RB [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 20 nx 4 guard 0]
 # the generators draw in their own units: microns only from here on
 cellname create nitrel_out
 load nitrel_out
@@ -249,9 +276,19 @@ set sx1 -16.0; set sx2 -6.5
 set yM1 [expr {$YT + 2.5 + ($TH + 0.20)}]
 set yM2 [expr {$yM1 + $TH + $TU + 0.4 + 2.0}]
 set ytop [expr {$yM2 + ($TU + 0.20)}]
-M m3 $sx1 0 $sx2 $ytop
-M m4 $sx1 [expr {$yM1 - ($TH + 0.20)}] $sx2 $ytop
+# trim units above the MIMs, unit 3 lowest: each unit's band centre cK (the MIMs' centre)
+# and its switch rows; band 2 is as tall as its two switch rows, band 0 as its one row
+set yU [expr {$ytop + 2.5}]
+set cK(3) [expr {$yU + 9.8}]
+set cK(2) [expr {$yU + 19.6 + 2.0 + 7.2}]
+set cK(1) [expr {$cK(2) + 7.2 + 2.0 + 5.0}]
+set cK(0) [expr {$cK(1) + 5.0 + 2.0 + 3.75}]
+set ystrap [expr {$cK(0) + [lindex $WK 0] / 2.0 + 0.2}]
+M m3 $sx1 0 $sx2 $ystrap
+M m4 $sx1 [expr {$yM1 - ($TH + 0.20)}] $sx2 $ystrap
 M via3 [expr {$sx1 + 0.3}] [expr {$yM1 - ($TH - 0.10)}] [expr {$sx2 - 0.3}] [expr {$ytop - 0.3}]
+# beside the units the via3 array keeps clear of the unit MIMs' via strips
+M via3 [expr {$sx1 + 0.3}] [expr {$ytop + 0.5}] [expr {$sx2 - 0.8}] [expr {$ystrap - 0.3}]
 # lower MIM: top plate outp (xctp), bottom plate outn on the right
 place $CT $XC $yM1
 # upper MIM, the mirror: top plate outn (xctn), bottom plate outp on the left
@@ -273,6 +310,163 @@ R m4 $sx2 [expr {$yM2 - ($TU + 0.20)}] [expr {$XC - ($TU + 0.43)}] [expr {$yM2 +
 R via3 [expr {$sx2 + 0.3}] [expr {$yM2 - ($TU - 0.10)}] [expr {$XC - ($TU + 1.80)}] [expr {$yM2 + ($TU - 0.10)}]
 lab outp m4 [expr {$sx1 + 1}] [expr {$yM1 + ($TH + 0.70)}] [expr {$sx1 + 3}] [expr {$yM1 + ($TH + 1.70)}]
 lab outn m4 [expr {2 * $XC - $sx1 - 3}] [expr {$yM1 + ($TH + 0.70)}] [expr {2 * $XC - $sx1 - 1}] [expr {$yM1 + ($TH + 1.70)}]
+
+# ---------------------------------------------------------------- tuning trim units
+# Each unit mirrors about the axis: MIM xtKp on the outp strap (its bottom plate, metal3,
+# is the strap's own sheet along the MIM's whole side; its via strip lies on the strap's
+# metal4), its top plate (tpK) in metal4 across to the switch; xtKn the mirror on outn.
+# The switch sits on the axis: half a (drain tpK) left, half b its mirror (drain tnK)
+# right, so tpK and tnK reach the same diffusion through the same wiring, turned over.
+# In each row the tpK strips meet a metal2 and metal3 bus over their upper ends, which
+# runs left to tpK's collector; the tnK strips a bus over their lower ends, to the right.
+# The gate heads (top and bottom, alternating) join on metal1 bars and a link in the gap
+# between the halves, which rises to gate line tgK (metal4, beside the axis). A substrate
+# tie runs above and below each row, tied at the axis to a metal5 vss spine that comes up
+# from the array's vss plane.
+set GAP 0.8
+# the tie's via stack, metal1 to metal5, at the axis; y is the tie's centre
+proc tie {y} {
+    global XC
+    R mcon [expr {$XC - 0.3}] [expr {$y - 0.1}] [expr {$XC + 0.3}] [expr {$y + 0.1}]
+    R m1 [expr {$XC - 0.4}] [expr {$y - 0.3}] [expr {$XC + 0.4}] [expr {$y + 0.3}]
+    R m2 [expr {$XC - 0.4}] [expr {$y - 0.3}] [expr {$XC + 0.4}] [expr {$y + 0.3}]
+    R m3 [expr {$XC - 0.4}] [expr {$y - 0.3}] [expr {$XC + 0.4}] [expr {$y + 0.3}]
+    R via1 [expr {$XC - 0.3}] [expr {$y - 0.15}] [expr {$XC + 0.3}] [expr {$y + 0.15}]
+    R via2 [expr {$XC - 0.3}] [expr {$y - 0.15}] [expr {$XC + 0.3}] [expr {$y + 0.15}]
+    R via3 [expr {$XC - 0.3}] [expr {$y - 0.16}] [expr {$XC + 0.3}] [expr {$y + 0.16}]
+    R m4 [expr {$XC - 0.6}] [expr {$y - 0.6}] [expr {$XC + 0.6}] [expr {$y + 0.6}]
+    R via4 [expr {$XC - 0.59}] [expr {$y - 0.59}] [expr {$XC + 0.59}] [expr {$y + 0.59}]
+}
+# via1 on a source or drain strip at x, metal1 widened round it
+proc vstrip {x y1 y2} {
+    R m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
+    R via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+# one row of a unit's switch, centred on yr: halves of n fingers, gate to the line at x tgx
+proc swrow {cell n yr tgx} {
+    global XC GAP
+    set D [expr {$n * 0.48 + 0.29}]
+    set xL [expr {$XC - $GAP / 2.0 - $D}]
+    set xR [expr {2 * $XC - $xL}]
+    place $cell [expr {$xL + $D / 2.0}] $yr
+    place $cell [expr {2 * $XC - $xL - $D / 2.0}] $yr h
+    # strip j of half a: odd ones drain (tpK, up), even ones source (tnK, down); half b,
+    # the mirror, has them the other way round
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [expr {$xL + 0.145 + 0.48 * $j}]
+        set xb [expr {2 * $XC - $x}]
+        if {$j % 2} { set up $x; set dn $xb } else { set up $xb; set dn $x }
+        vstrip $up [expr {$yr + 1.38}] [expr {$yr + 2.38}]
+        vstrip $dn [expr {$yr - 2.38}] [expr {$yr - 1.38}]
+    }
+    # tpK bus, left to the collector; tnK bus, right to the other
+    foreach {x1 x2 ya yb} [list [expr {$xL - 1.3}] [expr {$xR + 0.05}] 1.38 2.38 \
+            [expr {$xL - 0.05}] [expr {$xR + 1.3}] -2.38 -1.38] {
+        R m2 $x1 [expr {$yr + $ya}] $x2 [expr {$yr + $yb}]
+        R m3 $x1 [expr {$yr + $ya}] $x2 [expr {$yr + $yb}]
+        R via2 [expr {$x1 + 0.1}] [expr {$yr + $ya + 0.12}] [expr {$x2 - 0.1}] [expr {$yr + $yb - 0.12}]
+    }
+    # gate bars over the heads, the link between the halves, up to the gate line
+    R m1 [expr {$xL + 0.2}] [expr {$yr + 2.66}] [expr {$xR - 0.2}] [expr {$yr + 2.89}]
+    R m1 [expr {$xL + 0.2}] [expr {$yr - 2.89}] [expr {$xR - 0.2}] [expr {$yr - 2.66}]
+    R m1 [expr {$XC - 0.1}] [expr {$yr - 2.89}] [expr {$XC + 0.1}] [expr {$yr + 2.89}]
+    R m1 [expr {$XC - 0.13}] [expr {$yr - 0.21}] [expr {$XC + 0.13}] [expr {$yr + 0.21}]
+    R via1 [expr {$XC - 0.13}] [expr {$yr - 0.15}] [expr {$XC + 0.13}] [expr {$yr + 0.15}]
+    R m2 [expr {$XC - 0.2}] [expr {$yr - 0.25}] [expr {$XC + 0.2}] [expr {$yr + 0.25}]
+    R via2 [expr {$XC - 0.14}] [expr {$yr - 0.14}] [expr {$XC + 0.14}] [expr {$yr + 0.14}]
+    R m3 [expr {min($XC, $tgx) - 0.2}] [expr {$yr - 0.2}] [expr {max($XC, $tgx) + 0.2}] [expr {$yr + 0.2}]
+    R via3 [expr {$tgx - 0.16}] [expr {$yr - 0.16}] [expr {$tgx + 0.16}] [expr {$yr + 0.16}]
+    # substrate ties above and below the row
+    foreach y [list [expr {$yr + 3.45}] [expr {$yr - 3.45}]] {
+        R psd $xL [expr {$y - 0.3}] $xR [expr {$y + 0.3}]
+        R li $xL [expr {$y - 0.3}] $xR [expr {$y + 0.3}]
+        R psc [expr {$xL + 0.2}] [expr {$y - 0.1}] [expr {$xR - 0.2}] [expr {$y + 0.1}]
+        tie $y
+    }
+    return $xL
+}
+# gate lines (metal4) beside the axis; the lines from tpK up to its resistor (metal3) left
+# of the switches, unit 3's inside its collector, the others' clear of the collectors above
+set tgx(3) [expr {$XC - 1.1}]; set tgx(2) [expr {$XC + 1.1}]
+set tgx(1) [expr {$XC - 1.8}]; set tgx(0) [expr {$XC + 1.8}]
+foreach k {3 2 1 0} dx {9.42 8.72 8.02 7.32} { set tkx($k) [expr {$XC - $dx}] }
+# resistor block: four rows at 0.83 um over the units, tbK outside, tpK and tnK inside
+set xRB [expr {$XC - 19.8}]
+set yRB [expr {$cK(0) + 3.75 + 2.65}]
+foreach k {3 2 1 0} dy {-1.245 -0.415 0.415 1.245} { set yRK($k) [expr {$yRB + $dy}] }
+# the core's top edge, where the gate and bias lines end
+set yedge [expr {$yRB + 5.75}]
+foreach k {3 2 1 0} {
+    set w [lindex $WK $k]
+    set c $cK($k)
+    set n [lindex $NK $k]
+    # the MIMs: xtKp's via strip on the outp strap's edge, xtKn the mirror
+    set xm [expr {$sx2 + $w / 2.0 + 0.43}]
+    place $CM($k) $xm $c h
+    place $CM($k) [expr {2 * $XC - $xm}] $c
+    # switch rows
+    if {[lindex $RK $k] == 2} {
+        set rows [list [expr {$c - 3.45}] [expr {$c + 3.45}]]
+    } else {
+        set rows [list $c]
+    }
+    foreach yr $rows { set xL [swrow $SW($n) $n $yr $tgx($k)] }
+    set ylo [expr {[lindex $rows 0] - 2.38}]
+    set yhi [expr {[lindex $rows end] + 2.38}]
+    # collectors (metal3) beside the rows: tpK at the left end of the tp buses, tnK the
+    # mirror at the tn buses; each spans all its rows, so the two are mirror images
+    M m3 [expr {$xL - 2.1}] $ylo [expr {$xL - 0.4}] $yhi
+    # top plates to the collectors in metal4, as wide as the plates allow
+    set yc1 [expr {$c - ($w / 2.0 - 0.2)}]; set yc2 [expr {$c + ($w / 2.0 - 0.2)}]
+    M m4 [expr {$sx2 + $w + 0.665}] $yc1 [expr {$xL - 0.4}] $yc2
+    M via3 [expr {$xL - 2.0}] [expr {max($ylo, $yc1) + 0.1}] [expr {$xL - 0.5}] [expr {min($yhi, $yc2) - 0.1}]
+    # from the upper row's bus level up to the resistor block, both sides (metal3)
+    set yj [expr {[lindex $rows end] + 1.38}]
+    M m3 [expr {$tkx($k) - 0.15}] $yj [expr {$xL - 0.4}] [expr {$yj + 1.0}]
+    M m3 [expr {$tkx($k) - 0.15}] $yj [expr {$tkx($k) + 0.15}] [expr {$yRK($k) + 0.2}]
+    # onto the resistor's inner terminal: metal3, via2, metal2, via1, metal1
+    set x $tkx($k); set y $yRK($k)
+    M m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    M via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    M m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    M via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    M m1 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    # gate line up to the top edge
+    R m4 [expr {$tgx($k) - 0.2}] [expr {[lindex $rows 0] - 0.2}] [expr {$tgx($k) + 0.2}] $yedge
+    lab tg$k m4 [expr {$tgx($k) - 0.2}] [expr {$yedge - 0.6}] [expr {$tgx($k) + 0.2}] $yedge
+    # the side nodes' names, for probes in the extracted netlist
+    box [expr {$xL - 2.1}] $ylo [expr {$xL - 0.4}] $yhi
+    label tp$k center m3
+    box [expr {2 * $XC - $xL + 0.4}] $ylo [expr {2 * $XC - $xL + 2.1}] $yhi
+    label tn$k center m3
+}
+# the resistor blocks: tpK's on the left, tnK's their mirror; inner terminals lengthened in
+# metal1 under the tpK and tnK lines
+place $RB $xRB $yRB 90
+place $RB [expr {2 * $XC - $xRB}] $yRB 90
+foreach k {3 2 1 0} {
+    M m1 [expr {$xRB + 11.9}] [expr {$yRK($k) - 0.125}] [expr {$XC - 6.5}] [expr {$yRK($k) + 0.125}]
+}
+# tbK: each resistor's outer terminal up on metal2 to a bar across the top (nested, the
+# outermost highest), then up to the top edge in metal4
+foreach k {3 2 1 0} xo {11.8 11.3 10.8 10.3} yh {4.75 4.0 3.25 2.5} xp {3.2 -3.2 2.5 -2.5} {
+    set xo [expr {$xRB - $xo}]
+    set y $yRK($k)
+    set yh [expr {$yRB + $yh}]
+    set xp [expr {$XC + $xp}]
+    M m1 [expr {$xo - 0.19}] [expr {$y - 0.16}] [expr {$xo + 0.19}] [expr {$y + 0.16}]
+    M via1 [expr {$xo - 0.13}] [expr {$y - 0.13}] [expr {$xo + 0.13}] [expr {$y + 0.13}]
+    M m2 [expr {$xo - 0.13}] [expr {$y - 0.2}] [expr {$xo + 0.13}] [expr {$yh + 0.4}]
+    R m2 [expr {$xo - 0.13}] $yh [expr {2 * $XC - $xo + 0.13}] [expr {$yh + 0.4}]
+    R via2 [expr {$xp - 0.14}] [expr {$yh + 0.06}] [expr {$xp + 0.14}] [expr {$yh + 0.34}]
+    R m3 [expr {$xp - 0.25}] [expr {$yh - 0.05}] [expr {$xp + 0.25}] [expr {$yh + 0.45}]
+    R via3 [expr {$xp - 0.16}] [expr {$yh + 0.04}] [expr {$xp + 0.16}] [expr {$yh + 0.36}]
+    R m4 [expr {$xp - 0.2}] $yh [expr {$xp + 0.2}] $yedge
+    lab tb$k m4 [expr {$xp - 0.2}] [expr {$yedge - 0.6}] [expr {$xp + 0.2}] $yedge
+}
+# vss spine in metal5 along the axis, from the array's vss plane up to the last tie
+R m5 [expr {$XC - 0.8}] 47.5 [expr {$XC + 0.8}] [expr {$cK(0) + 3.45 + 0.8}]
+R via4 [expr {$XC - 0.59}] 48.5 [expr {$XC + 0.59}] [expr {$YT - 1.0}]
 
 # ---------------------------------------------------------------- coupling MIMs and gate bias
 # gate exits on M2 through row 0's CS region: g_bp low, g_ap high (N mirrored)
@@ -396,10 +590,22 @@ foreach m {xctp xctn} {
     set res(${m}_top) $r_top
     set res(${m}_bottom) $r_bot
 }
+# trim units, drain side: each unit MIM's bottom plate is the strap's own metal3 along its
+# whole side, so its connection is the strap (M3 and M4 joined) from where drain_p and
+# drain_n end up to the unit's centre, then a third of a square of the plate. The straps'
+# run above the tuning MIMs is shared by the units: each unit counts all of it below its
+# centre, as if it carried its current alone (an upper bound).
+foreach k {0 1 2 3} {
+    set r [expr {[sq2 m3 m4 [expr {$cK($k) - ($yM1 + 13.2)}] [expr {$sx2 - $sx1}]] + [sq m3 1 1] / 3.0}]
+    set res(xt${k}p_bottom) $r
+    set res(xt${k}n_bottom) $r
+}
 set fh [open [file join $out wires.txt] w]
 puts $fh "# nitrel_out series wiring resistances, ohm, computed by layout/nitrel_out.tcl from the"
 puts $fh "# drawn geometry and the kit's sheet and via resistances (generated file)"
-foreach key {xctp_top xctp_bottom xctn_top xctn_bottom source_p source_n drain_p drain_n} {
+foreach key {xctp_top xctp_bottom xctn_top xctn_bottom source_p source_n drain_p drain_n
+        xt0p_bottom xt0n_bottom xt1p_bottom xt1n_bottom xt2p_bottom xt2n_bottom
+        xt3p_bottom xt3n_bottom} {
     puts [format "nitrel_out: %-12s %.4f ohm" $key $res($key)]
     puts $fh [format "%s = %.5f" $key $res($key)]
 }
@@ -409,6 +615,10 @@ puts [format "nitrel_out: sheet li %.4f m1 %.4f m2 %.4f m3 %.4f m4 %.4f ohm/sq; 
     $rsh(li) $rsh(m1) $rsh(m2) $rsh(m3) $rsh(m4) $rct(mcon) $rct(m2c) $rct(m3c) $rct(via3)]
 
 # ---------------------------------------------------------------- output
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts [format "nitrel_out: core %.2f x %.2f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+select clear
 cd $out
 gds write nitrel_out
 puts "nitrel_out: wrote [file join $out nitrel_out.gds]"

@@ -37,8 +37,10 @@ def main():
         # upper metals hatched, so the array shows through the vss plane
         props.dither_pattern = 1 if layer < 70 else 5
         view.insert_layer(view.end_layers(), props)
-    view.zoom_fit()
-    view.save_image(PNG, 900, 700)
+    # the whole core with a margin, so that the port labels on its top edge stay in view
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.zoom_box(box.enlarged(0.03 * box.width(), 0.03 * box.height()))
+    view.save_image(PNG, 900, int(round(900 * box.height() / box.width())))
     print(f"wrote {PNG}")
     return 0
 
