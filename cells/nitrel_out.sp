@@ -45,12 +45,15 @@ xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
 
 * drain tuning capacitors
-* Anti-parallel pair, so each drain sees one top and one bottom plate. Sized for silicon:
-* the kit's extraction adds about 40 fF between each MIM's plates that the top plate
-* shields in silicon (bench silicon takes it out). Sized with the trim at its default
-* code: see below.
-xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
-xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
+* Anti-parallel pair, so each drain sees one top and one bottom plate. 19.3 um with the
+* trim at its default code: the tank's capacitance then sits between what the channel
+* needs at ss, 85 C with the MIMs low and at the cold corners, so the trim reaches both
+* (bench trim), and the model's P1dB at the two slow hot corners stays clear of the limit
+* with the switches' loss in it (bench model). The kit's extraction adds about 35 fF
+* between each MIM's plates that the top plate shields in silicon (bench silicon takes
+* it out, and prints the trim's pick on that netlist too).
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 
 * tuning trim: four binary-weighted switched units across the tank
 * Each unit is a MIM from each drain to its side node and a switch between the side nodes,
@@ -59,44 +62,49 @@ xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 * about vdd/2 when it is off (nitrel_bias): pulled to vss, 0.5 V peak a side took the off
 * sides below ground and the switch conducted; pulled to vdd, its gate-to-side voltage
 * reached 2.2 V.
-* Least unit 6.8 um MIMs and 40 um of switch: on 48 fF, off 8.6 fF at tt, a step of 33 fF
-* at ss, 85 C with the MIMs low, so that the seven steps above the default code still
-* reach 225 fF there; Q on 25 at ss, 85 C, 1.71 V with R and C high (39 at tt), which
-* keeps the default code's loss near 0.2 dB (scratch unit deck). The other units double
-* the MIMs' area and the switch. Each switch is two mirrored halves, drain to one side and
-* to the other, so both side nodes carry the same diffusion. Junction areas as drawn
-* (layout/nitrel_out.tcl): 0.33 um strips between fingers, 0.31 um at a row's ends; units 2
-* and 3 draw each half as two rows (8 and 16 fingers), each with its own end strips.
+* Least unit: 8.22 um MIMs (140 fF each by the kit's model) and 60 um of switch. The
+* first drawn units (6.8 um, 40 um) stepped 27.5 fF at ss, 85 C with the MIMs low and
+* reached only 201 fF above the default code there, where the channel needed about
+* 190 fF more on the extraction and 260 fF in silicon, while the cold corners needed
+* 350 fF less: the spread that the trim must span is about 0.55 pF. The larger units step
+* 40 fF there and 58 fF at the cold corners (under the 80 fF that keeps a code within
+* +-0.75 % of the channel centre), and the wider switch keeps their Q, so the on unit's
+* loss at the default code stays near 0.2 dB at ss, 85 C, 1.71 V with R and C high
+* (scratch runs of bench trim and bench model on the schematic with the first drawn
+* core's extracted capacitance added). The other units double the MIMs' capacitance
+* (sides from the model's 2 fF/um2 on the side plus 0.15 um) and the switch. Each switch
+* is two mirrored halves, drain to one side and to the other, so both side nodes carry
+* the same diffusion.
 * Each unit MIM has its top plate (first terminal) on the side node and its bottom plate,
 * the metal3 with the larger parasitic to the substrate, on the drain strap, so the side
 * node carries the smaller parasitic and the on/off ratio stays high.
 * 20 kohm of res_high_po a side: off, the side nodes see it in parallel with about
-* 9 fF, so it adds no loss worth counting; 2 ns to follow a code change.
-xt0p tp0 outp sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xt0n tn0 outn sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
-xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
-xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9
+* 13 fF, so it adds no loss worth counting; 2 ns to follow a code change.
+xt0p tp0 outp sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xt0n tn0 outn sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
+xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.95 as=4.95 pd=42.64 ps=42.64
+xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.95 as=4.95 pd=42.64 ps=42.64
 xrt0p tp0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt0n tn0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt1p tp1 outp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-xt1n tn1 outn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
-xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=8.05 pd=42.64 ps=53.22
-xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=6.6 as=8.05 pd=42.64 ps=53.22
+xt1p tp1 outp sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
+xt1n tn1 outn sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
+xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=9.9 as=9.9 pd=74.62 ps=74.62
+xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=9.9 as=9.9 pd=74.62 ps=74.62
 xrt1p tp1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt1n tn1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt2p tp2 outp sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
-xt2n tn2 outn sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
-xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=13.2 as=16.1 pd=85.28 ps=106.44
-xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16 ad=13.2 as=16.1 pd=85.28 ps=106.44
+xt2p tp2 outp sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
+xt2n tn2 outn sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
+xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=19.8 as=19.8 pd=138.58 ps=138.58
+xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=19.8 as=19.8 pd=138.58 ps=138.58
 xrt2p tp2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt2n tn2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt3p tp3 outp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xt3n tn3 outn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=26.4 as=29.3 pd=170.56 ps=191.72
-xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32 ad=26.4 as=29.3 pd=170.56 ps=191.72
+xt3p tp3 outp sky130_fd_pr__cap_mim_m3_1 w=23.52 l=23.52
+xt3n tn3 outn sky130_fd_pr__cap_mim_m3_1 w=23.52 l=23.52
+xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=39.6 as=39.6 pd=266.5 ps=266.5
+xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=39.6 as=39.6 pd=266.5 ps=266.5
 xrt3p tp3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt3n tn3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
