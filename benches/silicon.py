@@ -8,9 +8,11 @@ parasitic capacitors between its two plate nets, and takes the computed excess o
 (summed over the MIMs on one net pair, shared among that pair's capacitors in proportion),
 with a marked comment at each edit. The extracted MIMs must be the schematic's
 (cells/nitrel_out.sp), and a pair's parasitic must be at least its excess. It runs
-benches/silicon.sp on both netlists, and the model bench (benches/model.py) on the
-corrected one for its P1dB, and prints the corrected figures, the excess removed, and the
-uncorrected extraction's figures under names ending _ext. Any failed run or
+benches/silicon.sp on both netlists, the model bench (benches/model.py) on the corrected
+one for its P1dB, and bench trim's code search (benches/trim.py) on the corrected one, and
+prints the corrected figures, the trim's picked code and its channel figures (names
+starting trim_), the excess removed (across the tank, at the trim units' MIMs and at the
+rest), and the uncorrected extraction's figures under names ending _ext. Any failed run or
 measure, missing file or unmatched device exits non-zero.
 """
 
@@ -25,6 +27,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from benches.model import BenchError  # noqa: E402
 from layout.mim_excess import TechError, excess_ff, read_figures  # noqa: E402
 from measure.rf import MeasureError, at_frequency, db20, mixed_mode_3port, s_from_columns  # noqa: E402
 from measure.wrdata import WrdataError, read_wrdata  # noqa: E402
@@ -238,6 +241,34 @@ def model_figures(folder):
     return figures
 
 
+def trim_figures(folder, header, vdd):
+    """The trim's code search of bench trim (benches/trim.py) on the corrected netlist
+    written in folder: the picked code and its channel figures"""
+    # imported here: benches/trim.py takes its peak finder from this file
+    from benches.trim import search
+    print(f"silicon: running the trim's search in {folder}", file=sys.stderr, flush=True)
+    _, table, code, n_ok = search(os.path.join(folder, "trim"), header,
+                                  os.path.join(folder, "cells.spice"), vdd)
+    figures = {"trim_code": code, "trim_n_s22_ok": n_ok}
+    figures.update({f"trim_{name}": value for name, value in table[code].items()})
+    print(f"silicon: trim's search done in {folder}", file=sys.stderr, flush=True)
+    return figures
+
+
+def excess_groups(removed):
+    """The excess taken off, fF: across the tank, between a drain and a trim unit's side
+    node, and the rest (the coupling MIMs, gates to drains of the input stage)"""
+    groups = {"tank": 0.0, "trim": 0.0, "gate": 0.0}
+    for pair, value in removed.items():
+        if pair == TANK:
+            groups["tank"] += value
+        elif any(re.fullmatch(r"t[pn][0-3]", net) for net in pair):
+            groups["trim"] += value
+        else:
+            groups["gate"] += value
+    return groups
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -250,15 +281,19 @@ def main():
         extracted = run(os.path.join(folder, "extracted"), lines, header)
         silicon = run(os.path.join(folder, "corrected"), corrected, header)
         model = model_figures(os.path.join(folder, "corrected"))
+        trim = trim_figures(os.path.join(folder, "corrected"), header,
+                            float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, OSError, ValueError, SiliconError, TechError, MeasureError, WrdataError,
-            subprocess.TimeoutExpired) as error:
+            BenchError, subprocess.TimeoutExpired) as error:
         print(f"ERROR: silicon: {error}", file=sys.stderr)
         return 1
     for name in ("gain_hi_db", "s11_hi_db", "s11_lo_db", "step_db", "s22_hi_db", "f_peak_ghz"):
         print(f"{name} = {silicon[name]:.6g}")
     print(f"p1db_dbm = {model['p1db_dbm']:.6g}")
-    print(f"excess_tank_ff = {removed.get(TANK, 0.0):.6g}")
-    print(f"excess_gate_ff = {sum(v for p, v in removed.items() if p != TANK):.6g}")
+    for name, value in excess_groups(removed).items():
+        print(f"excess_{name}_ff = {value:.6g}")
+    for name, value in trim.items():
+        print(f"{name} = {value:.6g}")
     for name in ("gain_hi_db", "step_db", "s11_hi_db", "s11_lo_db", "f_peak_ghz"):
         print(f"{name}_ext = {extracted[name]:.6g}")
     return 0

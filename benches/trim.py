@@ -179,11 +179,18 @@ def loss_run(folder, header, netlist, vdd):
     return short[DEFAULT]["gain_f0_db"] - given[DEFAULT]["gain_f0_db"]
 
 
-def figures(folder, header, netlist, vdd):
-    """The printed figures and trim.json's contents"""
+def search(folder, header, netlist, vdd):
+    """(runs, table, code, n_ok): every code's S-parameter run and channel figures, the
+    picked code and how many codes met the S22 budgets"""
     runs = sp_run(folder, header, netlist, CODES[0], CODES[-1], vdd)
     table = {code: channel_figures(CHANNEL, run["s21"], run["s22"]) for code, run in runs.items()}
     code, n_ok = pick(table)
+    return runs, table, code, n_ok
+
+
+def figures(folder, header, netlist, vdd):
+    """The printed figures and trim.json's contents"""
+    runs, table, code, n_ok = search(folder, header, netlist, vdd)
     capacitance = tank_run(folder, header, netlist, vdd)
     values = {"code": code, "n_s22_ok": n_ok}
     for label, which in (("", code), ("_default", DEFAULT)):

@@ -97,9 +97,19 @@ def test_missing_cell_fails(figures):
 
 def test_schematic_lists_the_core_mims():
     found = sorted((tuple(sorted(nets)), w) for nets, w, l in silicon.schematic_mims())
-    assert found == sorted([(("outn", "outp"), 23.2)] * 2 + [(("gap", "gp"), 28.0),
+    units = [(("outp", f"tp{k}"), w) for k, w in enumerate((8.22, 11.68, 16.58, 23.52))]
+    units += [(("outn", f"tn{k}"), w) for k, w in enumerate((8.22, 11.68, 16.58, 23.52))]
+    assert found == sorted([(("outn", "outp"), 19.3)] * 2 + [(("gap", "gp"), 28.0),
                            (("gan", "gn"), 28.0)] + [(("gbp", "gp"), 23.0)] * 4
-                           + [(("gbn", "gn"), 23.0)] * 4)
+                           + [(("gbn", "gn"), 23.0)] * 4 + units)
+
+
+def test_excess_groups():
+    removed = {frozenset(("outp", "outn")): 70.0, frozenset(("outp", "tp3")): 30.0,
+               frozenset(("tn0", "outn")): 4.0, frozenset(("gap", "gp")): 60.0,
+               frozenset(("gbn", "gn")): 50.0}
+    assert silicon.excess_groups(removed) == pytest.approx({"tank": 70.0, "trim": 34.0,
+                                                            "gate": 110.0})
 
 
 @pytest.mark.parametrize("text, value", [("2.2863e-13", 2.2863e-13), ("70f", 70e-15),
