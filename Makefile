@@ -82,7 +82,9 @@ touchstone: venv layout
 
 # Datasheet plots and results from a sign-off run: make plots RUN="run D" SIGNOFF=build/signoff/nitrel
 # Needs the run's model figures and build/p1db (make p1db); PARTS="gain results" makes only those.
-# PARTS="figures" (the small-signal and current figures at each corner) reads values.csv alone.
+# PARTS="figures" (the small-signal and current figures at each corner) reads values.csv alone;
+# PARTS="trim" (the tuning trim's table and doc/nitrel_trim.png) reads bench trim's
+# spec/trim/CORNER/trim.json at each corner and values.csv.
 SIGNOFF ?= build/signoff/nitrel
 plots: venv
 	@test -n "$(RUN)" || { echo 'make plots needs the run'"'"'s name, e.g. make plots RUN="run D"'; exit 2; }

@@ -1,6 +1,7 @@
 """Tests of the datasheet's plot script"""
 
 import importlib.util
+import json
 import shutil
 import struct
 import subprocess
@@ -12,7 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "plots"
 SCRIPT = ROOT / "doc" / "plots.py"
-PNGS = ["nitrel_gain.png", "nitrel_stability.png", "nitrel_channel.png", "nitrel_compression.png"]
+PNGS = ["nitrel_gain.png", "nitrel_stability.png", "nitrel_channel.png", "nitrel_compression.png",
+        "nitrel_trim.png"]
 
 # sweep of the synthetic run: 4.4, 4.5, 4.6 and 4.7 GHz fall in channel 3
 SWEEP = [1e8, 1e9, 4.0e9, 4.4e9, 4.6e9, 4.7e9, 5.0e9, 1e10, 2e10]
@@ -38,6 +40,60 @@ def write_sp(path, freqs, forward):
     path.write_text("\n".join(lines) + "\n")
 
 
+# bench trim's channel grid: UWB channel 3 from 4243.2 to 4742.4 MHz in 4.8 MHz steps
+TRIM_CHANNEL = [4243.2e6 + 4.8e6 * k for k in range(105)]
+# the synthetic trim at each corner: the picked code, the least gain there, the tank's
+# capacitance at code 0 (pF) and the switch's loss (dB)
+TRIMS = {"tt": (9, 12.5, 1.5, 0.18), "ss_hot": (12, 10.25, 1.3, 0.22)}
+
+
+def trim_data(corner, picked, gain_best, c_zero, loss):
+    """trim.json as benches/trim.py writes it, from known values.
+
+    A code d steps from the picked one has ripple 0.25 + 0.25 d, least gain gain_best - 0.5 d,
+    S22 -20 + 2.5 d at the centre and -12 + 1.5 d at worst; its gain is a parabola with its
+    least at the channel's edges and its greatest at the centre, and S22 the same upside
+    down, so the curves give those figures. The tank's capacitance is c_zero + 0.04 c +
+    0.001 c^2 pF at code c: 1.884 pF at code 8 from c_zero 1.5, reach down 384 fF, reach
+    up 441 fF, steps of 41 to 69 fF.
+    """
+    centre, half = 4492.8e6, 249.6e6
+    shape = [1 - ((f - centre) / half) ** 2 for f in TRIM_CHANNEL]
+    codes = []
+    for code in range(16):
+        d = abs(code - picked)
+        ripple, least = 0.25 + 0.25 * d, gain_best - 0.5 * d
+        s22_centre, s22_worst = -20 + 2.5 * d, -12 + 1.5 * d
+        codes.append({
+            "code": code, "bits": format(code, "04b"), "c_tank_pf": c_zero + 0.04 * code + 0.001 * code ** 2,
+            "gain_f0_db": least + ripple, "ripple_db": ripple, "gain_min_db": least,
+            "s22_centre_db": s22_centre, "s22_channel_db": s22_worst,
+            "gain_db": [least + ripple * x for x in shape],
+            "s22_db": [s22_worst + (s22_centre - s22_worst) * x for x in shape]})
+    c = [entry["c_tank_pf"] for entry in codes]
+    steps = [(c[k + 1] - c[k]) * 1e3 for k in range(15)]
+    figures = {"code": picked, "n_s22_ok": 5}
+    for label, which in (("", picked), ("_default", 8)):
+        for name in ("ripple_db", "gain_min_db", "s22_centre_db", "s22_channel_db"):
+            figures[name + label] = codes[which][name]
+        figures["f_peak_ghz" + label] = 4.4928
+    figures.update({"c_default_pf": c[8], "reach_down_ff": (c[8] - c[0]) * 1e3,
+                    "reach_up_ff": (c[15] - c[8]) * 1e3, "step_min_ff": min(steps),
+                    "step_max_ff": max(steps), "loss_db": loss})
+    return {"corner": corner, "default": 8, "figures": figures, "channel_hz": TRIM_CHANNEL,
+            "codes": codes}
+
+
+def trim_path(folder, corner):
+    return folder / "run" / "spec" / "trim" / corner / "trim.json"
+
+
+def write_trim(folder, corner, data):
+    path = trim_path(folder, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+
+
 @pytest.fixture
 def case(tmp_path):
     """A copy of the synthetic run, with its S-parameter tables written."""
@@ -49,6 +105,8 @@ def case(tmp_path):
         for label, scale in (("hi", 1.0), ("lo", 0.3)):
             write_sp(bench / f"sp_{label}_sweep.dat", SWEEP, forward * scale)
             write_sp(bench / f"sp_{label}_points.dat", POINTS, forward * scale)
+    for corner, known in TRIMS.items():
+        write_trim(folder, corner, trim_data(corner, *known))
     return folder
 
 
@@ -124,6 +182,128 @@ def test_plots_and_tables(case):
     assert "| Supply current, low range | mA | idd_lo_corners | 21.5 | 19.2 |" in section
     assert "missing" not in section.lower()
 
+    # Check the trim's table: both corners, the silicon code missing at ss_hot
+    section = trim_block(text)
+    assert section.startswith("From run T, bench trim at each corner of the configuration, on the core as "
+                              "the sign-off command gives it: nitrel_out extracted (capacitance only)")
+    assert ('Column "Code, silicon" is the code that the same search picks on the silicon-corrected core'
+            in section)
+    assert "(bench silicon, row silicon_trim_code)" in section
+    assert ("| Corner | Code | Ripple (dB) | Least gain (dB) | S22 centre (dB) | S22 worst (dB) | "
+            "Ripple at 1000 (dB) |") in section
+    assert "| Switch loss (dB) | Code, silicon |" in section
+    assert ("| tt | 1001 | 0.25 | 12.50 | -20.0 | -12.0 | 0.50 | 12.00 | -17.5 | -10.5 | "
+            "1.884 | 384.0 | 441.0 | 41.0 | 69.0 | 0.18 | 1011 |") in section
+    assert ("| ss_hot | 1100 | 0.25 | 10.25 | -20.0 | -12.0 | 1.25 | 8.25 | -10.0 | -6.0 | "
+            "1.684 | 384.0 | 441.0 | 41.0 | 69.0 | 0.22 | missing |") in section
+    gap = "Code picked on the silicon-corrected core: run T holds no silicon.trim_code at ss_hot"
+    assert section.endswith(f"- {gap}")
+    assert f"plots: missing, and so written in the datasheet: {gap}" in result.stdout
+    assert text.endswith("<!-- end of generated trim -->\n\nText after.\n")
+
+
+def trim_block(text):
+    begin = text.index("trim; do not edit -->") + len("trim; do not edit -->")
+    return text[begin:text.index("<!-- end of generated trim -->")].strip()
+
+
+def garble_corner(data):
+    data["corner"] = "tt"
+    return "corner 'tt', expected 'ss_hot'"
+
+
+def garble_figure(data):
+    del data["figures"]["loss_db"]
+    return "no figure 'loss_db'"
+
+
+def garble_infinite(data):
+    data["figures"]["reach_up_ff"] = float("inf")
+    return "figure 'reach_up_ff' is inf, not a finite number"
+
+
+def garble_list(data):
+    data["codes"][3]["gain_db"].pop()
+    return "codes[3]: 'gain_db' holds 104 values, 'channel_hz' 105"
+
+
+def garble_codes(data):
+    data["codes"].pop()
+    return "'codes' holds 15 entries, expected 16"
+
+
+def garble_pick(data):
+    data["figures"]["ripple_db"] = 0.5
+    return "figure 'ripple_db' is 0.5, code 1100's ripple_db 0.25"
+
+
+def garble_code(data):
+    data["figures"]["code"] = 12.5
+    return "figure 'code' is 12.5, not a code from 0 to 15"
+
+
+@pytest.mark.parametrize("garble", [garble_corner, garble_figure, garble_infinite, garble_list,
+                                    garble_codes, garble_pick, garble_code])
+def test_garbled_trim_fails(case, garble):
+    data = trim_data("ss_hot", *TRIMS["ss_hot"])
+    reason = garble(data)
+    write_trim(case, "ss_hot", data)
+    result = run_script(case, "trim")
+    assert result.returncode != 0
+    assert f"{trim_path(case, 'ss_hot')}" in result.stderr and reason in result.stderr
+    assert not (case / "out").exists(), "a failed run wrote plots"
+    assert "Not generated yet." in trim_block((case / "datasheet.md").read_text())
+
+
+def test_unreadable_trim_fails(case):
+    trim_path(case, "ss_hot").write_text('{"corner": "ss_hot", "figures": ')
+    result = run_script(case, "trim")
+    assert result.returncode != 0
+    assert f"{trim_path(case, 'ss_hot')}: the trim's figures (bench trim) unreadable" in result.stderr
+    assert not (case / "out").exists()
+
+
+def test_missing_trim_fails(case):
+    trim_path(case, "tt").unlink()
+    result = run_script(case, "trim")
+    assert result.returncode != 0
+    assert f"{trim_path(case, 'tt')}: the trim's figures (bench trim) not found" in result.stderr
+    assert not (case / "out").exists()
+    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 4
+
+
+def test_other_parts_read_no_trim(case):
+    shutil.rmtree(case / "run" / "spec" / "trim")
+    result = run_script(case, *[part for part in load_plots().PARTS if part != "trim"])
+    assert result.returncode == 0, result.stderr
+    assert not (case / "out" / "nitrel_trim.png").exists()
+    assert "Not generated yet." in trim_block((case / "datasheet.md").read_text())
+    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 1
+
+
+def test_trim_part_alone(case):
+    # both silicon codes present, and a corner whose pick is the default code
+    drop_values(case, "silicon_trim_code,")
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "silicon_trim_code,tt,10,,schematic\nsilicon_trim_code,ss_hot,15,,schematic\n")
+    write_trim(case, "tt", trim_data("tt", 8, 12.5, 1.5, 0.18))
+    result = run_script(case, "trim")
+    assert result.returncode == 0, result.stderr
+    section = trim_block((case / "datasheet.md").read_text())
+    assert "| tt | 1000 | 0.25 | 12.50 | -20.0 | -12.0 | 0.25 | 12.50 | -20.0 | -12.0 |" in section
+    assert section.count("| 1010 |") == 1 and "| 0.22 | 1111 |" in section
+    assert "missing" not in section.lower()
+    assert png_size(case / "out" / "nitrel_trim.png") == (800, 500)
+    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 3
+
+
+def test_silicon_code_not_a_code_fails(case):
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("silicon_trim_code,tt,11,", "silicon_trim_code,tt,10.5,"))
+    result = run_script(case, "trim")
+    assert result.returncode != 0
+    assert "row 'silicon_trim_code' at tt is 10.5, not a code from 0 to 15" in result.stderr
+
 
 def figures_block(text):
     begin = text.index("small-signal and current figures; do not edit -->") + len("small-signal and current figures; do not edit -->")
@@ -167,7 +347,7 @@ def test_missing_figures_said_plainly(case):
             cells = [cell.strip() for cell in line.split("|")[4:-1]]
             assert all(cell == "missing" or cell[0] in "-0123456789" and cell != "0" for cell in cells), line
     # the other generated parts are left as they were
-    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 2
+    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 3
 
 
 def test_disagreeing_rows_fail(case):
@@ -195,7 +375,7 @@ def test_missing_model_fails(case):
     assert result.returncode != 0
     assert "ss_hot/model.json" in result.stderr and "not found" in result.stderr
     assert not (case / "out").exists(), "a failed run wrote plots"
-    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 3
+    assert (case / "datasheet.md").read_text().count("Not generated yet.") == 4
 
 
 def test_unequal_balun_values_fail(case):
@@ -237,5 +417,5 @@ def test_datasheet_holds_each_generated_block_once():
     plots = load_plots()
     text = (ROOT / "doc" / "datasheet.md").read_text()
     for begin, end in ((plots.RESULTS_BEGIN, plots.RESULTS_END), (plots.FIGURES_BEGIN, plots.FIGURES_END),
-                       (plots.WINDING_BEGIN, plots.WINDING_END)):
+                       (plots.WINDING_BEGIN, plots.WINDING_END), (plots.TRIM_BEGIN, plots.TRIM_END)):
         assert text.count(begin) == 1 and text.count(end) == 1 and text.index(begin) < text.index(end), begin

@@ -108,3 +108,12 @@ figure = "idd.idd_lo_ma"
 stretch = true
 unit = "mA"
 about = "low-range supply current at every corner"
+
+# the code that bench silicon's search picks, which the trim's table reads
+
+[[spec]]
+name = "silicon_trim_code"
+figure = "silicon.trim_code"
+stretch = true
+cell = "nitrel_out"
+about = "trim code picked on the silicon-corrected core (printed)"
