@@ -74,7 +74,10 @@ xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 * core's extracted capacitance added). The other units double the MIMs' capacitance
 * (sides from the model's 2 fF/um2 on the side plus 0.15 um) and the switch. Each switch
 * is two mirrored halves, drain to one side and to the other, so both side nodes carry
-* the same diffusion.
+* the same diffusion. Junction areas as drawn (layout/nitrel_out.tcl): 0.33 um strips
+* between fingers, 0.31 um at a row's ends, which are each half's drain; unit 0 draws each
+* half as one row of 6 fingers, units 1, 2 and 3 as one, two and four rows of 12, each row
+* with its own end strips.
 * Each unit MIM has its top plate (first terminal) on the side node and its bottom plate,
 * the metal3 with the larger parasitic to the substrate, on the drain strap, so the side
 * node carries the smaller parasitic and the on/off ratio stays high.
@@ -82,29 +85,29 @@ xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 * 13 fF, so it adds no loss worth counting; 2 ns to follow a code change.
 xt0p tp0 outp sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
 xt0n tn0 outn sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.95 as=4.95 pd=42.64 ps=42.64
-xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.95 as=4.95 pd=42.64 ps=42.64
+xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=6.4 as=4.95 pd=42.56 ps=31.98
+xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=6.4 as=4.95 pd=42.56 ps=31.98
 xrt0p tp0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt0n tn0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 xt1p tp1 outp sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
 xt1n tn1 outn sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
-xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=9.9 as=9.9 pd=74.62 ps=74.62
-xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=9.9 as=9.9 pd=74.62 ps=74.62
+xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=11.35 as=9.9 pd=74.54 ps=63.96
+xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=11.35 as=9.9 pd=74.54 ps=63.96
 xrt1p tp1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt1n tn1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 xt2p tp2 outp sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
 xt2n tn2 outn sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
-xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=19.8 as=19.8 pd=138.58 ps=138.58
-xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=19.8 as=19.8 pd=138.58 ps=138.58
+xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=22.7 as=19.8 pd=149.08 ps=127.92
+xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=22.7 as=19.8 pd=149.08 ps=127.92
 xrt2p tp2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt2n tn2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 xt3p tp3 outp sky130_fd_pr__cap_mim_m3_1 w=23.52 l=23.52
 xt3n tn3 outn sky130_fd_pr__cap_mim_m3_1 w=23.52 l=23.52
-xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=39.6 as=39.6 pd=266.5 ps=266.5
-xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=39.6 as=39.6 pd=266.5 ps=266.5
+xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=45.4 as=39.6 pd=298.16 ps=255.84
+xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=45.4 as=39.6 pd=298.16 ps=255.84
 xrt3p tp3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt3n tn3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 

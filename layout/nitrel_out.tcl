@@ -17,13 +17,15 @@
 #   edges      M1 verticals join each net's tracks across rows (P nets left, N right),
 #              inside a substrate-tie guard ring; the vss bands go up to one M4 plane
 #   out        each side's out bands run out to its M3 strap; the straps carry the
-#              anti-parallel tuning MIMs (TW, 20.6 um) above the array, each the mirror
+#              anti-parallel tuning MIMs (TW, 19.3 um) above the array, each the mirror
 #              of the other
-#   trim       above them, the four switched units, unit 3 lowest: each unit's MIMs sit
-#              on the straps (bottom plate the strap's own M3, on outp and outn), their
-#              top plates (tpK, tnK) run in M4 to the switch on the axis, half a left and
-#              its mirror, half b, right (rows of 5 um fingers, tpK buses up, tnK buses
-#              down), with a substrate tie above and below each row on an M5 vss spine
+#   trim       above them, the four switched units in bands placed from their MIM sides
+#              and row counts, unit 3 lowest: each unit's MIMs sit on the straps (bottom
+#              plate the strap's own M3, on outp and outn), their top plates (tpK, tnK)
+#              run in M4 to M3 collectors beside the switch on the axis, half a left and
+#              its mirror, half b, right (unit 0 one row of 6 fingers of 5 um a half,
+#              units 1, 2, 3 one, two and four rows of 12; tpK buses up, tnK buses down,
+#              in M3), with a substrate tie above and below each row on an M5 vss spine
 #              from the array's vss plane; gate lines tgK in M4 beside the axis; M3 lines
 #              from tpK and tnK up to two blocks of four 20 kohm resistors over the units,
 #              whose outer ends join across the top (tbK, M2)
@@ -72,10 +74,11 @@ set nf [dict create w 4 l 0.15 nf 1 guard 0]
 # CS finger, gate contact at the bottom; cascode finger, gate contact at the top
 set CS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 0 botc 1]
 set CAS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 1 botc 0]
-# tuning MIMs: 20.6 um, sized for the silicon tank (cells/nitrel_out.sp says why); TH is
-# half a side, for the straps drawn round them. The drawing holds for any side from 19.5 to
-# 21.5 um: everything above the two MIMs is placed from their top.
-set TW 20.6
+# tuning MIMs: 19.3 um, sized for the silicon tank with the trim at its default code
+# (cells/nitrel_out.sp says why); TH is half a side, for the straps drawn round them. The
+# drawing holds for any side from 18.5 to 20.5 um: everything above the two MIMs is placed
+# from their top.
+set TW 19.3
 set TH [expr {$TW / 2.0}]
 set CT [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $TW l $TW]
 # the upper MIM (xctn) is the lower one's mirror, of the same side TWU; TU is its half side
@@ -87,16 +90,18 @@ set C23 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23 l 23]
 set R10 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 10 guard 0]
 set R095 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 0.95 guard 0]
 # tuning trim, unit K = 0..3: its two MIMs of side WK, each switch half drawn as RK rows of
-# NK fingers of 5 um (nf 4, 8, 16, 32 a half in all), and one block of four 20 kohm
-# resistors a side (nx 4: four separate resistors on one implant)
-set WK {6.8 9.6 13.6 19.2}
-set NK {4 8 8 16}
-set RK {1 1 2 2}
+# NK fingers of 5 um (nf 6, 12, 24, 48 a half in all), and one block of four 20 kohm
+# resistors a side (nx 4: four separate resistors on one implant). Rows of 12 fingers keep
+# unit 3's switch between its two MIMs; the bands and the lines round them are placed from
+# these lists alone.
+set WK {8.22 11.68 16.58 23.52}
+set NK {6 12 12 12}
+set RK {1 1 2 4}
 foreach k {0 1 2 3} {
     set w [lindex $WK $k]
     set CM($k) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
 }
-foreach n {4 8 16} {
+foreach n [lsort -unique -integer $NK] {
     set SW($n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $n guard 0]
 }
 set RB [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 20 nx 4 guard 0]
@@ -276,13 +281,53 @@ set sx1 -16.0; set sx2 -6.5
 set yM1 [expr {$YT + 2.5 + ($TH + 0.20)}]
 set yM2 [expr {$yM1 + $TH + $TU + 0.4 + 2.0}]
 set ytop [expr {$yM2 + ($TU + 0.20)}]
-# trim units above the MIMs, unit 3 lowest: each unit's band centre cK (the MIMs' centre)
-# and its switch rows; band 2 is as tall as its two switch rows, band 0 as its one row
+# trim units above the MIMs, unit 3 lowest, each in a band round its centre cK (the MIMs'
+# centre), placed from WK, NK and RK. A unit's switch half spans xLK to the axis (less
+# GAP/2); its collectors (metal3, tpK's left, tnK's the mirror) stand just outside its
+# rows, 1.2 um at least from the MIM's metal3 (capm.2b). The line from tpK up to its
+# resistor (metal3, at tkx) leaves the collector on a jog and rises left of the collectors
+# of the units above, each unit's line left of those of the units above it; a jog that
+# would pass the unit's own MIM closer than that runs above the MIM.
+set GAP 0.8
+set PITCH 6.9
+set BGAP 2.0
+foreach k {0 1 2 3} {
+    set xLK($k) [expr {$XC - $GAP / 2.0 - ([lindex $NK $k] * 0.48 + 0.29)}]
+    # right edge of xtKp's metal3 (the strap's own sheet, 0.2 beyond the plate)
+    set xM3($k) [expr {$sx2 + [lindex $WK $k] + 1.36}]
+    set xC1($k) [expr {max($xLK($k) - 1.3, $xM3($k) + 1.2)}]
+    set xC2($k) [expr {max($xLK($k) - 0.35, $xC1($k) + 0.55)}]
+    if {$xC2($k) > $xLK($k) + 0.1} { error "unit $k: no room for its collectors" }
+}
+set tkx(0) [expr {$xC1(0) + 0.15}]
+foreach k {1 2 3} {
+    set x [expr {min($xC1($k) + 0.15, $tkx([expr {$k - 1}]) - 0.7)}]
+    for {set j 0} {$j < $k} {incr j} {
+        set x [expr {min($x, $xC1($j) - 0.45)}]
+    }
+    for {set j 0} {$j < $k} {incr j} {
+        if {$x - 0.15 < $xM3($j) + 1.22} { error "the line from tp$k would pass unit $j's MIM" }
+    }
+    set tkx($k) $x
+}
+# each band's half height below (lo) and above (hi) its centre: the MIMs' metal3, the rows
+# with their outer ties (rows PITCH apart, a tie shared between rows), and the jog, whose
+# lower edge is yjK above the centre
+foreach k {0 1 2 3} {
+    set w [lindex $WK $k]
+    set top [expr {([lindex $RK $k] - 1) * $PITCH / 2.0}]
+    set yjK($k) [expr {$top + 1.38}]
+    if {$tkx($k) - 0.15 < $xM3($k) + 1.22} {
+        set yjK($k) [expr {max($yjK($k), $w / 2.0 + 0.2 + 1.25)}]
+    }
+    set lo($k) [expr {max($w / 2.0 + 0.2, $top + 3.75)}]
+    set hi($k) [expr {max($lo($k), $yjK($k) + 1.0)}]
+}
 set yU [expr {$ytop + 2.5}]
-set cK(3) [expr {$yU + 9.8}]
-set cK(2) [expr {$yU + 19.6 + 2.0 + 7.2}]
-set cK(1) [expr {$cK(2) + 7.2 + 2.0 + 5.0}]
-set cK(0) [expr {$cK(1) + 5.0 + 2.0 + 3.75}]
+set cK(3) [expr {$yU + $lo(3)}]
+foreach k {2 1 0} {
+    set cK($k) [expr {$cK([expr {$k + 1}]) + $hi([expr {$k + 1}]) + $BGAP + $lo($k)}]
+}
 set ystrap [expr {$cK(0) + [lindex $WK 0] / 2.0 + 0.2}]
 M m3 $sx1 0 $sx2 $ystrap
 M m4 $sx1 [expr {$yM1 - ($TH + 0.20)}] $sx2 $ystrap
@@ -317,13 +362,14 @@ lab outn m4 [expr {2 * $XC - $sx1 - 3}] [expr {$yM1 + ($TH + 0.70)}] [expr {2 * 
 # metal4), its top plate (tpK) in metal4 across to the switch; xtKn the mirror on outn.
 # The switch sits on the axis: half a (drain tpK) left, half b its mirror (drain tnK)
 # right, so tpK and tnK reach the same diffusion through the same wiring, turned over.
-# In each row the tpK strips meet a metal2 and metal3 bus over their upper ends, which
-# runs left to tpK's collector; the tnK strips a bus over their lower ends, to the right.
-# The gate heads (top and bottom, alternating) join on metal1 bars and a link in the gap
-# between the halves, which rises to gate line tgK (metal4, beside the axis). A substrate
-# tie runs above and below each row, tied at the axis to a metal5 vss spine that comes up
-# from the array's vss plane.
-set GAP 0.8
+# In each row the tpK strips meet a metal3 bus over their upper ends (a metal2 pad and
+# via2 on each strip), which runs left to tpK's collector; the tnK strips a bus over their
+# lower ends, to the right. A half's outer strips are its drain, so each collector stands
+# beside its own net's strips, and the other net's bus stops at its last strip, short of
+# the collector. The gate heads (top and bottom, alternating) join on metal1 bars and a
+# link in the gap between the halves, which rises to gate line tgK (metal4, beside the
+# axis). A substrate tie runs above and below each row (shared between the rows of a
+# unit), tied at the axis to a metal5 vss spine that comes up from the array's vss plane.
 # the tie's via stack, metal1 to metal5, at the axis; y is the tie's centre
 proc tie {y} {
     global XC
@@ -337,35 +383,35 @@ proc tie {y} {
     R m4 [expr {$XC - 0.6}] [expr {$y - 0.6}] [expr {$XC + 0.6}] [expr {$y + 0.6}]
     R via4 [expr {$XC - 0.59}] [expr {$y - 0.59}] [expr {$XC + 0.59}] [expr {$y + 0.59}]
 }
-# via1 on a source or drain strip at x, metal1 widened round it
+# a source or drain strip at x up to its bus (metal3) between y1 and y2: via1 with its
+# metal1 widened round it, a metal2 pad, via2
 proc vstrip {x y1 y2} {
     R m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
     R via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    R m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    R via2 [expr {$x - 0.14}] [expr {$y1 + 0.12}] [expr {$x + 0.14}] [expr {$y2 - 0.12}]
 }
-# one row of a unit's switch, centred on yr: halves of n fingers, gate to the line at x tgx
-proc swrow {cell n yr tgx} {
-    global XC GAP
+# one row of a unit's switch, centred on yr: halves of n fingers from xL to the axis, the
+# buses out to the collectors from xC (left) and its mirror, gate to the line at x tgx
+proc swrow {cell n xL xC yr tgx} {
+    global XC
     set D [expr {$n * 0.48 + 0.29}]
-    set xL [expr {$XC - $GAP / 2.0 - $D}]
     set xR [expr {2 * $XC - $xL}]
     place $cell [expr {$xL + $D / 2.0}] $yr
     place $cell [expr {2 * $XC - $xL - $D / 2.0}] $yr h
-    # strip j of half a: odd ones drain (tpK, up), even ones source (tnK, down); half b,
+    # strip j of half a: even ones drain (tpK, up), odd ones source (tnK, down); half b,
     # the mirror, has them the other way round
     for {set j 0} {$j <= $n} {incr j} {
         set x [expr {$xL + 0.145 + 0.48 * $j}]
         set xb [expr {2 * $XC - $x}]
-        if {$j % 2} { set up $x; set dn $xb } else { set up $xb; set dn $x }
+        if {$j % 2} { set up $xb; set dn $x } else { set up $x; set dn $xb }
         vstrip $up [expr {$yr + 1.38}] [expr {$yr + 2.38}]
         vstrip $dn [expr {$yr - 2.38}] [expr {$yr - 1.38}]
     }
-    # tpK bus, left to the collector; tnK bus, right to the other
-    foreach {x1 x2 ya yb} [list [expr {$xL - 1.3}] [expr {$xR + 0.05}] 1.38 2.38 \
-            [expr {$xL - 0.05}] [expr {$xR + 1.3}] -2.38 -1.38] {
-        R m2 $x1 [expr {$yr + $ya}] $x2 [expr {$yr + $yb}]
-        R m3 $x1 [expr {$yr + $ya}] $x2 [expr {$yr + $yb}]
-        R via2 [expr {$x1 + 0.1}] [expr {$yr + $ya + 0.12}] [expr {$x2 - 0.1}] [expr {$yr + $yb - 0.12}]
-    }
+    # tpK bus from the collector to its last strip (half b's strip 1); tnK bus the same
+    # turned over
+    R m3 $xC [expr {$yr + 1.38}] [expr {$xR - 0.405}] [expr {$yr + 2.38}]
+    R m3 [expr {$xL + 0.405}] [expr {$yr - 2.38}] [expr {2 * $XC - $xC}] [expr {$yr - 1.38}]
     # gate bars over the heads, the link between the halves, up to the gate line
     R m1 [expr {$xL + 0.2}] [expr {$yr + 2.66}] [expr {$xR - 0.2}] [expr {$yr + 2.89}]
     R m1 [expr {$xL + 0.2}] [expr {$yr - 2.89}] [expr {$xR - 0.2}] [expr {$yr - 2.66}]
@@ -383,16 +429,16 @@ proc swrow {cell n yr tgx} {
         R psc [expr {$xL + 0.2}] [expr {$y - 0.1}] [expr {$xR - 0.2}] [expr {$y + 0.1}]
         tie $y
     }
-    return $xL
 }
-# gate lines (metal4) beside the axis; the lines from tpK up to its resistor (metal3) left
-# of the switches, unit 3's inside its collector, the others' clear of the collectors above
+# gate lines (metal4) beside the axis
 set tgx(3) [expr {$XC - 1.1}]; set tgx(2) [expr {$XC + 1.1}]
 set tgx(1) [expr {$XC - 1.8}]; set tgx(0) [expr {$XC + 1.8}]
-foreach k {3 2 1 0} dx {9.42 8.72 8.02 7.32} { set tkx($k) [expr {$XC - $dx}] }
-# resistor block: four rows at 0.83 um over the units, tbK outside, tpK and tnK inside
-set xRB [expr {$XC - 19.8}]
-set yRB [expr {$cK(0) + 3.75 + 2.65}]
+# resistor block: four rows at 0.83 um over the units, tbK outside, tpK and tnK inside;
+# its lowest implant edge 2.65 um over unit 0's band, and its inner terminals (metal1 from
+# 9.945 to 12.05 um right of its centre) under the leftmost tpK line, which lands 0.85 um
+# inside their end
+set xRB [expr {min($tkx(0), $tkx(1), $tkx(2), $tkx(3)) - 10.8}]
+set yRB [expr {$cK(0) + $hi(0) + 2.65}]
 foreach k {3 2 1 0} dy {-1.245 -0.415 0.415 1.245} { set yRK($k) [expr {$yRB + $dy}] }
 # the core's top edge, where the gate and bias lines end
 set yedge [expr {$yRB + 5.75}]
@@ -400,29 +446,31 @@ foreach k {3 2 1 0} {
     set w [lindex $WK $k]
     set c $cK($k)
     set n [lindex $NK $k]
+    set nr [lindex $RK $k]
     # the MIMs: xtKp's via strip on the outp strap's edge, xtKn the mirror
     set xm [expr {$sx2 + $w / 2.0 + 0.43}]
     place $CM($k) $xm $c h
     place $CM($k) [expr {2 * $XC - $xm}] $c
-    # switch rows
-    if {[lindex $RK $k] == 2} {
-        set rows [list [expr {$c - 3.45}] [expr {$c + 3.45}]]
-    } else {
-        set rows [list $c]
+    # switch rows, PITCH apart round the centre
+    set rows {}
+    for {set i 0} {$i < $nr} {incr i} {
+        lappend rows [expr {$c + ($i - ($nr - 1) / 2.0) * $PITCH}]
     }
-    foreach yr $rows { set xL [swrow $SW($n) $n $yr $tgx($k)] }
+    foreach yr $rows { swrow $SW($n) $n $xLK($k) $xC1($k) $yr $tgx($k) }
     set ylo [expr {[lindex $rows 0] - 2.38}]
     set yhi [expr {[lindex $rows end] + 2.38}]
+    set yj [expr {$c + $yjK($k)}]
     # collectors (metal3) beside the rows: tpK at the left end of the tp buses, tnK the
-    # mirror at the tn buses; each spans all its rows, so the two are mirror images
-    M m3 [expr {$xL - 2.1}] $ylo [expr {$xL - 0.4}] $yhi
+    # mirror at the tn buses; each spans all its rows and the jog, so the two are mirror
+    # images
+    set ycol [expr {max($yhi, $yj + 1.0)}]
+    M m3 $xC1($k) $ylo $xC2($k) $ycol
     # top plates to the collectors in metal4, as wide as the plates allow
     set yc1 [expr {$c - ($w / 2.0 - 0.2)}]; set yc2 [expr {$c + ($w / 2.0 - 0.2)}]
-    M m4 [expr {$sx2 + $w + 0.665}] $yc1 [expr {$xL - 0.4}] $yc2
-    M via3 [expr {$xL - 2.0}] [expr {max($ylo, $yc1) + 0.1}] [expr {$xL - 0.5}] [expr {min($yhi, $yc2) - 0.1}]
-    # from the upper row's bus level up to the resistor block, both sides (metal3)
-    set yj [expr {[lindex $rows end] + 1.38}]
-    M m3 [expr {$tkx($k) - 0.15}] $yj [expr {$xL - 0.4}] [expr {$yj + 1.0}]
+    M m4 [expr {$sx2 + $w + 0.665}] $yc1 $xC2($k) $yc2
+    M via3 [expr {$xC1($k) + 0.1}] [expr {max($ylo, $yc1) + 0.1}] [expr {$xC2($k) - 0.1}] [expr {min($yhi, $yc2) - 0.1}]
+    # the jog from the collector and the line up to the resistor block, both sides (metal3)
+    M m3 [expr {$tkx($k) - 0.15}] $yj $xC2($k) [expr {$yj + 1.0}]
     M m3 [expr {$tkx($k) - 0.15}] $yj [expr {$tkx($k) + 0.15}] [expr {$yRK($k) + 0.2}]
     # onto the resistor's inner terminal: metal3, via2, metal2, via1, metal1
     set x $tkx($k); set y $yRK($k)
@@ -435,17 +483,17 @@ foreach k {3 2 1 0} {
     R m4 [expr {$tgx($k) - 0.2}] [expr {[lindex $rows 0] - 0.2}] [expr {$tgx($k) + 0.2}] $yedge
     lab tg$k m4 [expr {$tgx($k) - 0.2}] [expr {$yedge - 0.6}] [expr {$tgx($k) + 0.2}] $yedge
     # the side nodes' names, for probes in the extracted netlist
-    box [expr {$xL - 2.1}] $ylo [expr {$xL - 0.4}] $yhi
+    box $xC1($k) $ylo $xC2($k) $yhi
     label tp$k center m3
-    box [expr {2 * $XC - $xL + 0.4}] $ylo [expr {2 * $XC - $xL + 2.1}] $yhi
+    box [expr {2 * $XC - $xC2($k)}] $ylo [expr {2 * $XC - $xC1($k)}] $yhi
     label tn$k center m3
 }
 # the resistor blocks: tpK's on the left, tnK's their mirror; inner terminals lengthened in
-# metal1 under the tpK and tnK lines
+# metal1 to the tpK and tnK lines where these land beyond them
 place $RB $xRB $yRB 90
 place $RB [expr {2 * $XC - $xRB}] $yRB 90
 foreach k {3 2 1 0} {
-    M m1 [expr {$xRB + 11.9}] [expr {$yRK($k) - 0.125}] [expr {$XC - 6.5}] [expr {$yRK($k) + 0.125}]
+    M m1 [expr {$xRB + 11.9}] [expr {$yRK($k) - 0.125}] [expr {max($xRB + 12.05, $tkx($k) + 0.19)}] [expr {$yRK($k) + 0.125}]
 }
 # tbK: each resistor's outer terminal up on metal2 to a bar across the top (nested, the
 # outermost highest), then up to the top edge in metal4
@@ -465,8 +513,13 @@ foreach k {3 2 1 0} xo {11.8 11.3 10.8 10.3} yh {4.75 4.0 3.25 2.5} xp {3.2 -3.2
     lab tb$k m4 [expr {$xp - 0.2}] [expr {$yedge - 0.6}] [expr {$xp + 0.2}] $yedge
 }
 # vss spine in metal5 along the axis, from the array's vss plane up to the last tie
-R m5 [expr {$XC - 0.8}] 47.5 [expr {$XC + 0.8}] [expr {$cK(0) + 3.45 + 0.8}]
+R m5 [expr {$XC - 0.8}] 47.5 [expr {$XC + 0.8}] [expr {$cK(0) + ([lindex $RK 0] - 1) * $PITCH / 2.0 + 3.45 + 0.8}]
 R via4 [expr {$XC - 0.59}] 48.5 [expr {$XC + 0.59}] [expr {$YT - 1.0}]
+# the planned figures
+foreach k {0 1 2 3} {
+    puts [format "nitrel_out: unit %d MIMs %.2f um, %d x %d fingers a half, band %.2f to %.2f um, tp line at x %.2f" \
+        $k [lindex $WK $k] [lindex $RK $k] [lindex $NK $k] [expr {$cK($k) - $lo($k)}] [expr {$cK($k) + $hi($k)}] $tkx($k)]
+}
 
 # ---------------------------------------------------------------- coupling MIMs and gate bias
 # gate exits on M2 through row 0's CS region: g_bp low, g_ap high (N mirrored)
