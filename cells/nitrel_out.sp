@@ -45,15 +45,15 @@ xmcbp outp vca xbp vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84.68 pd=626.34 ps=626.34
 
 * drain tuning capacitors
-* Anti-parallel pair, so each drain sees one top and one bottom plate. 19.3 um with the
-* trim at its default code: the tank's capacitance then sits between what the channel
-* needs at ss, 85 C with the MIMs low and at the cold corners, so the trim reaches both
-* (bench trim), and the model's P1dB at the two slow hot corners stays clear of the limit
-* with the switches' loss in it (bench model). The kit's extraction adds about 35 fF
+* Anti-parallel pair, so each drain sees one top and one bottom plate. Sized with the trim
+* at its default code so that the model's P1dB at the two slow hot corners, which pull
+* opposite ways, both stay clear of the limit with the switches' loss in it (bench model,
+* bench silicon); the trim then reaches from there what the channel needs at ss, 85 C with
+* the MIMs low and at the cold corners (bench trim). The kit's extraction adds about 33 fF
 * between each MIM's plates that the top plate shields in silicon (bench silicon takes
-* it out, and prints the trim's pick on that netlist too).
-xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
-xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
+* it out, and prints the trim's pick on that netlist too). SIZE_NOTE
+xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
+xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 
 * tuning trim: four binary-weighted switched units across the tank
 * Each unit is a MIM from each drain to its side node and a switch between the side nodes,
@@ -62,52 +62,53 @@ xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 * about vdd/2 when it is off (nitrel_bias): pulled to vss, 0.5 V peak a side took the off
 * sides below ground and the switch conducted; pulled to vdd, its gate-to-side voltage
 * reached 2.2 V.
-* Least unit: 8.22 um MIMs (140 fF each by the kit's model) and 60 um of switch. The
-* first drawn units (6.8 um, 40 um) stepped 27.5 fF at ss, 85 C with the MIMs low and
-* reached only 201 fF above the default code there, where the channel needed about
-* 190 fF more on the extraction and 260 fF in silicon, while the cold corners needed
-* 350 fF less: the spread that the trim must span is about 0.55 pF. The larger units step
-* 40 fF there and 58 fF at the cold corners (under the 80 fF that keeps a code within
-* +-0.75 % of the channel centre), and the wider switch keeps their Q, so the on unit's
-* loss at the default code stays near 0.2 dB at ss, 85 C, 1.71 V with R and C high
-* (scratch runs of bench trim and bench model on the schematic with the first drawn
-* core's extracted capacitance added). The other units double the MIMs' capacitance
-* (sides from the model's 2 fF/um2 on the side plus 0.15 um) and the switch. Each switch
-* is two mirrored halves, drain to one side and to the other, so both side nodes carry
-* the same diffusion. Junction areas as drawn (layout/nitrel_out.tcl): 0.33 um strips
-* between fingers, 0.31 um at a row's ends, which are each half's drain; unit 0 draws each
-* half as one row of 6 fingers, units 1, 2 and 3 as one, two and four rows of 12, each row
-* with its own end strips.
+* Least unit: 8.65 um MIMs (155 fF each by the kit's model) and 70 um of switch. The
+* first drawn units (6.8 um, 40 um) reached only 201 fF above the default code at ss,
+* 85 C with the MIMs low, where the channel needed about 260 fF more in silicon, while the
+* cold corners needed 350 fF less: the trim must span about 0.6 pF. Units of 140 fF and
+* 60 um reached ss, 85 C in silicon only at code 1111 once the tuning MIMs were set for
+* P1dB. The switch's Ron against its off capacitance bounds the rest: a larger unit with
+* the same switch loses Q, and a wider switch adds off capacitance and shortens the step;
+* 155 fF on 70 um keeps the on unit's loss at the default code near 0.25 dB at ss, 85 C,
+* 1.71 V with R and C high and the greatest step (cold corners) near 65 fF, under the
+* 80 fF that keeps a code within +-0.75 % of the channel centre (scratch runs of bench
+* trim on the schematic with the drawn core's extracted capacitance added). The other
+* units double the MIMs' capacitance (sides from the model's 2 fF/um2 on the side plus
+* 0.15 um) and the switch; unit 3 is two of unit 2's MIMs a side, so its step matches
+* units 0 to 2 together by construction. Each switch is two mirrored halves, drain to one
+* side and to the other, so both side nodes carry the same diffusion. JUNCTION_NOTE
 * Each unit MIM has its top plate (first terminal) on the side node and its bottom plate,
 * the metal3 with the larger parasitic to the substrate, on the drain strap, so the side
 * node carries the smaller parasitic and the on/off ratio stays high.
 * 20 kohm of res_high_po a side: off, the side nodes see it in parallel with about
-* 13 fF, so it adds no loss worth counting; 2 ns to follow a code change.
-xt0p tp0 outp sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xt0n tn0 outn sky130_fd_pr__cap_mim_m3_1 w=8.22 l=8.22
-xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=6.4 as=4.95 pd=42.56 ps=31.98
-xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=6.4 as=4.95 pd=42.56 ps=31.98
+* 15 fF, so it adds no loss worth counting; 2 ns to follow a code change.
+xt0p tp0 outp sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xt0n tn0 outn sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
+xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=6.4 as=6.4 pd=42.56 ps=42.56
+xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=6.4 as=6.4 pd=42.56 ps=42.56
 xrt0p tp0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt0n tn0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt1p tp1 outp sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
-xt1n tn1 outn sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
-xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=11.35 as=9.9 pd=74.54 ps=63.96
-xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=11.35 as=9.9 pd=74.54 ps=63.96
+xt1p tp1 outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xt1n tn1 outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
+xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=11.2 as=11.2 pd=74.48 ps=74.48
+xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=11.2 as=11.2 pd=74.48 ps=74.48
 xrt1p tp1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt1n tn1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt2p tp2 outp sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
-xt2n tn2 outn sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
-xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=22.7 as=19.8 pd=149.08 ps=127.92
-xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24 ad=22.7 as=19.8 pd=149.08 ps=127.92
+xt2p tp2 outp sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xt2n tn2 outn sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=22.4 as=22.4 pd=148.96 ps=148.96
+xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=22.4 as=22.4 pd=148.96 ps=148.96
 xrt2p tp2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt2n tn2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-xt3p tp3 outp sky130_fd_pr__cap_mim_m3_1 w=23.52 l=23.52
-xt3n tn3 outn sky130_fd_pr__cap_mim_m3_1 w=23.52 l=23.52
-xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=45.4 as=39.6 pd=298.16 ps=255.84
-xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=48 ad=45.4 as=39.6 pd=298.16 ps=255.84
+xt3p1 tp3 outp sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xt3p2 tp3 outp sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xt3n1 tn3 outn sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xt3n2 tn3 outn sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
+xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=44.8 as=44.8 pd=297.92 ps=297.92
+xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=44.8 as=44.8 pd=297.92 ps=297.92
 xrt3p tp3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt3n tn3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
