@@ -97,9 +97,11 @@ def test_missing_cell_fails(figures):
 
 def test_schematic_lists_the_core_mims():
     found = sorted((tuple(sorted(nets)), w) for nets, w, l in silicon.schematic_mims())
-    units = [(("outp", f"tp{k}"), w) for k, w in enumerate((8.22, 11.68, 16.58, 23.52))]
-    units += [(("outn", f"tn{k}"), w) for k, w in enumerate((8.22, 11.68, 16.58, 23.52))]
-    assert found == sorted([(("outn", "outp"), 19.3)] * 2 + [(("gap", "gp"), 28.0),
+    # unit 3 is two of unit 2's MIMs a side
+    sides = (8.65, 12.3, 17.46, 17.46, 17.46)
+    units = [(("outp", f"tp{min(k, 3)}"), w) for k, w in enumerate(sides)]
+    units += [(("outn", f"tn{min(k, 3)}"), w) for k, w in enumerate(sides)]
+    assert found == sorted([(("outn", "outp"), 18.55)] * 2 + [(("gap", "gp"), 28.0),
                            (("gan", "gn"), 28.0)] + [(("gbp", "gp"), 23.0)] * 4
                            + [(("gbn", "gn"), 23.0)] * 4 + units)
 
