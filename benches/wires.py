@@ -5,7 +5,8 @@ Sign-off extracts capacitance only.  This command takes the extracted core
 from the drawn geometry (build/layout/wires.txt), each marked by a comment, at the tuning
 MIMs' plates, at the output devices' sources and drains, and at the drain-side (bottom)
 plate of each trim unit's MIMs (xtKp, xtKn: top plate on the side node tpK or tnK, bottom
-plate on outp or outn), and runs the high-range
+plate on outp or outn; a unit of two MIMs a side, unit 3, has both moved onto the one node,
+whose resistance the layout script computed for the two in parallel), and runs the high-range
 S-parameters with and without them.  It prints the gain with the wires, the gain without
 them, and the change.  Any failed run, missing file or unmatched device exits non-zero.
 """
@@ -128,12 +129,19 @@ def wire(lines, ohms):
         insert(lines, mim, plates(top, bottom, 0), top, ohms[f"{name}_top"], f"{name}_top")
         insert(lines, mim, plates(f"{name}_top", bottom, 1), bottom, ohms[f"{name}_bottom"],
                f"{name}_bottom")
-    # trim units: the bottom plate of each MIM, on its drain strap
+    # trim units: the bottom plate of each MIM, on its drain strap; every MIM between the
+    # side node and the strap must be moved (a unit may have more than one a side)
     for k in range(4):
         for side in "pn":
             name = f"xt{k}{side}"
-            insert(lines, mim, plates(f"t{side}{k}", f"out{side}", 1), f"out{side}",
-                   ohms[f"{name}_bottom"], f"{name}_bottom")
+            ends = {f"t{side}{k}", f"out{side}"}
+            count = sum(1 for line in lines if mim in line.split()
+                        and set(line.split()[1:3]) == ends)
+            moved = insert(lines, mim, plates(f"t{side}{k}", f"out{side}", 1), f"out{side}",
+                           ohms[f"{name}_bottom"], f"{name}_bottom")
+            if moved != count:
+                raise WiresError(f"{name}_bottom: {moved} of the {count} MIMs between "
+                                 f"t{side}{k} and out{side} have their top plate on t{side}{k}")
     for side in "pn":
         # CS sources (the other end on the side's mid nodes); cascode drains on its out
         mids = {f"xa{side}", f"xb{side}"}

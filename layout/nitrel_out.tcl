@@ -17,15 +17,16 @@
 #   edges      M1 verticals join each net's tracks across rows (P nets left, N right),
 #              inside a substrate-tie guard ring; the vss bands go up to one M4 plane
 #   out        each side's out bands run out to its M3 strap; the straps carry the
-#              anti-parallel tuning MIMs (TW, 19.3 um) above the array, each the mirror
+#              anti-parallel tuning MIMs (TW, 18.55 um) above the array, each the mirror
 #              of the other
-#   trim       above them, the four switched units in bands placed from their MIM sides
-#              and row counts, unit 3 lowest: each unit's MIMs sit on the straps (bottom
-#              plate the strap's own M3, on outp and outn), their top plates (tpK, tnK)
-#              run in M4 to M3 collectors beside the switch on the axis, half a left and
-#              its mirror, half b, right (unit 0 one row of 6 fingers of 5 um a half,
-#              units 1, 2, 3 one, two and four rows of 12; tpK buses up, tnK buses down,
-#              in M3), with a substrate tie above and below each row on an M5 vss spine
+#   trim       above them, the four switched units in bands placed from their MIM sides,
+#              MIM counts and row counts, unit 3 lowest: each unit's MIMs sit on the
+#              straps (bottom plate the strap's own M3, on outp and outn; unit 3 a stack
+#              of two of unit 2's MIMs on each strap), their top plates (tpK, tnK) run in
+#              M4 to M3 collectors beside the switch on the axis, half a left and its
+#              mirror, half b, right (unit 0 one row of 7 fingers of 5 um a half, units
+#              1, 2, 3 one, two and four rows of 14; tpK buses up, tnK buses down, in
+#              M3), with a substrate tie above and below each row on an M5 vss spine
 #              from the array's vss plane; gate lines tgK in M4 beside the axis; M3 lines
 #              from tpK and tnK up to two blocks of four 20 kohm resistors over the units,
 #              whose outer ends join across the top (tbK, M2)
@@ -74,11 +75,11 @@ set nf [dict create w 4 l 0.15 nf 1 guard 0]
 # CS finger, gate contact at the bottom; cascode finger, gate contact at the top
 set CS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 0 botc 1]
 set CAS [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 {*}$nf topc 1 botc 0]
-# tuning MIMs: 19.3 um, sized for the silicon tank with the trim at its default code
+# tuning MIMs: 18.55 um, sized for the silicon tank with the trim at its default code
 # (cells/nitrel_out.sp says why); TH is half a side, for the straps drawn round them. The
-# drawing holds for any side from 18.5 to 20.5 um: everything above the two MIMs is placed
-# from their top.
-set TW 19.3
+# drawing holds for any side from 18.0 to 19.5 um (both ends drawn DRC clean): everything
+# above the two MIMs is placed from their top.
+set TW 18.55
 set TH [expr {$TW / 2.0}]
 set CT [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $TW l $TW]
 # the upper MIM (xctn) is the lower one's mirror, of the same side TWU; TU is its half side
@@ -89,13 +90,16 @@ set C28 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28 l 28]
 set C23 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23 l 23]
 set R10 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 10 guard 0]
 set R095 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 0.95 guard 0]
-# tuning trim, unit K = 0..3: its two MIMs of side WK, each switch half drawn as RK rows of
-# NK fingers of 5 um (nf 6, 12, 24, 48 a half in all), and one block of four 20 kohm
-# resistors a side (nx 4: four separate resistors on one implant). Rows of 12 fingers keep
-# unit 3's switch between its two MIMs; the bands and the lines round them are placed from
-# these lists alone.
-set WK {8.22 11.68 16.58 23.52}
-set NK {6 12 12 12}
+# tuning trim, unit K = 0..3: MK MIMs of side WK a side (unit 3 two of unit 2's, stacked
+# on each strap, so its step matches units 0 to 2 together), each switch half drawn as RK
+# rows of NK fingers of 5 um (nf 7, 14, 28, 56 a half in all), and one block of four
+# 20 kohm resistors a side (nx 4: four separate resistors on one implant). Rows of 14
+# fingers leave room for the collectors beside unit 2's and unit 3's MIMs; unit 3's four
+# rows fit within its stack's height. The bands and the lines round them are placed from these
+# lists alone.
+set WK {8.65 12.3 17.46 17.46}
+set MK {1 1 1 2}
+set NK {7 14 14 14}
 set RK {1 1 2 4}
 foreach k {0 1 2 3} {
     set w [lindex $WK $k]
@@ -281,8 +285,9 @@ set sx1 -16.0; set sx2 -6.5
 set yM1 [expr {$YT + 2.5 + ($TH + 0.20)}]
 set yM2 [expr {$yM1 + $TH + $TU + 0.4 + 2.0}]
 set ytop [expr {$yM2 + ($TU + 0.20)}]
-# trim units above the MIMs, unit 3 lowest, each in a band round its centre cK (the MIMs'
-# centre), placed from WK, NK and RK. A unit's switch half spans xLK to the axis (less
+# trim units above the MIMs, unit 3 lowest, each in a band round its centre cK (the centre
+# of its MIM, or of its stack of MK MIMs, SGAP apart at their plates), placed from WK, MK,
+# NK and RK. A unit's switch half spans xLK to the axis (less
 # GAP/2); its collectors (metal3, tpK's left, tnK's the mirror) stand just outside its
 # rows, 1.2 um at least from the MIM's metal3 (capm.2b). The line from tpK up to its
 # resistor (metal3, at tkx) leaves the collector on a jog and rises left of the collectors
@@ -291,7 +296,16 @@ set ytop [expr {$yM2 + ($TU + 0.20)}]
 set GAP 0.8
 set PITCH 6.9
 set BGAP 2.0
+set SGAP 1.2
 foreach k {0 1 2 3} {
+    # the stack's half height over its metal3, and each MIM's centre from the unit's
+    set w [lindex $WK $k]
+    set nm [lindex $MK $k]
+    set hh($k) [expr {($nm * $w + ($nm - 1) * $SGAP) / 2.0 + 0.2}]
+    set dyK($k) {}
+    for {set i 0} {$i < $nm} {incr i} {
+        lappend dyK($k) [expr {($i - ($nm - 1) / 2.0) * ($w + $SGAP)}]
+    }
     set xLK($k) [expr {$XC - $GAP / 2.0 - ([lindex $NK $k] * 0.48 + 0.29)}]
     # right edge of xtKp's metal3 (the strap's own sheet, 0.2 beyond the plate)
     set xM3($k) [expr {$sx2 + [lindex $WK $k] + 1.36}]
@@ -314,13 +328,12 @@ foreach k {1 2 3} {
 # with their outer ties (rows PITCH apart, a tie shared between rows), and the jog, whose
 # lower edge is yjK above the centre
 foreach k {0 1 2 3} {
-    set w [lindex $WK $k]
     set top [expr {([lindex $RK $k] - 1) * $PITCH / 2.0}]
     set yjK($k) [expr {$top + 1.38}]
     if {$tkx($k) - 0.15 < $xM3($k) + 1.22} {
-        set yjK($k) [expr {max($yjK($k), $w / 2.0 + 0.2 + 1.25)}]
+        set yjK($k) [expr {max($yjK($k), $hh($k) + 1.25)}]
     }
-    set lo($k) [expr {max($w / 2.0 + 0.2, $top + 3.75)}]
+    set lo($k) [expr {max($hh($k), $top + 3.75)}]
     set hi($k) [expr {max($lo($k), $yjK($k) + 1.0)}]
 }
 set yU [expr {$ytop + 2.5}]
@@ -328,7 +341,7 @@ set cK(3) [expr {$yU + $lo(3)}]
 foreach k {2 1 0} {
     set cK($k) [expr {$cK([expr {$k + 1}]) + $hi([expr {$k + 1}]) + $BGAP + $lo($k)}]
 }
-set ystrap [expr {$cK(0) + [lindex $WK 0] / 2.0 + 0.2}]
+set ystrap [expr {$cK(0) + $hh(0)}]
 M m3 $sx1 0 $sx2 $ystrap
 M m4 $sx1 [expr {$yM1 - ($TH + 0.20)}] $sx2 $ystrap
 M via3 [expr {$sx1 + 0.3}] [expr {$yM1 - ($TH - 0.10)}] [expr {$sx2 - 0.3}] [expr {$ytop - 0.3}]
@@ -360,8 +373,10 @@ lab outn m4 [expr {2 * $XC - $sx1 - 3}] [expr {$yM1 + ($TH + 0.70)}] [expr {2 * 
 # Each unit mirrors about the axis: MIM xtKp on the outp strap (its bottom plate, metal3,
 # is the strap's own sheet along the MIM's whole side; its via strip lies on the strap's
 # metal4), its top plate (tpK) in metal4 across to the switch; xtKn the mirror on outn.
-# The switch sits on the axis: half a (drain tpK) left, half b its mirror (drain tnK)
-# right, so tpK and tnK reach the same diffusion through the same wiring, turned over.
+# Unit 3's two MIMs a side (xt3p1, xt3p2) are each drawn and wired as unit 2's, one above
+# the other on the strap, their bottom plates on one metal3 sheet. The switch sits on the
+# axis: half a (drain tpK) left, half b its mirror (drain tnK) right, so tpK and tnK reach
+# the same diffusion through the same wiring, turned over.
 # In each row the tpK strips meet a metal3 bus over their upper ends (a metal2 pad and
 # via2 on each strip), which runs left to tpK's collector; the tnK strips a bus over their
 # lower ends, to the right. A half's outer strips are its drain, so each collector stands
@@ -447,10 +462,17 @@ foreach k {3 2 1 0} {
     set c $cK($k)
     set n [lindex $NK $k]
     set nr [lindex $RK $k]
-    # the MIMs: xtKp's via strip on the outp strap's edge, xtKn the mirror
+    # the MIMs: xtKp's via strip on the outp strap's edge, xtKn the mirror; a stack's MIMs
+    # are copies, each at its own centre
     set xm [expr {$sx2 + $w / 2.0 + 0.43}]
-    place $CM($k) $xm $c h
-    place $CM($k) [expr {2 * $XC - $xm}] $c
+    foreach dy $dyK($k) {
+        place $CM($k) $xm [expr {$c + $dy}] h
+        place $CM($k) [expr {2 * $XC - $xm}] [expr {$c + $dy}]
+    }
+    # a stack's bottom plates on one metal3 sheet, as the B coupling MIM's units
+    if {[llength $dyK($k)] > 1} {
+        M m3 $sx2 [expr {$c - $hh($k)}] $xM3($k) [expr {$c + $hh($k)}]
+    }
     # switch rows, PITCH apart round the centre
     set rows {}
     for {set i 0} {$i < $nr} {incr i} {
@@ -465,10 +487,13 @@ foreach k {3 2 1 0} {
     # images
     set ycol [expr {max($yhi, $yj + 1.0)}]
     M m3 $xC1($k) $ylo $xC2($k) $ycol
-    # top plates to the collectors in metal4, as wide as the plates allow
-    set yc1 [expr {$c - ($w / 2.0 - 0.2)}]; set yc2 [expr {$c + ($w / 2.0 - 0.2)}]
-    M m4 [expr {$sx2 + $w + 0.665}] $yc1 $xC2($k) $yc2
-    M via3 [expr {$xC1($k) + 0.1}] [expr {max($ylo, $yc1) + 0.1}] [expr {$xC2($k) - 0.1}] [expr {min($yhi, $yc2) - 0.1}]
+    # top plates to the collectors in metal4, as wide as the plates allow, one strap and
+    # via3 array for each MIM of a stack
+    foreach dy $dyK($k) {
+        set yc1 [expr {$c + $dy - ($w / 2.0 - 0.2)}]; set yc2 [expr {$c + $dy + ($w / 2.0 - 0.2)}]
+        M m4 [expr {$sx2 + $w + 0.665}] $yc1 $xC2($k) $yc2
+        M via3 [expr {$xC1($k) + 0.1}] [expr {max($ylo, $yc1) + 0.1}] [expr {$xC2($k) - 0.1}] [expr {min($yhi, $yc2) - 0.1}]
+    }
     # the jog from the collector and the line up to the resistor block, both sides (metal3)
     M m3 [expr {$tkx($k) - 0.15}] $yj $xC2($k) [expr {$yj + 1.0}]
     M m3 [expr {$tkx($k) - 0.15}] $yj [expr {$tkx($k) + 0.15}] [expr {$yRK($k) + 0.2}]
@@ -517,8 +542,8 @@ R m5 [expr {$XC - 0.8}] 47.5 [expr {$XC + 0.8}] [expr {$cK(0) + ([lindex $RK 0] 
 R via4 [expr {$XC - 0.59}] 48.5 [expr {$XC + 0.59}] [expr {$YT - 1.0}]
 # the planned figures
 foreach k {0 1 2 3} {
-    puts [format "nitrel_out: unit %d MIMs %.2f um, %d x %d fingers a half, band %.2f to %.2f um, tp line at x %.2f" \
-        $k [lindex $WK $k] [lindex $RK $k] [lindex $NK $k] [expr {$cK($k) - $lo($k)}] [expr {$cK($k) + $hi($k)}] $tkx($k)]
+    puts [format "nitrel_out: unit %d %d MIM(s) of %.2f um a side, %d x %d fingers a half, band %.2f to %.2f um, tp line at x %.2f" \
+        $k [lindex $MK $k] [lindex $WK $k] [lindex $RK $k] [lindex $NK $k] [expr {$cK($k) - $lo($k)}] [expr {$cK($k) + $hi($k)}] $tkx($k)]
 }
 
 # ---------------------------------------------------------------- coupling MIMs and gate bias
@@ -645,11 +670,19 @@ foreach m {xctp xctn} {
 }
 # trim units, drain side: each unit MIM's bottom plate is the strap's own metal3 along its
 # whole side, so its connection is the strap (M3 and M4 joined) from where drain_p and
-# drain_n end up to the unit's centre, then a third of a square of the plate. The straps'
+# drain_n end up to the MIM's centre, then a third of a square of the plate. The straps'
 # run above the tuning MIMs is shared by the units: each unit counts all of it below its
-# centre, as if it carried its current alone (an upper bound).
+# lowest MIM's centre, as if it carried its current alone (an upper bound). In a stack the
+# upper MIM's path goes on up the strap to its own centre, and the MIMs' paths from the
+# lowest centre are in parallel.
 foreach k {0 1 2 3} {
-    set r [expr {[sq2 m3 m4 [expr {$cK($k) - ($yM1 + 13.2)}] [expr {$sx2 - $sx1}]] + [sq m3 1 1] / 3.0}]
+    set ws [expr {$sx2 - $sx1}]
+    set y0 [expr {$cK($k) + [lindex $dyK($k) 0]}]
+    set g 0.0
+    foreach dy $dyK($k) {
+        set g [expr {$g + 1.0 / ([sq2 m3 m4 [expr {$cK($k) + $dy - $y0}] $ws] + [sq m3 1 1] / 3.0)}]
+    }
+    set r [expr {[sq2 m3 m4 [expr {$y0 - ($yM1 + 13.2)}] $ws] + 1.0 / $g}]
     set res(xt${k}p_bottom) $r
     set res(xt${k}n_bottom) $r
 }

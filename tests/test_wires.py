@@ -47,9 +47,10 @@ def test_each_resistance_lands_at_its_terminal():
     assert resistor(lines, "drn_p") == ("outp", "drn_p", 0.07)
     assert resistor(lines, "drn_n") == ("outn", "drn_n", 0.08)
     # trim units: the bottom plate of each MIM (on the drain strap) behind its resistor, the
-    # top plate left on the side node
+    # top plate left on the side node; unit 3's two MIMs a side both on the one node
     for name, k, side in (("X12", 0, "p"), ("X13", 0, "n"), ("X14", 1, "p"), ("X15", 1, "n"),
-                          ("X16", 2, "p"), ("X17", 2, "n"), ("X18", 3, "p"), ("X19", 3, "n")):
+                          ("X16", 2, "p"), ("X17", 2, "n"), ("X18", 3, "p"), ("X19", 3, "n"),
+                          ("X22", 3, "p"), ("X23", 3, "n")):
         node = f"xt{k}{side}_bottom"
         assert device(lines, name)[1:3] == [f"t{side}{k}", node]
         assert resistor(lines, node) == (f"out{side}", node, OHMS[node])
@@ -78,6 +79,14 @@ def test_unit_mim_with_its_plates_swapped_fails():
     # resistance was computed for
     lines = [line.replace("X14 tp1 outp", "X14 outp tp1") for line in core()]
     with pytest.raises(wires.WiresError, match="xt1p_bottom"):
+        wires.wire(lines, OHMS)
+
+
+def test_unit_with_one_of_two_mims_swapped_fails():
+    # unit 3 has two MIMs a side: one drawn with its plates swapped would leave the other
+    # alone behind the resistance computed for the two in parallel
+    lines = [line.replace("X22 tp3 outp", "X22 outp tp3") for line in core()]
+    with pytest.raises(wires.WiresError, match="xt3p_bottom: 1 of the 2"):
         wires.wire(lines, OHMS)
 
 

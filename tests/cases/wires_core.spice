@@ -1,7 +1,7 @@
 * A small extracted core for the wiring-resistance edit of bench wires: one unit of each
 * output device a side (one cascode listed with its ends swapped), both tuning MIMs, a
-* coupling MIM, and the trim units' MIMs (top plate on the side node) with one switch finger
-* and one bias resistor of unit 0
+* coupling MIM, and the trim units' MIMs (top plate on the side node; unit 3 two a side, as
+* drawn) with one switch finger and one bias resistor of unit 0
 .subckt nitrel_out vss gp gn vba vbb vca outp outn tg3 tg2 tg1 tg0 tb3 tb2 tb1 tb0
 X0 outp vca xap vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
 X1 xap gap vss vss sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
@@ -25,6 +25,8 @@ X18 tp3 outp sky130_fd_pr__cap_mim_m3_1 l=19.2 w=19.2
 X19 tn3 outn sky130_fd_pr__cap_mim_m3_1 l=19.2 w=19.2
 X20 tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=1.55 ps=10.62 w=5 l=0.15
 X21 tb0 tp0 vss sky130_fd_pr__res_high_po_0p35 l=20
+X22 tp3 outp sky130_fd_pr__cap_mim_m3_1 l=19.2 w=19.2
+X23 tn3 outn sky130_fd_pr__cap_mim_m3_1 l=19.2 w=19.2
 C0 outp outn 70f
 C1 outp vss 110f
 .ends
