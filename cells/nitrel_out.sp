@@ -51,7 +51,11 @@ xmcbn outn vca xbn vss sky130_fd_pr__nfet_01v8 l=0.15 w=292 nf=73 ad=84.68 as=84
 * bench silicon); the trim then reaches from there what the channel needs at ss, 85 C with
 * the MIMs low and at the cold corners (bench trim). The kit's extraction adds about 33 fF
 * between each MIM's plates that the top plate shields in silicon (bench silicon takes
-* it out, and prints the trim's pick on that netlist too). SIZE_NOTE
+* it out, and prints the trim's pick on that netlist too). At 18.55 um the model's P1dB
+* is +2.21 dBm at ss_hot_rch on the extraction and +2.60 dBm at ss_hot in silicon, and the
+* trim reaches ss_hot in silicon at code 1111 (scratch runs, the core extracted). A larger
+* MIM lowers the first, where the extraction's double count already sets the tank low:
+* 19.3 um gave +2.00 dBm there with the 140 fF units.
 xctp outp outn sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 

@@ -3,7 +3,10 @@
 Nitrel is a 4.5 GHz differential driver amplifier IP for the SKY130 process, made for the
 transmit path of a UWB ranging sensor. It takes a 100 ohm differential input, drives a 50 ohm
 single-ended load through a 1:1 transformer balun, and has two output ranges 10 dB apart,
-selected by a static pin. It runs from the sensor's 1.71 to 1.89 V supply from -40 to 85 C.
+selected by a static pin. Four more static pins (trim3 to trim0) set a tuning trim of the
+output tank, so the part is centred on UWB channel 3 at test; at its default code (1000) it
+meets its specification untrimmed. It runs from the sensor's 1.71 to 1.89 V supply from
+-40 to 85 C.
 Its balun is the segmented winding of "On-Chip RF Transformer Performance Improvement
 Technique": the wide windings are split into three parallel interleaved segments, which
 raises the coupling coefficient to 0.72 while Q falls only slightly (sections "On-Chip
@@ -15,11 +18,12 @@ lumped coupled-inductor model outside the drawn core.
                   |                                       |
  inp --||--+--[ nitrel_inp ]--dp--+--||-- A gates --[ nitrel_out ]--outp--+ balun_seg +--rfout-- 50 ohm
  inn --||--+  CS pair, Rf     dn--+--||-- B gates    cascode CS  --outn--+ (lumped)  +--rfgnd
-            fp/fn = gp/gn  ^ vbi            ^ vba  ^ vbb  ^ vca   (A+B, Ctune)
-            (vssi)         |                |      |      |       (vsso)
- iref -->[ nitrel_bias ]---+----------------+      |      |
- rng  -->  mirrors, vbi servo, replicas -----------+      |      vbb = vba level if rng = 1, 0 V if rng = 0
-              |                                           |
+            fp/fn = gp/gn  ^ vbi            ^ vba  ^ vbb  ^ vca   (A+B, Ctune,
+            (vssi)         |                |      |      |        trim units)  (vsso)
+ iref -->[ nitrel_bias ]---+----------------+      |      |        ^ tg3..tg0, tb3..tb0
+ rng  -->  mirrors, vbi servo, replicas -----------+      |        |
+ trim3..0 -> trim drivers, vmid -------------------|------|--------+
+              |                                           |      vbb = vba level if rng = 1, 0 V if rng = 0
               +-- icas -->[ nitrel_cas ]-- vca (MIM-decoupled, always on)
 
  vdd --[ nitrel_dec ]-- vsso      damped on-chip decoupling of the output stage
