@@ -45,6 +45,7 @@ set num_threads=1
 save v(vbi) v(vba) v(vbb) v(vca) v(iref) i(vsup) i(vcasm) i(vicas) v(xout.xap) v(xout.xbp)
 + @m.xbias.xmrep.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmra.msky130_fd_pr__nfet_01v8[id]
 + v(vdd) v(icasin) @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
++ v(tb0) v(tb1) v(tb2) v(tb3)
 tran 0.1n 1000n 0 0.5n
 
 * mark every figure unmeasured
@@ -63,6 +64,9 @@ let cs_vds_v = 1e99
 let mpc_vds_v = 1e99
 let mpc_vdsat_v = 1e99
 let mpc_margin_v = 1e99
+let tb_off_min_v = 1e99
+let tb_off_max_v = 1e99
+let tb_on_v = 1e99
 
 * read the settled high range (350 to 390 ns)
 let ibias_t = -i(vsup) - i(vcasm)
@@ -85,6 +89,11 @@ meas tran mpcvds_m find @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vds] at=390n
 meas tran mpcvdsat_m find @m.xbias.xmpc.msky130_fd_pr__pfet_01v8[vdsat] at=390n
 meas tran vicas_m find v(icasin) at=390n
 meas tran vdd_m find v(vdd) at=390n
+* read the trim's side-bias lines at the default code 1000: units 0 to 2 off, unit 3 on
+meas tran tb0_m find v(tb0) at=390n
+meas tran tb1_m find v(tb1) at=390n
+meas tran tb2_m find v(tb2) at=390n
+meas tran tb3_m find v(tb3) at=390n
 * read the low range and the end of the second high range
 meas tran vbblo_m find v(vbb) at=690n
 meas tran vbbend_m find v(vbb) at=990n
@@ -117,8 +126,25 @@ if abs(mpc_vds_v - mpc_vds_terminals) > 10e-3
   quit 1
 end
 
+* the off units' side bias, least and greatest, and the on unit's
+let tb_off_min_v = tb0_m
+let tb_off_max_v = tb0_m
+if tb1_m < tb_off_min_v
+  let tb_off_min_v = tb1_m
+end
+if tb2_m < tb_off_min_v
+  let tb_off_min_v = tb2_m
+end
+if tb1_m > tb_off_max_v
+  let tb_off_max_v = tb1_m
+end
+if tb2_m > tb_off_max_v
+  let tb_off_max_v = tb2_m
+end
+let tb_on_v = tb3_m
+
 * check that every measure ran
-foreach name bias_idd_ma cas_idd_ma vca_v vbi_v vba_v vbb_v vbb_lo_v ivbi_ua ivba_ua iref_v vbb_end cs_vds_v mpc_vds_v mpc_vdsat_v mpc_margin_v
+foreach name bias_idd_ma cas_idd_ma vca_v vbi_v vba_v vbb_v vbb_lo_v ivbi_ua ivba_ua iref_v vbb_end cs_vds_v mpc_vds_v mpc_vdsat_v mpc_margin_v tb_off_min_v tb_off_max_v tb_on_v
   if $name > 1e98
     echo "error: measure $name did not run"
     quit 1
@@ -168,6 +194,9 @@ echo "settle_vbb_fall_ns = $&settle_vbb_fall_ns"
 echo "settle_vbb_rise_ns = $&settle_vbb_rise_ns"
 echo "vba_step_mv = $&vba_step_mv"
 echo "vca_step_mv = $&vca_step_mv"
+echo "tb_off_min_v = $&tb_off_min_v"
+echo "tb_off_max_v = $&tb_off_max_v"
+echo "tb_on_v = $&tb_on_v"
 
 * vca at both ends of the supply range, this corner's process and temperature
 * Each run ramps up as the first and reads vca and xmpc at 390 ns, in the high range.

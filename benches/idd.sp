@@ -3,6 +3,7 @@
 .include ../cells/nitrel.sp
 .include ../balun/balun_seg.sp
 
+.options klu
 .param vdd = 1.8
 .param tup = 20n
 * 0 for the power-up transient, 1 for the operating point of the settled circuit
@@ -31,6 +32,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 15
 save i(vsup) v(xdut.xcore.vbi) v(xdut.xcore.vba) v(xdut.xcore.vbb) v(xdut.xcore.vca)
+* KLU (.options) gave the same currents and settling times to the digits printed, about
+* 15 % sooner (tt and ff_cold, 2026-12-26).
 tran 100p 502n 0 100p uic
 
 * supply current; the reference current is fed from ground, so it is not in it

@@ -3,6 +3,7 @@
 .include ../cells/nitrel.sp
 .include ../balun/balun_seg.sp
 
+.options klu
 .param vdd = 1.8
 .param rngv = 1
 .param tup = 20n
@@ -48,6 +49,8 @@ set numdgt = 15
 save v(rfout) v(vdd) v(vssi) v(vsso) v(xdut.xcore.vca)
 
 * high range, at the bond of this run (rows set lbond)
+* KLU (.options) gave the same envelope ratios to five digits about 17 % sooner (ss_cold,
+* 0.5 nH bonds, 2026-12-26).
 alterparam rngv = 1
 reset
 tran 10p 260n 0 10p uic

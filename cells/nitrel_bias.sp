@@ -176,7 +176,11 @@ xcfb vbb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * tuning trim's drivers
 * vmid: two strings of four 0.35 um res_high_po units, about 185 kohm each, 5 uA from
 * the supply. The MIM holds it against the off sides' common-mode swing, which reaches it
-* through 20 kohm; 0.2 pF on the strings' 92 kohm follows the supply's ramp in 18 ns.
+* through 20 kohm. At power-up the drains lift the off units' side nodes through their
+* MIMs (about 2.4 pF in all at the default code), and they come down to vmid through the
+* strings' 92 kohm with a time constant near 0.3 us: 1.19 V at 100 ns and 1.02 V at 390 ns
+* at tt (bench bias, tb lines). Sides above vmid hold the off switches further off; a
+* stiffer vmid costs current that the block's 1 mA does not have.
 xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=50

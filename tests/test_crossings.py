@@ -6,7 +6,9 @@ tests/cases/crossings/.
 Recorded, unchanged, from `make crossings` runs at x_ff_cold_rcl on this tree (commit 43ae8ca
 with the script's rework uncommitted; bench bias again on commit 59f09dd with the output
 replicas at 150 uA and the tuning MIMs at 23.2 um uncommitted, bench sp again on commit
-faf064e with its printed S22, isolation and group-delay rows), each what signoff sim printed
+faf064e with its printed S22, isolation and group-delay rows, bench bias again on commit
+556954a with the trim's side-bias rows and the bench's changes uncommitted, its closing
+line's run folder kept as make crossings names it), each what signoff sim printed
 (NAME_stdout.txt) and the run's logs:
   bias_stdout.txt, bias_run.log                  bench bias
   sp_stdout.txt, sp_run.log, sp_post.log         bench sp
@@ -107,11 +109,11 @@ def test_figure_lines_read():
     its node lines are not."""
     figures = crossings.read_figures([CASE / "bias_run.log"])
     assert figures["vca_v"] == [1.44527]
-    assert figures["cs_vds_v"] == [0.577179]
-    assert figures["ibias"] == [9.657327e-04]
-    assert figures["vxa_m"] == [5.771793e-01]
+    assert figures["cs_vds_v"] == [0.577177]
+    assert figures["ibias"] == [9.706322e-04]
+    assert figures["vxa_m"] == [5.771769e-01]
     assert "vdd" not in figures and "iref" not in figures
-    assert len(figures) == 48
+    assert len(figures) == 55
 
 
 def test_figure_printed_twice_keeps_both(tmp_path):
@@ -132,7 +134,8 @@ def test_run_judged(plan, tmp_path):
     place_logs(tmp_path, job)
     result = crossings.judge(job, plan, recorded("bias"), 0, str(tmp_path))
     assert list(result["rows"]) == ["bias_current", "cas_current", "vca_window", "cs_vds",
-                                    "cas_source_headroom", "vca_supply"]
+                                    "cas_source_headroom", "trim_off_bias_low",
+                                    "trim_off_bias_high", "trim_on_bias", "vca_supply"]
     assert {r["status"] for r in result["rows"].values()} == {"met", "measured"}
     assert result["figures"]["vca_v"] == [1.44527]
     assert result["note"].startswith("Not a sign-off. Schematic of nitrel_bias")
@@ -299,7 +302,7 @@ def test_met_rows_exit_zero(monkeypatch, tmp_path, capsys):
     assert status == 0
     assert "**MISSED**" not in page and "FAILED" not in page
     assert "| sp | gain_hi | binds at every corner | 15.2389 dB (at least 7), met |" in page
-    assert "| bias | bias_current | judged outside its corner list (tt) | 0.965733 mA (at most 1), met |" in page
+    assert "| bias | bias_current | judged outside its corner list (tt) | 0.970632 mA (at most 1), met |" in page
     assert "Every row that was run is met" in page
     assert "| sp | x_ff_cold_rcl | 2 | 2 | read |" in page
     printed = capsys.readouterr().out
@@ -341,12 +344,12 @@ def test_stretch_row_missed_gates_nothing(monkeypatch, tmp_path):
 def test_garbled_line_fails_on_the_page(monkeypatch, tmp_path, capsys):
     """bias's recorded output with cs_vds's line garbled: the run fails, the page says so, sp
     is still read, and the exit status is 1."""
-    garbled = recorded("bias", cs_vds=f"row cs_vds met 0.577179 V at {CORNER}")
+    garbled = recorded("bias", cs_vds=f"row cs_vds met 0.577177 V at {CORNER}")
     status, page = flow(monkeypatch, tmp_path, ["--benches", "bias,sp", "--corners", CORNER, "--workers", "2"],
                         {"bias": (garbled, 0), "sp": (recorded("sp"), 0)})
     assert status == 1
     assert "**Not a whole result**: 1 of 2 runs failed" in page
-    assert "| bias | x_ff_cold_rcl | cannot read the row line 'row cs_vds met 0.577179 V at x_ff_cold_rcl' |" in page
+    assert "| bias | x_ff_cold_rcl | cannot read the row line 'row cs_vds met 0.577177 V at x_ff_cold_rcl' |" in page
     assert "| bias | vca_window | binds at every corner | FAILED (see Failed runs) |" in page
     assert "| sp | gain_hi | binds at every corner | 15.2389 dB (at least 7), met |" in page
     assert "Every row that was run is met" not in page

@@ -158,15 +158,15 @@ reach the board through its own bond wire of 1 nH and 0.1 ohm, and the design is
 checked at 0.5 and 2 nH. Neighbouring bonds couple with k = 0.4. The pads are placed in
 this order along one edge:
 
-| Position | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
-|---|---|---|---|---|---|---|---|---|---|
-| Pad | iref | rng | inp | inn | vssi | vsso | vdd | rfgnd | rfout |
+| Position | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Pad | trim3 | trim2 | trim1 | trim0 | iref | rng | inp | inn | vssi | vsso | vdd | rfgnd | rfout |
 
 vssi and vsso sit side by side, so the output stage's current couples onto the input
 stage's ground (M = 0.4 nH at 1 nH). The RF pins (inp, inn, rfout, rfgnd) must be taken to
 the board's RF ground as by a ground-signal-ground probe. If rfgnd is bonded like a supply
-pin, its 1 nH costs up to 1.2 dB of gain (`make pkgtone`). iref and rng carry no RF current
-and are not modelled as bonds.
+pin, its 1 nH costs up to 1.2 dB of gain (`make pkgtone`). iref, rng and the trim pins carry
+no RF current and are not modelled as bonds.
 
 On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance
 (forty nfet_01v8 units of 2.45 pF), each unit behind its own 128 ohm res_high_po, so the
@@ -291,6 +291,7 @@ check`, and prints its own wall time at the end. It needs no HOME.
 | rfgnd | supply | return of the balun's secondary, the RF reference beside rfout |
 | iref | input | 100 uA reference current into the pin |
 | rng | input | static range select: vdd for the high range, 0 V for the low range |
+| trim3 to trim0 | input | static tuning trim code, trim3 the most significant bit: vdd for 1, 0 V for 0; 1000 by default |
 
 ## Files
 
@@ -300,8 +301,8 @@ check`, and prints its own wall time at the end. It needs no HOME.
 | layout/ | the Magic script of the drawn output core, the script of its PNG, and `mim_excess.py` (each MIM's plate-to-plate excess in the kit's extraction, from the technology file's figures) |
 | package/ | the configuration of `make pkgtone` (outside CI) |
 | balun/ | the segmented and plain balun models |
-| benches/ | ngspice decks and their post-processing scripts; a command bench's decks sit beside its script (model.py runs model_*.sp, balun.py balun_*_z.sp, p1db.py p1db.sp, silicon.py silicon.sp) |
-| measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick, damping of a resonance, Touchstone writing) |
+| benches/ | ngspice decks and their post-processing scripts; a command bench's decks sit beside its script (model.py runs model_*.sp, balun.py balun_*_z.sp, p1db.py p1db.sp, silicon.py silicon.sp, trim.py trim_*.sp) |
+| measure/ | the measurement code (mixed-mode S-parameters, Rollett K and mu, transient gain, loop gain by Tian's method, settling, device stress, envelope decay after a kick, damping of a resonance, the trim's channel figures and code pick, Touchstone writing) |
 | model/ | the Python model of the amplifier, the balun's minimum insertion loss and the Z-parameter extraction of k and Q |
 | touchstone/ | the script of `make touchstone` |
 | p1db/ | the configuration and script of `make p1db` (outside CI) |
@@ -335,9 +336,16 @@ The blocks follow the plan, with these changes, each found in simulation and rec
   that it compresses less at P1dB at ss, 85 C, 1.71 V with R and C high (corner
   ss_hot_rch); the shunt feedback resistor is 146 ohm, not 185 ohm, and 1.75 kohm of
   res_high_po across the input pins pulls the input there towards 100 ohm, for S11.
-- The tuning MIMs are 23.2 um, not 25 um: sized for the silicon tank, that is on the
-  extracted netlist with the kit's double count of each MIM's plates taken out (bench
-  silicon), and to share the tank's detuning between the two slow hot corners.
+- The tank is a fixed anti-parallel pair of 18.55 um MIMs and four binary-weighted
+  switched units (least unit two 8.65 um MIMs of 155 fF joined by 70 um of nfet_01v8
+  switch; unit 3 two of unit 2's MIMs a side). Each switch sits at the tank's virtual
+  ground, its sides biased through 20 kohm to vsso when on and to vmid, half the supply,
+  when off, so an off switch's sides never swing below ground. The drivers (two inverters,
+  a transmission gate and a pull-down a bit) and vmid's 370 kohm divider are in
+  nitrel_bias. The fixed pair is sized so that P1dB holds at both slow hot corners at the
+  default code, switch loss included; the units so that the trim reaches the channel's
+  tank at ss_hot in silicon and at the cold corners (Nitrel design failures, "The first
+  trim units did not span the tank's spread").
 - icas comes from its own low-density PMOS pair, not from the block's mirror, so its
   source stays out of triode at 1.71 V (row cas_source_headroom).
 - A common-mode damper sits at the drains in the top: an 8 um MIM from each drain to one

@@ -21,16 +21,16 @@ reference current biases every line, so each current is a ratio of iref.
 
 | Pad | Port | Direction | Function |
 |---|---|---|---|
-| 1 | iref | input | reference current, 100 uA into the pin |
-| 2 | rng | input | range select, a static CMOS level: vdd for the high range, 0 V for the low range |
-| 3 | inp | input | RF input, positive side; 100 ohm differential with inn |
-| 4 | inn | input | RF input, negative side |
-| 5 | vssi | ground | return of the input pair and the bias lines |
-| 6 | vsso | ground | return of the output pair and of the on-chip decoupling |
-| 7 | vdd | supply | 1.71 to 1.89 V, also the balun's centre tap |
-| 8 | rfgnd | ground | return of the balun's secondary, the RF reference beside rfout |
-| 9 | rfout | output | single-ended RF output into 50 ohm |
-| none yet | trim3, trim2, trim1, trim0 | input | tuning trim code, trim3 the most significant bit (section "Tuning trim"); static CMOS levels, vdd for 1 and 0 V for 0. Static control pins, not in the package's pad list, which predates them, so they have no pad number yet |
+| 1 to 4 | trim3, trim2, trim1, trim0 | input | tuning trim code, trim3 the most significant bit (section "Tuning trim"); static CMOS levels, vdd for 1 and 0 V for 0 |
+| 5 | iref | input | reference current, 100 uA into the pin |
+| 6 | rng | input | range select, a static CMOS level: vdd for the high range, 0 V for the low range |
+| 7 | inp | input | RF input, positive side; 100 ohm differential with inn |
+| 8 | inn | input | RF input, negative side |
+| 9 | vssi | ground | return of the input pair and the bias lines |
+| 10 | vsso | ground | return of the output pair and of the on-chip decoupling |
+| 11 | vdd | supply | 1.71 to 1.89 V, also the balun's centre tap |
+| 12 | rfgnd | ground | return of the balun's secondary, the RF reference beside rfout |
+| 13 | rfout | output | single-ended RF output into 50 ohm |
 
 inp and inn are coupled on chip through a 4 pF MIM each, so you can drive them at any DC
 level between the rails. rfout reaches rfgnd at DC through the secondary winding. The pads sit along one
@@ -102,8 +102,8 @@ pin the first build oscillated in common mode at about 1.7 GHz (Nitrel design fa
 
 The RF pins (inp, inn, rfout, rfgnd) must reach the board's RF ground as they would with a
 ground-signal-ground probe. If you bond rfgnd like a supply pin, its inductance costs gain
-(page "Nitrel: gain lost to rfgnd's bond", `make pkgtone`). iref and rng carry no RF current and were not modelled as
-bonds.
+(page "Nitrel: gain lost to rfgnd's bond", `make pkgtone`). iref, rng and the trim pins carry no RF current and were not
+modelled as bonds.
 
 On chip, the cell nitrel_dec decouples vdd to vsso with 98 pF of MOS capacitance. It is
 made of forty nfet_01v8 units of 2.45 pF, each behind its own 128 ohm res_high_po, so the

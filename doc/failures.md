@@ -601,3 +601,29 @@ in scratch clones (`signoff sim signoff/nitrel.toml model` and bench silicon at 
 ss_hot_rch): at 23.3 um +3.15 and +2.48 dBm extracted; at 23.2 um +3.08 and +2.61 dBm
 extracted, +2.59 and +3.12 dBm in silicon; at 23.1 um +3.00 and +2.74 dBm extracted, but
 +2.49 dBm in silicon at ss_hot. 23.2 um is kept.
+
+## The first trim units did not span the tank's spread
+Cause: the first switched units (least unit 6.8 um MIMs and 40 um of switch, tuning MIMs at
+20.6 um) were sized on a lone unit's figures (33 fF a step at ss, 85 C with the MIMs low)
+and the schematic. With the core drawn and extracted (`signoff sim signoff/nitrel.toml trim`
+in a scratch clone, 2026-12-26, layout of commit d686582), the channel needed a tank of
+about 2.70 pF at every corner, while the default code gave 2.51 pF at ss_hot and 3.03 to
+3.05 pF at ss_cold, ff_cold and ss_hot_rch. The units reached only 201 fF above the default
+at ss_hot (row trim_reach_up, at least 225 fF), where only code 1111 met the S22 budgets,
+and the cold corners picked code 0000, the bottom of the range. The drawn switch also
+carries about 0.9 fF a finger between its side nodes, which the lone unit lacked.
+Second attempt: units of 140 fF (8.22 um MIMs) and 60 um of switch, tuning MIMs at 19.3 um
+(layout of commit 4b3b9fa). Every trim row was met at the five corners, on the extraction
+(codes 2 to 12) and in silicon (codes 4 to 14), but the model's P1dB at ss_hot_rch fell to
++2.00 dBm on the extraction (limit +2 dBm; +2.53 dBm in silicon): the switch's 0.24 dB
+loss there and a tank set 1 % lower than before the trim. Smaller tuning MIMs restore P1dB
+and take the trim's reach away at ss_hot in silicon: at 19.0 um P1dB rose to +2.32 dBm but
+only code 1111 met S22 there (-5.03 dB over the channel), at 18.8 um none did (-4.66 dB).
+Fix: units of 155 fF (8.65 um MIMs) on 70 um of switch, unit 3 drawn as two of unit 2's
+MIMs a side, and the tuning MIMs at 18.55 um (layout of commit 1c9b5cb). The span is bound
+by the switch: a larger unit on the same switch loses Q and adds loss at the default code
+(P1dB pays it), and a wider switch adds off capacitance and shortens each step. Scratch runs
+of benches trim and model on the schematic with the drawn core's capacitance added (0.34 pF
+across the tank, 0.27 pF for silicon) chose the size: 170 fF units on 80 um read 0.31 dB of
+loss at ss_hot_rch, over the budget's 0.3 dB. Figures on the drawn core are those of the
+sign-off run in the README.
