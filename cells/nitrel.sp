@@ -14,8 +14,9 @@ cwbn outn vss 15f
 * The drains' common mode rings with the balun halves' leakage inductance near 26 GHz,
 * damped only by the core: the first drawn core oscillated there, and the mirrored one
 * kept a damping ratio of 0.010 (bench corecm). Differential current cancels at cmd, so
-* the tank sees only the MIMs' 0.13 pF a side; R at the kit's least length, near the
-* MIM pair's reactance at 26 GHz, takes the most conductance.
+* the tank sees only the MIMs' 0.13 pF a side. R at the kit's least length, about
+* 100 ohm with its heads, in series with the two MIMs' 23 ohm at 26 GHz in common mode:
+* the damping ratio reads 0.054 at worst (ss_hot_rch, bench corecm, with the trim drawn).
 xcdp outp cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcdn outn cmd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xrcd cmd vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5

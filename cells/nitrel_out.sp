@@ -31,7 +31,8 @@ xrbn vbb gbn vss sky130_fd_pr__res_high_po w=0.69 l=0.95
 * not listed here.
 
 * segment A, always on
-* 27 of 100 fingers sets the 10 dB range step; 155 uA a finger, as the replica carries
+* 27 of 100 fingers sets the 10 dB range step; about 147 uA a finger at tt, as the
+* replica carries (bench bias, ivba_ua)
 xmap xap gap vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66
 xman xan gan vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66
 xmcap outp vca xap vss sky130_fd_pr__nfet_01v8 l=0.15 w=108 nf=27 ad=31.32 as=31.32 pd=231.66 ps=231.66

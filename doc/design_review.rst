@@ -1,7 +1,7 @@
 Nitrel design review
 ====================
 
-Six reviews are kept here. The plan was reviewed before any circuit was designed, from
+Eight reviews are kept here. The plan was reviewed before any circuit was designed, from
 the specification and the plan alone (DR1 to DR10 and the logic row), and a second review
 of the plan added R1 to R5; both worked by reading and calculation. The first built design
 was then reviewed by simulation, run at points outside the lock and put behind a package
@@ -9,7 +9,9 @@ was then reviewed by simulation, run at points outside the lock and put behind a
 Two faults found later by the benches of the drawn core and of the model, not by a
 review, changed the circuit and are kept as C1 and C2. The design signed off at four
 corners was then reviewed by reading and by runs outside CI (S1 to S11), and the plan's
-modes by reading and hand calculation (M1 to M6); each has its own table below.
+modes by reading and hand calculation (M1 to M6), the release at five corners by runs
+outside CI (F1 to F7) and the plan for drawn blocks by reading (B1 to B5); each has its own
+table below.
 The first table gives the fix and the run or test that covers each case today. A row that says
 "not covered yet" names the part that is still to be built; its item is on the pending
 list (signoff/pending).
@@ -19,7 +21,9 @@ Figures quoted here come from run C, ``.ci/run`` (``make check``) in a clean clo
 unless a row names another run. Run D is ``make check`` of the design with the model,
 the common-mode damper and the raised cascode gate, on the same day. Run F is ``.ci/run``
 in a clean clone with an empty HOME on 2026-12-25, on the design with the fifth corner
-ss_hot_rch; the tables of S and M items quote it.
+ss_hot_rch; the tables of S and M items quote it. Run H is ``.ci/run`` in a clean clone
+with an empty HOME on 2026-12-26, on the design with the tuning trim; the trim's rows
+(S4, M2 to M6) and F1 quote it.
 
 .. list-table::
    :header-rows: 1
@@ -345,9 +349,10 @@ Figures below are from run F unless a row names another run.
      - The tank is off-centre across UWB channel 3 at the cap corners, and S22 is poor
        at ss_hot.
      - serious for the use
-     - Not built yet: the tuning trim is the plan's next mode ("Tuning trim").
-     - Not covered yet. Bench silicon prints S22 and the gain's peak frequency at every
-       corner (silicon_s22_hi -4.39 (ss_hot) dB worst, silicon_f_peak 4.31 to 4.79 GHz, run F).
+     - A four-bit tuning trim (pins trim3 to trim0, switched MIM units across the tank),
+       its code picked by the channel figures (items M2, M3).
+     - Bench trim at every corner, rows trim_* (run H); at the default code S22 at 4.5 GHz
+       still reads -7.07 dB at ss_hot (s22_hi, printed).
    * - S5
      - The extraction counts each MIM's plates twice: 49.0 fF beside a lone 23.5 um MIM's
        1120 fF; the tuning MIMs were sized on it.
@@ -417,8 +422,8 @@ Review of the modes plan
 ------------------------
 
 The plan's next part (tuning trim, enable and power-down) was reviewed by reading and
-hand calculation before it is built. None of it is built yet; each row names what will
-cover it.
+hand calculation before it was built. The tuning trim is built (M2, M3, M4, M6, with run
+H's figures); the enable pin is not yet, and its rows name what will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -438,33 +443,152 @@ cover it.
    * - M2
      - A two-bit trim reaches one step on one side of the MIM's corner spread.
      - serious
-     - Four binary-weighted bits, least step about 40 fF, mid-scale default reaching at
-       least 225 fF each way.
-     - Not built yet (bench trim at every corner).
+     - Four binary-weighted bits, mid-scale default 1000. Built larger than planned: the
+       drawn first units reached 201 fF up at ss_hot where about 260 fF was needed in
+       silicon, so the least unit is 155 fF a MIM on 70 um of switch (steps 45 to 69 fF;
+       Nitrel design failures, "The first trim units did not span the tank's spread").
+     - Rows trim_reach_down and trim_reach_up (at least 225 fF: 386 and 332 fF least,
+       ss_hot), trim_step_min (at least 10 fF: 45.5 fF) and trim_step_max (at most
+       80 fF: 69.2 fF, ff_cold), bench trim at every corner, run H; the fault
+       trim_bits_swapped (trim3 and trim0 swapped) fails trim_step_min.
    * - M3
      - S22 across the channel cannot reach -6 dB with the tank centred.
      - serious
      - The code picked by the channel figures, S22 first; channel S22 budget -5 dB,
        -10 dB at the centre.
-     - Not built yet (bench trim).
+     - Rows trim_ripple, trim_gain_min, trim_s22_centre and trim_s22_channel at the
+       picked code, every corner (codes 3 to 12; channel S22 -5.08 dB at worst, tt), and
+       the same on the silicon-corrected core, rows silicon_trim_* (codes 4 to 15;
+       -5.01 dB at worst, ss_cold), run H. Channel S22 stays within 0.1 dB of its budget,
+       as this item foresaw.
    * - M4
      - Locked rows pay the trim switches' loss without their tuning: up to 0.3 dB off
        P1dB at the default code.
      - serious
-     - The design closes ss_hot_rch by its own means, with P1dB's budget (+2.5 dBm from
-       the model) leaving room for the switches.
-     - Row p1db at five corners (model +2.61 dBm at ss_hot_rch, run F) and
-       ``make p1db``; the switches themselves are not built yet.
+     - The switches sized for their loss (row trim_loss, at most 0.3 dB) and the fixed
+       tuning MIMs (18.55 um) for P1dB at both slow hot corners with that loss in it.
+       The plan's +2.5 dBm at ss_hot_rch is not met on the extraction.
+     - Row p1db at five corners (+2.21 dBm least, ss_hot_rch, on the command's extraction;
+       +2.60 dBm least in silicon, ss_hot, bench silicon), row trim_loss (0.27 dB at
+       ss_hot_rch), run H; ``make p1db`` (page "Nitrel's P1dB: transistors against the
+       model").
    * - M5
      - CI could not hold 30 minutes with a fifth corner, the trim and enable benches and
        more configurations.
      - serious
      - As S10.
-     - .ci/run's printed wall time (13 min 26 s, run F); the trim and enable benches are
-       not built yet.
+     - .ci/run's printed wall time (run H, page "Nitrel: CPU per bench"); the trim's
+       fault aims at bench bias, not at bench stress (500 s a run with the trim drawn);
+       the enable benches are not built yet.
    * - M6
      - The trim switch's sides, pulled to ground when off, swing below ground and the
        off switch conducts; pulled to vdd, its gate-to-side voltage reaches 2.2 V.
      - serious
-     - Hold the off switch's sides near vdd/2.
-     - Not built yet (stress rows with the trim at code 0000 and full swing).
+     - Hold the off switch's sides near vdd/2 (vmid, a divider in nitrel_bias, through a
+       transmission gate and 20 kohm a side).
+     - Rows stress_*_trim0 (bench stress at code 0000, +8.4 dBm out, ff_cold: no junction
+       forward, 1.81 V largest terminal voltage) and rows trim_off_bias_low and
+       trim_off_bias_high (bench bias: off sides' bias 0.93 to 1.13 V at 390 ns), run H;
+       the fault trim_off_bias_grounded fails trim_off_bias_low.
+
+Review of the release at five corners
+-------------------------------------
+
+The design after the step "every legal corner" was read and run outside CI. Its items R1
+to R7 are kept here as F1 to F7, since R1 to R5 above name the plan's second review. They
+belong to the step "every block drawn", which is not built yet, except where a row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - P1dB on silicon is not judged: bench silicon read +2.59 dBm at ss_hot, 0.09 dB
+       over the +2.5 dBm budget before the trim switches' loss.
+     - serious
+     - An own row on bench silicon's P1dB at every corner, at the default code.
+     - Not built yet. Bench silicon prints it with the trim built: +2.60 dBm least
+       (ss_hot), run H.
+   * - F2
+     - The power-up surge grew to 92.6 mA at tt and 124 mA at ff_cold.
+     - serious on a shared supply
+     - The enable step's clamps hold vba and vbb until vca is near its level.
+     - Not built yet (the enable step).
+   * - F3
+     - The supply current is read before it settles at ff_cold (43.24 mA at 279 ns,
+       44.30 mA settled).
+     - moderate
+     - Read the current once it has settled, from a transient.
+     - Not built yet.
+   * - F4
+     - Size comments that no longer match: "155 uA a finger"; the drains' damper "takes
+       the most conductance".
+     - minor
+     - Each restated with its bench figure (nitrel_out's segment A, the damper in the top).
+     - Reading.
+   * - F5
+     - Three slips in the measurement code survive (the envelope window's last step, the
+       noise reader, the reciprocity tolerance).
+     - moderate
+     - A known-answer test for each.
+     - Not built yet.
+   * - F6
+     - A generated page named a machine folder.
+     - minor
+     - The CPU page names its run by commit, date and command.
+     - Page "Nitrel: CPU per bench" (run H).
+   * - F7
+     - The package fault guards nothing: no undone package fix makes bench pkg ring.
+     - moderate
+     - The fault stays listed; product slips outside the package fixes are to be tried.
+     - Listed in signoff/pending; not built yet.
+
+Review of the plan for drawn blocks and the top
+-----------------------------------------------
+
+The plan's steps "more drawn blocks" and "placed as one" were reviewed by reading; none of
+it is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The whole amplifier's LVS could not match: the top holds the lumped balun, an ideal
+       substrate resistor, wire estimates and the damper.
+     - serious
+     - The drawn top is its own cell, nitrel_macro, kit devices only; one ground domain
+       isolated.
+     - Not built yet (nitrel_whole's LVS).
+   * - B2
+     - A gain-difference budget measures the tank's tuning, not loss.
+     - serious
+     - Budget capacitance from outside the core; re-centre the fixed MIMs on every
+       block's extraction; P1dB judged on silicon.
+     - Not built yet.
+   * - B3
+     - The core's gate ports sit on opposite flanks.
+     - serious
+     - Move them to one edge about the axis; estimate the runs in the top until it is
+       drawn.
+     - Not built yet (S11 rows with every block drawn).
+   * - B4
+     - The cascode gate's AC ground runs across the join.
+     - serious
+     - A local vca MIM in the core; the route's resistance in benches wires and corecm.
+     - Not built yet.
+   * - B5
+     - Replicas matched only within their own block.
+     - serious
+     - Draw the replica fingers inside the arrays they copy.
+     - Not built yet.

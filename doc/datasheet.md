@@ -59,33 +59,36 @@ also run at the three crossings that the ranges allow and that are not corners (
 
 ## Absolute maximum ratings
 
-The output devices (nfet_01v8, both segments' CS devices and cascodes) carry the largest
-voltages. Their limits are the ranges in which the kit's documentation states the models
-of nfet_01v8 valid (SkyWater SKY130 PDK documentation, "Device Details", section "1.8V
-NMOS FET", "Spice Model Information", "Operating Voltages where SPICE models are valid"):
-V_DS 0 to 1.95 V, V_GS 0 to 1.95 V and V_BS +0.3 to -1.95 V. These are the ranges where
-the models hold, not breakdown or lifetime figures, and that section states no junction
-breakdown. The bulk of every output device is vsso.
+The output devices (nfet_01v8, both segments' CS devices and cascodes) and the tuning
+trim's switches carry the largest voltages. Their limits are the ranges in which the kit's
+documentation states the models of nfet_01v8 valid (SkyWater SKY130 PDK documentation,
+"Device Details", section "1.8V NMOS FET", "Spice Model Information", "Operating Voltages
+where SPICE models are valid"): V_DS 0 to 1.95 V, V_GS 0 to 1.95 V and V_BS +0.3 to
+-1.95 V. These are the ranges where the models hold, not breakdown or lifetime figures, and
+that section states no junction breakdown. The bulk of every output device and switch is
+vsso.
 
 | Quantity | Limit | How the limit follows | Rows | Worst | Where | Run |
 |---|---|---|---|---|---|---|
-| Source junction, reverse (Vsb, the source being the lower diffusion) | 1.95 V | V_BS down to -1.95 V | stress_source_junction_tran, stress_source_junction_full | 0.607 V with the -25 dBm tone; 0.997 V at full drive | ff_cold; full drive: low range, segment B's source with its CS device off | run F (bench tran at the five corners, bench stress at ff_cold) |
-| Drain junction, reverse (Vdb) | 3.9 V | V_DB = V_DS - V_BS: 1.95 + 1.95 V within the documented V_DS and V_BS ranges; the section gives the drain junction no range of its own | stress_drain_junction_tran, stress_drain_junction_full | 1.967 V with the -25 dBm tone; 2.439 V at full drive (+7.15 dBm out) | ff_cold, cascode drain | as above |
-| Forward bias of either junction | 0.3 V | V_BS up to +0.3 V; with V_DS >= 0 the same holds the drain | stress_forward_tran, stress_forward_full | 0 V (no junction forward-biased) | every corner run | as above |
-| \|Vds\|, \|Vgs\|, \|Vgd\| | 1.95 V | the documented V_DS and V_GS ranges (the plan's 1.98 V before) | stress_tran, stress_full | 1.366 V with the -25 dBm tone; 1.706 V at full drive | ff_cold | as above |
+| Source junction, reverse (Vsb, the source being the lower diffusion) | 1.95 V | V_BS down to -1.95 V | stress_source_junction_tran, stress_source_junction_full, stress_source_junction_full_trim0 | 1.231 V with the -25 dBm tone; 1.230 V at full drive; 1.401 V at full drive with the trim at 0000 | ff_cold; an off trim switch's side (units 2 and 3), which sits near vmid | run H (bench tran at the five corners, bench stress at ff_cold) |
+| Drain junction, reverse (Vdb) | 3.9 V | V_DB = V_DS - V_BS: 1.95 + 1.95 V within the documented V_DS and V_BS ranges; the section gives the drain junction no range of its own | stress_drain_junction_tran, stress_drain_junction_full, stress_drain_junction_full_trim0 | 1.965 V with the -25 dBm tone; 2.414 V at full drive (+6.98 dBm out); 2.527 V with the trim at 0000 (+8.45 dBm out) | ff_cold, cascode drain | as above |
+| Forward bias of either junction | 0.3 V | V_BS up to +0.3 V; with V_DS >= 0 the same holds the drain | stress_forward_tran, stress_forward_full, stress_forward_full_trim0 | 0.0004 V with the -25 dBm tone (ss_hot); 0.047 V at full drive; none with the trim at 0000 | the on trim switch's side (unit 3) | as above |
+| \|Vds\|, \|Vgs\|, \|Vgd\| | 1.95 V | the documented V_DS and V_GS ranges (the plan's 1.98 V before) | stress_tran, stress_full, stress_full_trim0 | 1.883 V with the -25 dBm tone; 1.898 V at full drive; 1.805 V with the trim at 0000 | ff_cold; the on trim switch's gate (vdd) over its sides (vsso) | as above |
 
-With the -25 dBm tone the idle drains sit at vdd, so at ff_cold (1.89 V) the drain
-junction already exceeds the V_BS range's 1.95 V; that range bounds the source junction
-only, and the drain junction is judged against 3.9 V. At full drive the source junction's
-worst is segment B's source in the low range, where its CS device is off and the cascode
-pulls the node up by its leakage: 0.997 V at the end of the window, still rising by about
-0.15 mV/ns. The cascode cannot pull its source above its gate, so the node stays under vca
-(1.45 V at ff_cold, at most 1.6 V by row vca_window), under the 1.95 V limit.
+The on trim switch holds the full supply from gate to channel, so at 1.89 V its |Vgs| is
+1.89 V plus the small swing of its sides: 1.898 V at ff_cold with full drive, 52 mV under
+the limit. The largest |Vds| there is 1.70 V, an output device's. With the -25 dBm tone the idle
+drains sit at vdd, so at ff_cold (1.89 V) the drain junction already exceeds the V_BS
+range's 1.95 V; that range bounds the source junction only, and the drain junction is
+judged against 3.9 V. The off trim switches' sides sit near vmid (half the supply, higher
+for the first microsecond after power-up) and swing with the drains through their MIMs:
+their source junction is the largest one, 1.40 V with every unit off at full drive.
 
-The figures are run F's (benches tran and stress of signoff/nitrel.toml), with nitrel_out extracted (capacitance only) and the other blocks from their schematics.
+The figures are run H's (benches tran and stress of signoff/nitrel.toml), with nitrel_out extracted (capacitance only) and the other blocks from their schematics.
 The benches tie vsso to an ideal ground: the bounce of the vsso bond (bench pkg) is not in
 these figures. The supply was simulated from 1.71 to 1.89 V only, and no higher supply is
-rated: at 1.89 V the drains already swing to 2.44 V at full drive.
+rated: at 1.89 V the drains already swing to 2.53 V at full drive, and the on trim switch
+has 52 mV left.
 
 ## Package
 

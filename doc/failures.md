@@ -625,5 +625,8 @@ by the switch: a larger unit on the same switch loses Q and adds loss at the def
 (P1dB pays it), and a wider switch adds off capacitance and shortens each step. Scratch runs
 of benches trim and model on the schematic with the drawn core's capacitance added (0.34 pF
 across the tank, 0.27 pF for silicon) chose the size: 170 fF units on 80 um read 0.31 dB of
-loss at ss_hot_rch, over the budget's 0.3 dB. Figures on the drawn core are those of the
-sign-off run in the README.
+loss at ss_hot_rch, over the budget's 0.3 dB. On the drawn core (run H) every trim row is
+met at the five corners, on the extraction (codes 0011 to 1100; reach 386 fF down and
+332 fF up at ss_hot; loss 0.27 dB at ss_hot_rch) and in silicon (codes 0100 to 1111), and
+the model's P1dB is +2.21 dBm at ss_hot_rch on the extraction and +2.60 dBm at ss_hot in
+silicon. In silicon ss_hot takes the top code: the trim has no step left there.
