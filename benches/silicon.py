@@ -246,10 +246,12 @@ def trim_figures(folder, header, vdd):
     written in folder: the picked code and its channel figures"""
     # imported here: benches/trim.py takes its peak finder from this file
     from benches.trim import search
+    from measure.trim import meets_all
     print(f"silicon: running the trim's search in {folder}", file=sys.stderr, flush=True)
     _, table, code, n_ok = search(os.path.join(folder, "trim"), header,
                                   os.path.join(folder, "cells.spice"), vdd)
-    figures = {"trim_code": code, "trim_n_s22_ok": n_ok}
+    figures = {"trim_code": code, "trim_n_s22_ok": n_ok,
+               "trim_n_ok": sum(1 for c in table if meets_all(table[c]))}
     figures.update({f"trim_{name}": value for name, value in table[code].items()})
     print(f"silicon: trim's search done in {folder}", file=sys.stderr, flush=True)
     return figures

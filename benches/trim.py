@@ -35,12 +35,16 @@ loss.
 
 Figures (measure/trim.py): at each code the gain's ripple and least value over the channel,
 S22 at its centre (4492.8 MHz) and its worst over it. The code is picked S22 first: among
-the codes whose S22 meets both budgets (-10 dB at the centre, -5 dB over the channel), the
-least ripple (ties within 0.01 dB to the higher least gain); with none, the least worst
-in-channel S22. Gain is bench sp's, the differential input's transducer gain to rfout
-(measure.rf.mixed_mode_3port); S22 is rfout's reflection with the inputs terminated.
+the codes that meet every budget (S22 at most -10 dB at the centre and -5 dB over the
+channel, ripple at most 1.5 dB, least gain at least 9 dB), the least worst in-channel S22
+(ties within 0.01 dB to the least ripple); with none, the flattest of the codes whose S22
+meets both S22 budgets; with none of those, the least worst in-channel S22
+(measure/trim.py says the ties). Gain is bench sp's, the differential input's transducer
+gain to rfout (measure.rf.mixed_mode_3port); S22 is rfout's reflection with the inputs
+terminated.
 
-It prints "name = number" lines: code, n_s22_ok, ripple_db, gain_min_db, s22_centre_db,
+It prints "name = number" lines: code, n_s22_ok (codes that meet both S22 budgets), n_ok
+(codes that meet every budget), ripple_db, gain_min_db, s22_centre_db,
 s22_channel_db, f_peak_ghz at the picked code, the same at the default code under names
 ending _default, c_default_pf, reach_down_ff (C(8) - C(0)), reach_up_ff (C(15) - C(8)),
 step_min_ff and step_max_ff (least and greatest C(c + 1) - C(c)), and loss_db; a line a
@@ -66,7 +70,7 @@ from benches.model import BenchError, one_point, run_deck, write_include  # noqa
 from benches.silicon import SiliconError, peak_frequency, subckt_span  # noqa: E402
 from measure.rf import MeasureError, db20, mixed_mode_3port, s_from_columns  # noqa: E402
 from measure.trim import (CHANNEL_HIGH, CHANNEL_LOW, CHANNEL_STEP, FIGURES,  # noqa: E402
-                          channel_figures, meets_s22, pick, trim_steps)
+                          channel_figures, meets_all, meets_s22, pick, trim_steps)
 from measure.wrdata import WrdataError, read_wrdata  # noqa: E402
 
 BENCHES = os.path.join(ROOT, "benches")
@@ -188,11 +192,19 @@ def search(folder, header, netlist, vdd):
     return runs, table, code, n_ok
 
 
+def budgets_met(values):
+    """Words for the budgets that one code's channel figures meet"""
+    if meets_all(values):
+        return "  every budget met"
+    return "  S22 met" if meets_s22(values) else ""
+
+
 def figures(folder, header, netlist, vdd):
     """The printed figures and trim.json's contents"""
     runs, table, code, n_ok = search(folder, header, netlist, vdd)
     capacitance = tank_run(folder, header, netlist, vdd)
-    values = {"code": code, "n_s22_ok": n_ok}
+    values = {"code": code, "n_s22_ok": n_ok,
+              "n_ok": sum(1 for c in table if meets_all(table[c]))}
     for label, which in (("", code), ("_default", DEFAULT)):
         for name in FIGURES:
             values[name.replace("_db", f"_db{label}")] = table[which][name]
@@ -205,7 +217,7 @@ def figures(folder, header, netlist, vdd):
               f"{table[c]['ripple_db']:5.2f}  least gain {table[c]['gain_min_db']:6.2f}  S22 "
               f"{table[c]['s22_centre_db']:6.2f} / {table[c]['s22_channel_db']:6.2f} dB  "
               f"gain at 4.5 GHz {run['gain_f0_db']:6.2f} dB"
-              f"{'  S22 met' if meets_s22(table[c]) else ''}", file=sys.stderr)
+              f"{budgets_met(table[c])}", file=sys.stderr)
     curves = {"channel_hz": CHANNEL.tolist(), "codes": [
         {"code": c, "bits": "".join(map(str, bits(c))), "c_tank_pf": capacitance[c] * 1e12,
          "gain_f0_db": run["gain_f0_db"], **table[c],

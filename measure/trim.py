@@ -9,11 +9,16 @@ terminated) on a grid that holds both channel edges and its centre:
     s22_centre_db   |S22| at the centre, 4492.8 MHz
     s22_channel_db  greatest |S22| over the channel
 
-The code is picked S22 first: among the codes whose S22 meets both budgets (at most
--10 dB at the centre and -5 dB over the channel), the one with the least ripple, a ripple
-within RIPPLE_TIE_DB of the least counting as a tie, which goes to the higher least gain;
-if no code meets them, the code with the least worst in-channel S22. Every function
-raises TrimError (a MeasureError) rather than return a figure that its input cannot give.
+The code is picked by the room that it leaves to the budgets (S22 at most -10 dB at the
+centre and -5 dB over the channel, ripple at most 1.5 dB, least gain at least 9 dB), S22
+first. Among the codes that meet every budget, the one whose least room, in dB, is the
+greatest: S22 over the channel and the ripple pull opposite ways as the tank moves, and
+this keeps both clear of their budgets. Rooms within ROOM_TIE_DB count as a tie, which
+goes to the least worst in-channel S22, then to the lower code. If no code meets every
+budget, among the codes whose S22 meets both S22 budgets the least ripple (ripples within
+RIPPLE_TIE_DB tied, to the higher least gain); if none does, the code with the least worst
+in-channel S22. Every function raises TrimError (a MeasureError) rather than return a
+figure that its input cannot give.
 """
 
 from __future__ import annotations
@@ -25,7 +30,8 @@ import numpy as np
 
 from measure.rf import FREQUENCY_TOLERANCE, MeasureError, at_frequency, band_min, db20
 
-__all__ = ["TrimError", "channel_figures", "meets_s22", "pick", "trim_steps",
+__all__ = ["TrimError", "channel_figures", "meets_s22", "meets_all", "room_db", "pick",
+           "trim_steps",
            "CHANNEL_LOW", "CHANNEL_HIGH", "CHANNEL_CENTRE", "CHANNEL_STEP", "FIGURES"]
 
 # UWB channel 3 and the coarsest grid that its figures are read on
@@ -36,8 +42,12 @@ CHANNEL_STEP = 4.8e6
 # the S22 budgets at the picked code
 S22_CENTRE_MAX_DB = -10.0
 S22_CHANNEL_MAX_DB = -5.0
-# ripples this close to the least count as tied
+# the gain budgets at the picked code
+RIPPLE_MAX_DB = 1.5
+GAIN_MIN_DB = 9.0
+# ripples this close to the least, and rooms this close to the greatest, count as tied
 RIPPLE_TIE_DB = 0.01
+ROOM_TIE_DB = 0.01
 # the figures of one code
 FIGURES = ("ripple_db", "gain_min_db", "s22_centre_db", "s22_channel_db")
 
@@ -106,22 +116,51 @@ def meets_s22(values: Mapping[str, float]) -> bool:
             and values["s22_channel_db"] <= S22_CHANNEL_MAX_DB)
 
 
+def meets_all(values: Mapping[str, float]) -> bool:
+    """Whether one code meets every budget: both S22 budgets, the ripple and the least gain."""
+    return (meets_s22(values) and values["ripple_db"] <= RIPPLE_MAX_DB
+            and values["gain_min_db"] >= GAIN_MIN_DB)
+
+
+def room_db(values: Mapping[str, float]) -> float:
+    """The least room that one code leaves to its budgets, dB (negative where it misses one)."""
+    return min(S22_CENTRE_MAX_DB - values["s22_centre_db"],
+               S22_CHANNEL_MAX_DB - values["s22_channel_db"],
+               RIPPLE_MAX_DB - values["ripple_db"],
+               values["gain_min_db"] - GAIN_MIN_DB)
+
+
+def _flattest(table: Mapping[int, Mapping[str, float]], codes) -> int:
+    """Of codes (in order), the least ripple, ripples within RIPPLE_TIE_DB of it tied, a
+    tie to the higher least gain, then to the first code."""
+    least = min(table[code]["ripple_db"] for code in codes)
+    tied = [code for code in codes if table[code]["ripple_db"] <= least + RIPPLE_TIE_DB]
+    best = max(table[code]["gain_min_db"] for code in tied)
+    return next(code for code in tied if table[code]["gain_min_db"] == best)
+
+
 def pick(figures: Mapping[int, Mapping[str, float]]) -> Tuple[int, int]:
     """(picked code, how many codes met both S22 budgets) of {code: channel figures}.
 
-    Among the codes that meet both S22 budgets: the least ripple, ripples within
-    RIPPLE_TIE_DB of it tied, a tie to the higher least gain (then the lower code).
-    With none: the least worst in-channel S22 (a tie to the lower code).
+    Among the codes that meet every budget: the greatest least room (room_db), rooms
+    within ROOM_TIE_DB of it tied, a tie to the least worst in-channel S22, then to the
+    lower code. With none: among the codes that meet both S22 budgets, the flattest (least
+    ripple, ripples within RIPPLE_TIE_DB tied, to the higher least gain, then the lower
+    code). With none of those: the least worst in-channel S22 (a tie to the lower code).
     """
     table = _checked(figures)
-    met = [code for code in sorted(table) if meets_s22(table[code])]
-    if met:
-        least = min(table[code]["ripple_db"] for code in met)
-        tied = [code for code in met if table[code]["ripple_db"] <= least + RIPPLE_TIE_DB]
-        best = max(table[code]["gain_min_db"] for code in tied)
-        return next(code for code in tied if table[code]["gain_min_db"] == best), len(met)
+    codes = sorted(table)
+    met_s22 = [code for code in codes if meets_s22(table[code])]
+    met_all = [code for code in met_s22 if meets_all(table[code])]
+    if met_all:
+        most = max(room_db(table[code]) for code in met_all)
+        tied = [code for code in met_all if room_db(table[code]) >= most - ROOM_TIE_DB]
+        best = min(table[code]["s22_channel_db"] for code in tied)
+        return next(code for code in tied if table[code]["s22_channel_db"] == best), len(met_s22)
+    if met_s22:
+        return _flattest(table, met_s22), len(met_s22)
     worst = min(table[code]["s22_channel_db"] for code in table)
-    return next(code for code in sorted(table) if table[code]["s22_channel_db"] == worst), 0
+    return next(code for code in codes if table[code]["s22_channel_db"] == worst), 0
 
 
 def trim_steps(capacitance: Sequence[float], default: int = 8) -> Dict[str, float]:

@@ -18,7 +18,7 @@ from benches.model import BenchError
 from benches.silicon import SiliconError
 from conftest import CASES, ROOT
 from measure.rf import MeasureError
-from measure.trim import (CHANNEL_CENTRE, CHANNEL_HIGH, CHANNEL_LOW, TrimError,
+from measure.trim import (CHANNEL_CENTRE, CHANNEL_HIGH, CHANNEL_LOW, TrimError, meets_all, room_db,
                           channel_figures, pick, trim_steps)
 from measure.wrdata import WrdataError
 
@@ -89,30 +89,55 @@ def row(ripple, gain, centre=-12.0, channel=-6.0):
             "s22_channel_db": channel}
 
 
-def test_pick_least_ripple_among_codes_that_meet_s22():
-    table = {0: row(0.2, 12, centre=-9.9),     # least ripple, S22 at the centre misses
-             1: row(1.0, 12),
-             2: row(0.7, 10),
-             3: row(0.9, 11),
-             4: row(0.1, 13, channel=-4.9)}    # S22 over the channel misses
-    assert pick(table) == (2, 3)
-    # the other order: code 3 now has the least ripple
-    table[3] = row(0.6, 11)
-    assert pick(table) == (3, 3)
+def test_room_known_answer():
+    # rooms: centre 2, channel 1, ripple 0.5, gain 3: the least is the ripple's
+    assert room_db(row(1.0, 12, centre=-12.0, channel=-6.0)) == pytest.approx(0.5)
+    # a miss reads negative: S22 over the channel 0.2 dB over its budget
+    assert room_db(row(1.0, 12, channel=-4.8)) == pytest.approx(-0.2)
+    # least gain 9.3: 0.3 dB of room, the least
+    assert room_db(row(0.5, 9.3, channel=-7.0)) == pytest.approx(0.3)
+
+
+def test_pick_greatest_room_among_codes_that_meet_every_budget():
+    table = {0: row(1.4, 10, channel=-6.9),     # best S22, ripple 0.1 dB from its budget
+             1: row(0.5, 12, channel=-5.1),     # flattest, S22 0.1 dB from its budget
+             2: row(0.9, 11, channel=-5.7),     # room 0.6 dB (ripple), the most
+             3: row(0.2, 12, centre=-9.9),      # S22 at the centre misses
+             4: row(0.3, 8.5, channel=-6.5)}    # least gain misses
+    assert pick(table) == (2, 4)
+    # the other order: code 1 now has the most room
+    table[1] = row(0.6, 12, channel=-5.8)
+    assert pick(table) == (1, 4)
 
 
 def test_pick_budgets_are_inclusive():
-    assert pick({5: row(0.5, 10, centre=-10.0, channel=-5.0), 6: row(1.0, 10)}) == (5, 2)
-    assert pick({5: row(0.5, 10, centre=-9.99), 6: row(1.0, 10)}) == (6, 1)
-    assert pick({5: row(0.5, 10, channel=-4.99), 6: row(1.0, 10)}) == (6, 1)
+    # code 5 sits on every budget; code 6 misses one
+    edge = row(1.5, 9.0, centre=-10.0, channel=-5.0)
+    assert pick({5: edge, 6: row(0.5, 10, channel=-4.99)}) == (5, 1)
+    assert pick({5: edge, 6: row(0.5, 10, centre=-9.99)}) == (5, 1)
+    assert pick({5: edge, 6: row(1.51, 10, channel=-7.0)}) == (5, 2)
+    assert pick({5: edge, 6: row(0.5, 8.99, channel=-7.0)}) == (5, 2)
 
 
-def test_pick_tie_goes_to_the_higher_least_gain():
-    # ripples within 0.01 dB are tied: the higher least gain wins, in both orders
-    assert pick({2: row(0.700, 10), 3: row(0.705, 11)}) == (3, 2)
-    assert pick({2: row(0.705, 11), 3: row(0.700, 10)}) == (2, 2)
+def test_pick_room_tie_goes_to_the_better_s22():
+    # rooms within 0.01 dB are tied (ripple 0.9 and 0.905): the better S22 wins, both orders
+    assert pick({2: row(0.900, 10, channel=-6.0), 3: row(0.905, 10, channel=-6.5)}) == (3, 2)
+    assert pick({2: row(0.905, 10, channel=-6.5), 3: row(0.900, 10, channel=-6.0)}) == (2, 2)
     # 0.02 dB apart is no tie
-    assert pick({2: row(0.700, 10), 3: row(0.720, 11)}) == (2, 2)
+    assert pick({2: row(0.90, 10, channel=-6.0), 3: row(0.92, 10, channel=-6.5)}) == (2, 2)
+
+
+def test_pick_with_no_code_meeting_every_budget_takes_the_flattest_that_meets_s22():
+    table = {0: row(1.8, 10, channel=-6.0),
+             1: row(1.6, 10, channel=-5.5),
+             2: row(0.4, 8.0, channel=-5.2),
+             3: row(0.2, 12, channel=-4.0)}      # flattest, S22 misses
+    assert pick(table) == (2, 3)
+    table[1] = row(0.3, 8.5, channel=-5.5)
+    assert pick(table) == (1, 3)
+    # ripples within 0.01 dB tie there: the higher least gain wins, in both orders
+    assert pick({2: row(1.600, 8, channel=-6.0), 3: row(1.605, 8.5, channel=-6.0)}) == (3, 2)
+    assert pick({2: row(1.605, 8.5, channel=-6.0), 3: row(1.600, 8, channel=-6.0)}) == (2, 2)
 
 
 def test_pick_with_no_code_meeting_s22_takes_the_least_worst_s22():
@@ -238,3 +263,10 @@ def test_join_without_the_cell_fails():
              (CASES / "trim_core.spice").read_text().splitlines()]
     with pytest.raises(SiliconError, match="no .subckt nitrel_out"):
         trim.joined(lines)
+
+
+def test_meets_all_holds_each_budget():
+    assert meets_all(row(1.5, 9.0, centre=-10.0, channel=-5.0))
+    for bad in (row(1.51, 10), row(1.0, 8.99), row(1.0, 10, centre=-9.99),
+                row(1.0, 10, channel=-4.99)):
+        assert not meets_all(bad)

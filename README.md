@@ -268,7 +268,8 @@ match and the gain across the channel.
 Command bench trim (benches/trim.py, decks benches/trim_*.sp) runs the whole amplifier's
 S-parameters across channel 3 at all sixteen codes at each corner, picks the code by the
 channel figures, S22 first (among the codes with S22 at most -10 dB at 4492.8 MHz and
--5 dB across the channel, the flattest gain), and reads the tank's capacitance at each code
+-5 dB across the channel, ripple at most 1.5 dB and least gain at least 9 dB, the best S22
+across the channel), and reads the tank's capacitance at each code
 and the on switch's loss at the default code. Bench silicon runs the same search on the
 silicon-corrected core. In run H, on the command's extraction:
 

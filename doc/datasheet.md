@@ -155,8 +155,11 @@ figures. The trim serves the output match and the flatness of the gain across th
 
 At test, set the code from the same channel measurement that checks the part: the output
 match and the gain across channel 3. Among the codes whose S22 is at most -10 dB at the
-channel's centre and -5 dB across it, take the one with the flattest gain; if none is,
-take the one with the best S22 across the channel. Each step of the code adds about 40 to
+channel's centre and -5 dB across it, whose gain ripple across the channel is at most
+1.5 dB and whose least gain there is at least 9 dB, take the one with the best S22 across
+the channel, which has the least room. If none meets all four, take the flattest of those
+that meet the two S22 figures, and failing that the one with the best S22 across the
+channel. Each step of the code adds about 40 to
 60 fF to the tank, so a higher code means more capacitance and a lower tank frequency. Set
 the code before you transmit, and do not change it during a transmission.
 
