@@ -83,8 +83,9 @@ xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 * units 0 to 2 together by construction. Each switch is two mirrored halves, drain to one
 * side and to the other, so both side nodes carry the same diffusion. Junction areas as
 * drawn (layout/nitrel_out.tcl): 0.33 um strips between fingers, 0.31 um at a row's ends;
-* each half is drawn in rows of fingers of 8.75 um, unit 0 one row of 4, unit 1 one of 8,
-* units 2 and 3 one and two of 16, each row with its own end strips, both drain.
+* unit 0 draws each half as one row of 7 fingers (a drain and a source strip at its ends),
+* units 1, 2 and 3 as one, two and four rows of 14 (drain at both ends), each row with
+* its own end strips.
 * Each unit MIM has its top plate (first terminal) on the side node and its bottom plate,
 * the metal3 with the larger parasitic to the substrate, on the drain strap, so the side
 * node carries the smaller parasitic and the on/off ratio stays high.
@@ -92,22 +93,22 @@ xctn outn outp sky130_fd_pr__cap_mim_m3_1 w=18.55 l=18.55
 * 15 fF, so it adds no loss worth counting; 2 ns to follow a code change.
 xt0p tp0 outp sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
 xt0n tn0 outn sky130_fd_pr__cap_mim_m3_1 w=8.65 l=8.65
-xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=4 ad=8.3125 as=5.775 pd=54.4 ps=36.32
-xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=4 ad=8.3125 as=5.775 pd=54.4 ps=36.32
+xs0a tp0 tg0 tn0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=6.5 as=6.5 pd=42.6 ps=42.6
+xs0b tn0 tg0 tp0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=6.5 as=6.5 pd=42.6 ps=42.6
 xrt0p tp0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt0n tn0 tb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 xt1p tp1 outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 xt1n tn1 outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
-xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=8 ad=14.0875 as=11.55 pd=90.72 ps=72.64
-xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=8 ad=14.0875 as=11.55 pd=90.72 ps=72.64
+xs1a tp1 tg1 tn1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=13 as=11.55 pd=85.2 ps=74.62
+xs1b tn1 tg1 tp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=13 as=11.55 pd=85.2 ps=74.62
 xrt1p tp1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt1n tn1 tb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 xt2p tp2 outp sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
 xt2n tn2 outn sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
-xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=16 ad=25.6375 as=23.1 pd=163.36 ps=145.28
-xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=16 ad=25.6375 as=23.1 pd=163.36 ps=145.28
+xs2a tp2 tg2 tn2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=26 as=23.1 pd=170.4 ps=149.24
+xs2b tn2 tg2 tp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=26 as=23.1 pd=170.4 ps=149.24
 xrt2p tp2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt2n tn2 tb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -115,8 +116,8 @@ xt3p1 tp3 outp sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
 xt3p2 tp3 outp sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
 xt3n1 tn3 outn sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
 xt3n2 tn3 outn sky130_fd_pr__cap_mim_m3_1 w=17.46 l=17.46
-xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=32 ad=51.275 as=46.2 pd=326.72 ps=290.56
-xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=32 ad=51.275 as=46.2 pd=326.72 ps=290.56
+xs3a tp3 tg3 tn3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=52 as=46.2 pd=340.8 ps=298.48
+xs3b tn3 tg3 tp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=52 as=46.2 pd=340.8 ps=298.48
 xrt3p tp3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt3n tn3 tb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 

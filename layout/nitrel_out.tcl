@@ -2,8 +2,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/nitrel_out.tcl
 # Writes build/layout/nitrel_out.gds and build/layout/wires.txt (generated): the series
 # resistances of the tuning MIMs' plate connections, of each side's source and drain
-# straps, of each trim unit MIM's drain-side plate connection and of each trim switch's
-# strips and buses a side, from the drawn geometry and the kit's sheet and via resistances.
+# straps and of each trim unit MIM's drain-side plate connection, from the drawn geometry
+# and the kit's sheet and via resistances.
 #
 # Floorplan (um, x right, y up; side P left, side N right, mirrored about x = XC):
 #   array      4 rows x 54 columns of unit stacks, each a CS finger under its cascode finger
@@ -24,14 +24,12 @@
 #              straps (bottom plate the strap's own M3, on outp and outn; unit 3 a stack
 #              of two of unit 2's MIMs on each strap), their top plates (tpK, tnK) run in
 #              M4 to M3 collectors beside the switch on the axis, half a left and its
-#              mirror, half b, right (fingers of 8.75 um: unit 0 one row of 4 a half,
-#              units 1, 2, 3 one row of 8, one of 16 and two of 16; each strip under
-#              two M3 buses, one near each end, tpK's outer at the top and inner at the
-#              bottom, tnK's turned over), with a substrate tie above and below each
-#              row on an M5 vss spine from the array's vss plane; gate lines tgK in M4
-#              beside the axis; M3 lines from tpK and tnK up to two blocks of four
-#              20 kohm resistors over the units, whose outer ends join across the top
-#              (tbK, M2)
+#              mirror, half b, right (unit 0 one row of 7 fingers of 5 um a half, units
+#              1, 2, 3 one, two and four rows of 14; tpK buses up, tnK buses down, in
+#              M3), with a substrate tie above and below each row on an M5 vss spine
+#              from the array's vss plane; gate lines tgK in M4 beside the axis; M3 lines
+#              from tpK and tnK up to two blocks of four 20 kohm resistors over the units,
+#              whose outer ends join across the top (tbK, M2)
 #   top edge   tg3..tg0 and tb3..tb0 end in M4 within 3.4 um of the axis, for lines
 #              from the bias block above
 #   sides      coupling MIMs (A 28 um, B 2 x 2 units of 23 um) and gate-bias resistors
@@ -94,26 +92,21 @@ set R10 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 10 gua
 set R095 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 0.95 guard 0]
 # tuning trim, unit K = 0..3: MK MIMs of side WK a side (unit 3 two of unit 2's, stacked
 # on each strap, so its step matches units 0 to 2 together), each switch half drawn as RK
-# rows of NK fingers of SWW (nf 4, 8, 16, 32 a half in all), and one block of four
-# 20 kohm resistors a side (nx 4: four separate resistors on one implant). The extraction
-# makes each finger a device of its own, and each slows every transient bench: fingers of
-# 8.75 um make 120 where 5 um made 210. Rows of 16 fingers leave room for the collectors
-# beside unit 2's and unit 3's MIMs (up to 24 would); unit
-# 3's two rows fit within its stack's height, and unit 0's row of 4 with its ties reaches
-# 1.1 um beyond its MIM's metal3 above and below. NK is even, so a row's end strips are
-# both its half's drain. The bands, the rows and the lines round them are placed from these
-# lists and SWW alone.
+# rows of NK fingers of 5 um (nf 7, 14, 28, 56 a half in all), and one block of four
+# 20 kohm resistors a side (nx 4: four separate resistors on one implant). Rows of 14
+# fingers leave room for the collectors beside unit 2's and unit 3's MIMs; unit 3's four
+# rows fit within its stack's height. The bands and the lines round them are placed from these
+# lists alone.
 set WK {8.65 12.3 17.46 17.46}
 set MK {1 1 1 2}
-set NK {4 8 16 16}
-set RK {1 1 1 2}
-set SWW 8.75
+set NK {7 14 14 14}
+set RK {1 1 2 4}
 foreach k {0 1 2 3} {
     set w [lindex $WK $k]
     set CM($k) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
 }
 foreach n [lsort -unique -integer $NK] {
-    set SW($n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $SWW l 0.15 nf $n guard 0]
+    set SW($n) [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $n guard 0]
 }
 set RB [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 20 nx 4 guard 0]
 # the generators draw in their own units: microns only from here on
@@ -301,30 +294,7 @@ set ytop [expr {$yM2 + ($TU + 0.20)}]
 # of the units above, each unit's line left of those of the units above it; a jog that
 # would pass the unit's own MIM closer than that runs above the MIM.
 set GAP 0.8
-# a row's geometry from its finger width SWW, about the row's centre: the diffusion within
-# +-SH; each strip contacted near both ends, under two metal3 buses SB tall at each end:
-# the outer one from SH - 0.12 down (its via1's metal1 stops 0.22 short of the gate bars),
-# its metal3 on over the gate bars to SH + 0.35 (yBX, clear by 0.3 of the tie's metal3 at
-# the axis), the inner one from 0.5 up, clear by 0.3 of the gate's metal3 at the centre;
-# the gate bars 0.16 beyond the diffusion, the ties 0.95 beyond it, and rows PITCH apart
-# with a tie shared between them. The buses take three eighths each of the room at an end
-# (to 0.05 um), the gap between them the rest: every bus crosses the other net's strips,
-# so a taller bus adds capacitance between the side nodes. At 8.75 um fingers buses of
-# 1.0, 1.4 and 1.6 um gave 103.2, 108.2 and 111.6 fF between tp3 and tn3 in the
-# extraction and 0.139, 0.100 and 0.089 ohm of strips and buses a side (scratch runs);
-# 1.4 um is the least that takes four via1 cuts a contact.
-set SH [expr {$SWW / 2.0}]
-set SB [expr {floor(20.0 * 0.375 * ($SH - 0.62) + 1e-9) / 20.0}]
-set yBO2 [expr {$SH - 0.12}]
-set yBO1 [expr {$yBO2 - $SB}]
-set yBX [expr {$SH + 0.35}]
-set yBI1 0.5
-set yBI2 [expr {$yBI1 + $SB}]
-set yGB1 [expr {$SH + 0.16}]
-set yGB2 [expr {$SH + 0.39}]
-set yTIE [expr {$SH + 0.95}]
-set PITCH [expr {2.0 * $yTIE}]
-if {$SB < 0.5 || $yBO1 - $yBI2 < 0.3 - 1e-9} { error "finger width $SWW: no room for the strips' buses" }
+set PITCH 6.9
 set BGAP 2.0
 set SGAP 1.2
 foreach k {0 1 2 3} {
@@ -359,11 +329,11 @@ foreach k {1 2 3} {
 # lower edge is yjK above the centre
 foreach k {0 1 2 3} {
     set top [expr {([lindex $RK $k] - 1) * $PITCH / 2.0}]
-    set yjK($k) [expr {$top + $yBO1}]
+    set yjK($k) [expr {$top + 1.38}]
     if {$tkx($k) - 0.15 < $xM3($k) + 1.22} {
         set yjK($k) [expr {max($yjK($k), $hh($k) + 1.25)}]
     }
-    set lo($k) [expr {max($hh($k), $top + $yTIE + 0.3)}]
+    set lo($k) [expr {max($hh($k), $top + 3.75)}]
     set hi($k) [expr {max($lo($k), $yjK($k) + 1.0)}]
 }
 set yU [expr {$ytop + 2.5}]
@@ -407,16 +377,14 @@ lab outn m4 [expr {2 * $XC - $sx1 - 3}] [expr {$yM1 + ($TH + 0.70)}] [expr {2 * 
 # the other on the strap, their bottom plates on one metal3 sheet. The switch sits on the
 # axis: half a (drain tpK) left, half b its mirror (drain tnK) right, so tpK and tnK reach
 # the same diffusion through the same wiring, turned over.
-# Each strip is contacted near both ends, to keep the path along its metal1 short: in each
-# row the tpK strips meet a metal3 bus over their upper ends and another over their lower
-# ends, inner to the tnK bus there (a metal2 pad with via1 and via2 on the strip under
-# each), and both buses run left to tpK's collector; the tnK strips the same turned over,
-# to the right. A half's outer strips are its drain, so each collector stands beside its
-# own net's strips, and the other net's buses stop at its last strip, short of the
-# collector. The gate heads (top and bottom, alternating) join on metal1 bars and a link in
-# the gap between the halves, which rises to gate line tgK (metal4, beside the axis). A
-# substrate tie runs above and below each row (shared between the rows of a unit), tied at
-# the axis to a metal5 vss spine that comes up from the array's vss plane.
+# In each row the tpK strips meet a metal3 bus over their upper ends (a metal2 pad and
+# via2 on each strip), which runs left to tpK's collector; the tnK strips a bus over their
+# lower ends, to the right. A half's outer strips are its drain, so each collector stands
+# beside its own net's strips, and the other net's bus stops at its last strip, short of
+# the collector. The gate heads (top and bottom, alternating) join on metal1 bars and a
+# link in the gap between the halves, which rises to gate line tgK (metal4, beside the
+# axis). A substrate tie runs above and below each row (shared between the rows of a
+# unit), tied at the axis to a metal5 vss spine that comes up from the array's vss plane.
 # the tie's via stack, metal1 to metal5, at the axis; y is the tie's centre
 proc tie {y} {
     global XC
@@ -436,38 +404,33 @@ proc vstrip {x y1 y2} {
     R m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
     R via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     R m2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    R via2 [expr {$x - 0.14}] [expr {$y1 + 0.1}] [expr {$x + 0.14}] [expr {$y2 - 0.1}]
+    R via2 [expr {$x - 0.14}] [expr {$y1 + 0.12}] [expr {$x + 0.14}] [expr {$y2 - 0.12}]
 }
 # one row of a unit's switch, centred on yr: halves of n fingers from xL to the axis, the
 # buses out to the collectors from xC (left) and its mirror, gate to the line at x tgx
 proc swrow {cell n xL xC yr tgx} {
-    global XC yBO1 yBO2 yBX yBI1 yBI2 yGB1 yGB2 yTIE
+    global XC
     set D [expr {$n * 0.48 + 0.29}]
     set xR [expr {2 * $XC - $xL}]
     place $cell [expr {$xL + $D / 2.0}] $yr
     place $cell [expr {2 * $XC - $xL - $D / 2.0}] $yr h
-    # strip j of half a: even ones drain (tpK: outer bus above, inner bus below), odd ones
-    # source (tnK: outer bus below, inner bus above); half b, the mirror, has them the
-    # other way round
+    # strip j of half a: even ones drain (tpK, up), odd ones source (tnK, down); half b,
+    # the mirror, has them the other way round
     for {set j 0} {$j <= $n} {incr j} {
         set x [expr {$xL + 0.145 + 0.48 * $j}]
         set xb [expr {2 * $XC - $x}]
-        if {$j % 2} { set p $xb; set q $x } else { set p $x; set q $xb }
-        vstrip $p [expr {$yr + $yBO1}] [expr {$yr + $yBO2}]
-        vstrip $p [expr {$yr - $yBI2}] [expr {$yr - $yBI1}]
-        vstrip $q [expr {$yr - $yBO2}] [expr {$yr - $yBO1}]
-        vstrip $q [expr {$yr + $yBI1}] [expr {$yr + $yBI2}]
+        if {$j % 2} { set up $xb; set dn $x } else { set up $x; set dn $xb }
+        vstrip $up [expr {$yr + 1.38}] [expr {$yr + 2.38}]
+        vstrip $dn [expr {$yr - 2.38}] [expr {$yr - 1.38}]
     }
-    # tpK buses from the collector to its last strip (half b's strip 1); tnK buses the
-    # same turned over
-    R m3 $xC [expr {$yr + $yBO1}] [expr {$xR - 0.405}] [expr {$yr + $yBX}]
-    R m3 $xC [expr {$yr - $yBI2}] [expr {$xR - 0.405}] [expr {$yr - $yBI1}]
-    R m3 [expr {$xL + 0.405}] [expr {$yr - $yBX}] [expr {2 * $XC - $xC}] [expr {$yr - $yBO1}]
-    R m3 [expr {$xL + 0.405}] [expr {$yr + $yBI1}] [expr {2 * $XC - $xC}] [expr {$yr + $yBI2}]
+    # tpK bus from the collector to its last strip (half b's strip 1); tnK bus the same
+    # turned over
+    R m3 $xC [expr {$yr + 1.38}] [expr {$xR - 0.405}] [expr {$yr + 2.38}]
+    R m3 [expr {$xL + 0.405}] [expr {$yr - 2.38}] [expr {2 * $XC - $xC}] [expr {$yr - 1.38}]
     # gate bars over the heads, the link between the halves, up to the gate line
-    R m1 [expr {$xL + 0.2}] [expr {$yr + $yGB1}] [expr {$xR - 0.2}] [expr {$yr + $yGB2}]
-    R m1 [expr {$xL + 0.2}] [expr {$yr - $yGB2}] [expr {$xR - 0.2}] [expr {$yr - $yGB1}]
-    R m1 [expr {$XC - 0.1}] [expr {$yr - $yGB2}] [expr {$XC + 0.1}] [expr {$yr + $yGB2}]
+    R m1 [expr {$xL + 0.2}] [expr {$yr + 2.66}] [expr {$xR - 0.2}] [expr {$yr + 2.89}]
+    R m1 [expr {$xL + 0.2}] [expr {$yr - 2.89}] [expr {$xR - 0.2}] [expr {$yr - 2.66}]
+    R m1 [expr {$XC - 0.1}] [expr {$yr - 2.89}] [expr {$XC + 0.1}] [expr {$yr + 2.89}]
     R m1 [expr {$XC - 0.13}] [expr {$yr - 0.21}] [expr {$XC + 0.13}] [expr {$yr + 0.21}]
     R via1 [expr {$XC - 0.13}] [expr {$yr - 0.15}] [expr {$XC + 0.13}] [expr {$yr + 0.15}]
     R m2 [expr {$XC - 0.2}] [expr {$yr - 0.25}] [expr {$XC + 0.2}] [expr {$yr + 0.25}]
@@ -475,7 +438,7 @@ proc swrow {cell n xL xC yr tgx} {
     R m3 [expr {min($XC, $tgx) - 0.2}] [expr {$yr - 0.2}] [expr {max($XC, $tgx) + 0.2}] [expr {$yr + 0.2}]
     R via3 [expr {$tgx - 0.16}] [expr {$yr - 0.16}] [expr {$tgx + 0.16}] [expr {$yr + 0.16}]
     # substrate ties above and below the row
-    foreach y [list [expr {$yr + $yTIE}] [expr {$yr - $yTIE}]] {
+    foreach y [list [expr {$yr + 3.45}] [expr {$yr - 3.45}]] {
         R psd $xL [expr {$y - 0.3}] $xR [expr {$y + 0.3}]
         R li $xL [expr {$y - 0.3}] $xR [expr {$y + 0.3}]
         R psc [expr {$xL + 0.2}] [expr {$y - 0.1}] [expr {$xR - 0.2}] [expr {$y + 0.1}]
@@ -516,8 +479,8 @@ foreach k {3 2 1 0} {
         lappend rows [expr {$c + ($i - ($nr - 1) / 2.0) * $PITCH}]
     }
     foreach yr $rows { swrow $SW($n) $n $xLK($k) $xC1($k) $yr $tgx($k) }
-    set ylo [expr {[lindex $rows 0] - $yBX}]
-    set yhi [expr {[lindex $rows end] + $yBX}]
+    set ylo [expr {[lindex $rows 0] - 2.38}]
+    set yhi [expr {[lindex $rows end] + 2.38}]
     set yj [expr {$c + $yjK($k)}]
     # collectors (metal3) beside the rows: tpK at the left end of the tp buses, tnK the
     # mirror at the tn buses; each spans all its rows and the jog, so the two are mirror
@@ -575,7 +538,7 @@ foreach k {3 2 1 0} xo {11.8 11.3 10.8 10.3} yh {4.75 4.0 3.25 2.5} xp {3.2 -3.2
     lab tb$k m4 [expr {$xp - 0.2}] [expr {$yedge - 0.6}] [expr {$xp + 0.2}] $yedge
 }
 # vss spine in metal5 along the axis, from the array's vss plane up to the last tie
-R m5 [expr {$XC - 0.8}] 47.5 [expr {$XC + 0.8}] [expr {$cK(0) + ([lindex $RK 0] - 1) * $PITCH / 2.0 + $yTIE + 0.8}]
+R m5 [expr {$XC - 0.8}] 47.5 [expr {$XC + 0.8}] [expr {$cK(0) + ([lindex $RK 0] - 1) * $PITCH / 2.0 + 3.45 + 0.8}]
 R via4 [expr {$XC - 0.59}] 48.5 [expr {$XC + 0.59}] [expr {$YT - 1.0}]
 # the planned figures
 foreach k {0 1 2 3} {
@@ -723,48 +686,12 @@ foreach k {0 1 2 3} {
     set res(xt${k}p_bottom) $r
     set res(xt${k}n_bottom) $r
 }
-# trim switches, a side (tpK; tnK is the same turned over): from the collector along the
-# buses, down via2 and via1 into each strip, along its metal1 and through its mcon column
-# to the diffusion (the diffusion contacts are left out, as for the array's fingers). Each
-# piece counts the power that its share of the current dissipates. A strip's metal1 (the
-# generator's 0.23 um) takes the current spread along it to its two contacts, each stretch
-# to the nearer one (l^3 / 3 L^2 of a strip of length L for each stretch l collected at one
-# end); its two contacts share the current as their stretches do. A half's end strips
-# serve one finger and the others two. Each bus runs from the collector to the rows, then
-# gathers the current along them (a third of its squares there). Rows in parallel. Unit 3
-# reads 0.10 ohm a side, in series with the switch's on resistance (2.25 ohm a half at tt,
-# 1.13 ohm for its two halves, in a scratch run with 1.8 V on the gate and the sides at
-# 0 V); its 5 um fingers contacted at one end read 0.14 ohm in the same terms.
-foreach k {0 1 2 3} {
-    set n [lindex $NK $k]
-    set nr [lindex $RK $k]
-    set L $SWW
-    # stretches of a tpK strip: beyond the outer contact, beyond the inner one (to the
-    # strip's other end), and the two halves between them
-    set e1 [expr {$SH - $yBO2}]
-    set e2 [expr {$SH - $yBI2}]
-    set mid [expr {($yBO1 + $yBI1) / 2.0}]
-    set r_m1 [expr {[sq m1 1 0.23] * (pow($e1, 3) + pow($e2, 3) + 2 * pow($mid, 3)) / (3.0 * $L * $L)}]
-    set f1 [expr {($e1 + $SB + $mid) / $L}]
-    set share [expr {$f1 * $f1 + (1 - $f1) * (1 - $f1)}]
-    set r_ct [expr {[via m2c 0.26 $SB] + [via m3c 0.28 [expr {$SB - 0.2}]]}]
-    set r_strip [expr {[via mcon 0.17 [expr {$SWW - 0.12}]] + $r_m1 + $r_ct * $share}]
-    # n + 1 strips a row, 2n finger sides: two strips of one, n - 1 of two
-    set r_row_strips [expr {$r_strip * (2 + 4 * ($n - 1)) / pow(2.0 * $n, 2)}]
-    set D [expr {$n * 0.48 + 0.29}]
-    set r_bus {}
-    foreach h [list [expr {$yBX - $yBO1}] $SB] {
-        lappend r_bus [expr {[sq m3 [expr {$xLK($k) - $xC2($k)}] $h] + [sq m3 [expr {2 * $D + $GAP}] $h] / 3.0}]
-    }
-    set r_buses [expr {[lindex $r_bus 0] * $f1 * $f1 + [lindex $r_bus 1] * (1 - $f1) * (1 - $f1)}]
-    set res(sw${k}_strips) [expr {($r_row_strips + $r_buses) / $nr}]
-}
 set fh [open [file join $out wires.txt] w]
 puts $fh "# nitrel_out series wiring resistances, ohm, computed by layout/nitrel_out.tcl from the"
 puts $fh "# drawn geometry and the kit's sheet and via resistances (generated file)"
 foreach key {xctp_top xctp_bottom xctn_top xctn_bottom source_p source_n drain_p drain_n
         xt0p_bottom xt0n_bottom xt1p_bottom xt1n_bottom xt2p_bottom xt2n_bottom
-        xt3p_bottom xt3n_bottom sw0_strips sw1_strips sw2_strips sw3_strips} {
+        xt3p_bottom xt3n_bottom} {
     puts [format "nitrel_out: %-12s %.4f ohm" $key $res($key)]
     puts $fh [format "%s = %.5f" $key $res($key)]
 }
