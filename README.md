@@ -314,8 +314,10 @@ make plots RUN="run F"  # the datasheet's plots and results table from a sign-of
 make cpu RUN="run F"    # doc/cpu.md: each bench's run times from a sign-off run's folders
 ```
 
-`.ci/run` installs what CI needs, runs `make sim` as a fresh clone would, then `make
-check`, and prints its own wall time at the end. It needs no HOME.
+`.ci/run` installs what CI needs, runs `make sim` in a fresh clone of its own (under
+build/, as a newcomer's clone would run it) beside `make check`, prints make sim's log
+after make check's, fails if either fails, and prints its own wall time at the end. It
+needs no HOME.
 
 ## Tools
 

@@ -630,3 +630,16 @@ met at the five corners, on the extraction (codes 0011 to 1100; reach 386 fF dow
 332 fF up at ss_hot; loss 0.27 dB at ss_hot_rch) and in silicon (codes 0100 to 1111), and
 the model's P1dB is +2.21 dBm at ss_hot_rch on the extraction and +2.60 dBm at ss_hot in
 silicon. In silicon ss_hot takes the top code: the trim has no step left there.
+
+## Wider trim-switch fingers gave the model's noise run a nan
+Cause: the extraction turns each finger of the trim switches into a transistor of its own,
+and their 210 fingers of 5 um made every transient bench about a quarter slower (bench tran
+at tt: 196 s, against 141 s with the fingers merged in a scratch netlist), which took
+`.ci/run` to 30 min 48 s on 8 cores (run H). Drawn in fingers of 8.75 um (120 in all; tran
+at tt 173 s), the switches broke the model bench at ff_cold: in .noise the kit's nfet_01v8
+of 7 um or wider gives its drain noise as nan at ff, -40 C with Vds = 0, which is the on
+switch's state, and the model's noise reading refuses the line (a lone device at W 5, 7,
+8.75, 10 and 17.5 um, Vgs 1.89 V: finite at 5 um only, and finite at every width at tt).
+Fix: the fingers stay 5 um. `.ci/run` runs the README's first command (`make sim`, one
+bench at a time on one core) in a fresh clone of its own beside `make check` instead of
+before it.
