@@ -21,9 +21,10 @@ Figures quoted here come from run C, ``.ci/run`` (``make check``) in a clean clo
 unless a row names another run. Run D is ``make check`` of the design with the model,
 the common-mode damper and the raised cascode gate, on the same day. Run F is ``.ci/run``
 in a clean clone with an empty HOME on 2026-12-25, on the design with the fifth corner
-ss_hot_rch; the tables of S and M items quote it. Run H is ``.ci/run`` in a clean clone
-with an empty HOME on 2026-12-26, on the design with the tuning trim; the trim's rows
-(S4, M2 to M6) and F1 quote it.
+ss_hot_rch; the tables of S and M items quote it. Run I is ``.ci/run`` in a clean clone
+with an empty HOME on 2026-12-26 (commit 6fd4453), on the design with the tuning trim; the
+trim's rows (S4, M2 to M6) and F1 quote it. Run H is the same check on commit 1728524,
+before the trim's search took its present rule.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +352,7 @@ Figures below are from run F unless a row names another run.
      - serious for the use
      - A four-bit tuning trim (pins trim3 to trim0, switched MIM units across the tank),
        its code picked by the channel figures (items M2, M3).
-     - Bench trim at every corner, rows trim_* (run H); at the default code S22 at 4.5 GHz
+     - Bench trim at every corner, rows trim_* (run I); at the default code S22 at 4.5 GHz
        still reads -7.07 dB at ss_hot (s22_hi, printed).
    * - S5
      - The extraction counts each MIM's plates twice: 49.0 fF beside a lone 23.5 um MIM's
@@ -423,7 +424,7 @@ Review of the modes plan
 
 The plan's next part (tuning trim, enable and power-down) was reviewed by reading and
 hand calculation before it was built. The tuning trim is built (M2, M3, M4, M6, with run
-H's figures); the enable pin is not yet, and its rows name what will cover it.
+I's figures); the enable pin is not yet, and its rows name what will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +450,7 @@ H's figures); the enable pin is not yet, and its rows name what will cover it.
        Nitrel design failures, "The first trim units did not span the tank's spread").
      - Rows trim_reach_down and trim_reach_up (at least 225 fF: 386 and 332 fF least,
        ss_hot), trim_step_min (at least 10 fF: 45.5 fF) and trim_step_max (at most
-       80 fF: 69.2 fF, ff_cold), bench trim at every corner, run H; the fault
+       80 fF: 69.2 fF, ff_cold), bench trim at every corner, run I; the fault
        trim_bits_swapped (trim3 and trim0 swapped) fails trim_step_min.
    * - M3
      - S22 across the channel cannot reach -6 dB with the tank centred.
@@ -457,10 +458,11 @@ H's figures); the enable pin is not yet, and its rows name what will cover it.
      - The code picked by the channel figures, S22 first; channel S22 budget -5 dB,
        -10 dB at the centre.
      - Rows trim_ripple, trim_gain_min, trim_s22_centre and trim_s22_channel at the
-       picked code, every corner (codes 3 to 12; channel S22 -5.08 dB at worst, tt), and
-       the same on the silicon-corrected core, rows silicon_trim_* (codes 4 to 15;
-       -5.01 dB at worst, ss_cold), run H. Channel S22 stays within 0.1 dB of its budget,
-       as this item foresaw.
+       picked code, every corner (codes 3 to 13; channel S22 -5.13 dB at worst,
+       ss_hot_rch), and the same on the silicon-corrected core, rows silicon_trim_* (codes
+       5 to 15; -5.47 dB at worst, tt), run I. Channel S22 and the ripple pull opposite
+       ways as the tank moves, so the search takes the code with the most room to the
+       tightest budget: 0.13 dB at worst.
    * - M4
      - Locked rows pay the trim switches' loss without their tuning: up to 0.3 dB off
        P1dB at the default code.
@@ -470,16 +472,18 @@ H's figures); the enable pin is not yet, and its rows name what will cover it.
        The plan's +2.5 dBm at ss_hot_rch is not met on the extraction.
      - Row p1db at five corners (+2.21 dBm least, ss_hot_rch, on the command's extraction;
        +2.60 dBm least in silicon, ss_hot, bench silicon), row trim_loss (0.27 dB at
-       ss_hot_rch), run H; ``make p1db`` (page "Nitrel's P1dB: transistors against the
-       model").
+       ss_hot_rch), run I. ``make p1db`` (page "Nitrel's P1dB: transistors against the
+       model", commit 6fd4453): the transistors read +1.81 dBm at ss_hot_rch on the
+       extraction, under +2 dBm, listed in signoff/pending.
    * - M5
      - CI could not hold 30 minutes with a fifth corner, the trim and enable benches and
        more configurations.
      - serious
      - As S10.
-     - .ci/run's printed wall time (run H, page "Nitrel: CPU per bench"); the trim's
-       fault aims at bench bias, not at bench stress (500 s a run with the trim drawn);
-       the enable benches are not built yet.
+     - .ci/run's printed wall time: 25 min 7 s on 8 cores, run I (30 min 48 s in run H,
+       with make sim before make check); page "Nitrel: CPU per bench". The trim's fault
+       aims at bench bias, not at bench stress (500 s a run with the trim drawn); the
+       enable benches are not built yet.
    * - M6
      - The trim switch's sides, pulled to ground when off, swing below ground and the
        off switch conducts; pulled to vdd, its gate-to-side voltage reaches 2.2 V.
@@ -488,7 +492,7 @@ H's figures); the enable pin is not yet, and its rows name what will cover it.
        transmission gate and 20 kohm a side).
      - Rows stress_*_trim0 (bench stress at code 0000, +8.4 dBm out, ff_cold: no junction
        forward, 1.81 V largest terminal voltage) and rows trim_off_bias_low and
-       trim_off_bias_high (bench bias: off sides' bias 0.93 to 1.13 V at 390 ns), run H;
+       trim_off_bias_high (bench bias: off sides' bias 0.93 to 1.13 V at 390 ns), run I;
        the fault trim_off_bias_grounded fails trim_off_bias_low.
 
 Review of the release at five corners
@@ -513,7 +517,7 @@ belong to the step "every block drawn", which is not built yet, except where a r
      - serious
      - An own row on bench silicon's P1dB at every corner, at the default code.
      - Not built yet. Bench silicon prints it with the trim built: +2.60 dBm least
-       (ss_hot), run H.
+       (ss_hot), run I.
    * - F2
      - The power-up surge grew to 92.6 mA at tt and 124 mA at ff_cold.
      - serious on a shared supply
@@ -541,7 +545,7 @@ belong to the step "every block drawn", which is not built yet, except where a r
      - A generated page named a machine folder.
      - minor
      - The CPU page names its run by commit, date and command.
-     - Page "Nitrel: CPU per bench" (run H).
+     - Page "Nitrel: CPU per bench" (run I).
    * - F7
      - The package fault guards nothing: no undone package fix makes bench pkg ring.
      - moderate

@@ -708,7 +708,8 @@ def trim_section(config, trims, values, run):
         + (", ".join(drawn) + " extracted (capacitance only), an extraction that counts the coupling "
            "between each MIM's plates which the MIM's model already holds, and the other blocks from "
            "their schematics" if drawn else "every block from its schematic")
-        + ". Code is the code that bench trim's search picks, S22 first; the channel figures are the "
+        + ". Code is the code that bench trim's search picks (the most room to the tightest "
+        "channel budget, S22 first on a tie); the channel figures are the "
         "high range's over UWB channel 3 (4243.2 to 4742.4 MHz), at that code and at the default code "
         f"{default}. The tank's capacitance and the on switch's loss are at the default code, the reach "
         f"from it down to {bits(0)} and up to {bits(TRIM_CODES - 1)}, and the steps between neighbouring "

@@ -34,104 +34,116 @@ decoupling through vsso, and the balun's secondary through rfgnd.
 
 ## Results
 
-Every figure below is from run F: `.ci/run` in a clean clone with an empty HOME on
-2026-12-25 (ngspice 45 with the kit's models), at the five corners of the configuration
-(tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low; ss_cold: 1.71 V, -40 C, R and C
-high; ff_cold: 1.89 V, -40 C, R and C high; ss_hot_rch: 1.71 V, 85 C, R and C high),
-with ten fixed-seed mismatch samples where a row asks for them. The output core nitrel_out
-is drawn and simulated extracted (capacitance only); the other blocks are simulated from
-their schematics, with estimated wire loads. Rows p1db, model_gain and the two winding
-gains come from the Python model, whose block runs use the same netlists at the same
-corner; il_seg and il_plain come from the balun's closed form. The sign-off command writes
-the whole table to `build/signoff/nitrel/spec/table.md` (and
-`build/signoff/nitrel_out/spec/table.md` for the drawn core). It labels every row of this
-configuration "on the schematic", because some blocks are schematic, even where the core
-is extracted. The datasheet (doc/datasheet.md) holds every row, the figures at each
-corner and the curves. `signoff/nitrel.toml` ended SIGNOFF OPEN, its one open item the
-package fault (below, and in signoff/pending), and `signoff/nitrel_out.toml` SIGNOFF PASS;
-`.ci/run` took 13 min 26 s of wall time on 8 cores, `make sim` included (CPU per bench:
-page "Nitrel: CPU per bench", doc/cpu.md).
+Every figure below is from run I: `.ci/run` in a clean clone with an empty HOME on
+2026-12-26 (ngspice 45 with the kit's models, commit 6fd4453), at the five corners of the
+configuration (tt: 1.8 V, 27 C; ss_hot: 1.71 V, 85 C, R and C low; ss_cold: 1.71 V, -40 C,
+R and C high; ff_cold: 1.89 V, -40 C, R and C high; ss_hot_rch: 1.71 V, 85 C, R and C
+high), with ten fixed-seed mismatch samples where a row asks for them and the tuning trim
+at its default code 1000. The output core nitrel_out is drawn and simulated extracted
+(capacitance only); the other blocks are simulated from their schematics, with estimated
+wire loads. Rows p1db, model_gain and the two winding gains come from the Python model,
+whose block runs use the same netlists at the same corner; il_seg and il_plain come from
+the balun's closed form. The sign-off command writes the whole table to
+`build/signoff/nitrel/spec/table.md` (and `build/signoff/nitrel_out/spec/table.md` for the
+drawn core). It labels every row of this configuration "on the schematic", because some
+blocks are schematic, even where the core is extracted. The datasheet (doc/datasheet.md)
+holds every row, the figures at each corner and the curves. `signoff/nitrel.toml` ended
+SIGNOFF OPEN, its one open item the package fault (below, and in signoff/pending), and
+`signoff/nitrel_out.toml` SIGNOFF PASS; `.ci/run` took 25 min 7 s of wall time on 8 cores,
+`make sim` included (CPU per bench: page "Nitrel: CPU per bench", doc/cpu.md). Run H, the
+same check on commit 1728524 with the trim's first search rule and `make sim` run before
+`make check`, took 30 min 48 s.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| gain_hi, high-range gain at 4.5 GHz | at least 7 dB | 10.90 dB | ss_hot | transistors |
-| gain_hi_mismatch, the same, 10 mismatch samples at ss_hot | at least 7 dB | 10.43 dB | ss_hot, sample 2 | transistors |
-| gain_step, high minus low range | 8.5 to 11.5 dB | 10.58 to 10.78 dB | every corner | transistors |
-| gain_step_mismatch, the same, 10 mismatch samples at tt | 8.5 to 11.5 dB | 10.20 to 10.85 dB | 10 samples | transistors |
-| s11_hi, input reflection, high range | at most -10 dB | -11.87 dB | ss_hot_rch | transistors |
+| gain_hi, high-range gain at 4.5 GHz | at least 7 dB | 10.79 dB | ss_hot | transistors |
+| gain_hi_mismatch, the same, 10 mismatch samples at ss_hot | at least 7 dB | 10.42 dB | ss_hot, sample 5 | transistors |
+| gain_step, high minus low range | 8.5 to 11.5 dB | 10.59 to 10.78 dB | every corner | transistors |
+| gain_step_mismatch, the same, 10 mismatch samples at tt | 8.5 to 11.5 dB | 10.21 to 10.81 dB | 10 samples | transistors |
+| s11_hi, input reflection, high range | at most -10 dB | -11.88 dB | ss_hot_rch | transistors |
 | s11_lo, input reflection, low range | at most -10 dB | -13.36 dB | ss_hot_rch | transistors |
-| supply_gain, gain change over 1.71 to 1.89 V | at most 0.6 dB | 0.45 dB | ff_cold | transistors |
-| k_hi, least Rollett K, 0.1 to 20 GHz, high range | above 1 | 30.7 | ff_cold | transistors |
-| k_lo, least Rollett K, low range | above 1 | 81.9 | ff_cold | transistors |
-| p1db, output 1 dB compression, high range | at least +2 dBm | +2.61 dBm | ss_hot_rch | model |
-| p1db_stretch, the same (stretch) | at least +5 dBm | +2.61 dBm, missed | ss_hot_rch | model |
+| supply_gain, gain change over 1.71 to 1.89 V | at most 0.6 dB | 0.47 dB | ff_cold | transistors |
+| k_hi, least Rollett K, 0.1 to 20 GHz, high range | above 1 | 32.0 | ff_cold | transistors |
+| k_lo, least Rollett K, low range | above 1 | 85.6 | ff_cold | transistors |
+| p1db, output 1 dB compression, high range | at least +2 dBm | +2.21 dBm | ss_hot_rch | model |
+| p1db_stretch, the same (stretch) | at least +5 dBm | +2.21 dBm, missed | ss_hot_rch | model |
 | idd_hi, high-range supply current | at most 48 mA at tt | 43.23 mA | tt | transistors |
-| model_gain, model against the transistors, high-range gain | at most 0.5 dB | 0.25 dB | ff_cold | model and transistors |
+| model_gain, model against the transistors, high-range gain | at most 0.5 dB | 0.24 dB | ff_cold | model and transistors |
 | il_seg, minimum insertion loss, segmented balun | 1.115 to 1.125 dB | 1.1161 dB | no corner | closed form |
 | il_plain, minimum insertion loss, plain winding | 1.555 to 1.565 dB | 1.5614 dB | no corner | closed form |
-| function, transient gain from power-up | at least 7 dB | 10.91 dB | ss_hot | transistors |
-| function_modes, gain after a range round trip | at least 7 dB | 14.15 dB | tt | transistors |
+| function, transient gain from power-up | at least 7 dB | 10.79 dB | ss_hot | transistors |
+| function_modes, gain after a range round trip | at least 7 dB | 13.88 dB | tt | transistors |
 | loop_margin, input pair, least abs(1 + T) | at least 0.5 | 0.900 | ff_cold | transistors |
 | servo_margin, vbi servo, least abs(1 + T) | at least 0.5 | 0.817 | ff_cold | transistors |
 
-The configuration also holds rows of the project's own:
+The configuration also holds rows of the project's own (the trim's are in section "Tuning
+trim" below):
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| idd_hi_mismatch, supply current, 10 samples at tt, mean + 3 sigma | at most 48 mA | 46.28 mA | tt, 10 samples |
-| settled, bias lines within 1 % after power-up | at most 200 ns | 179.2 ns | ss_hot_rch |
-| tran_vs_ac, transient against AC gain | at most 0.3 dB | 0.20 dB | ff_cold |
-| stress_tran, largest \|Vds\|, \|Vgs\|, \|Vgd\| of an output device, -25 dBm tone | at most 1.95 V | 1.37 V | ff_cold |
-| stress_full, the same at +5 dBm out or more, both ranges | at most 1.95 V | 1.71 V | ff_cold |
-| stress_drive, output power of that run | at least 5 dBm | 7.15 dBm | ff_cold |
-| stress_drain_junction_tran / _full, largest Vdb | at most 3.9 V | 1.97 / 2.44 V | ff_cold |
-| stress_source_junction_tran / _full, largest Vsb | at most 1.95 V | 0.61 / 1.00 V | ff_cold |
-| stress_forward_tran / _full, largest forward junction bias | at most 0.3 V | 0 V | every corner |
-| vca_excursion, vca moved by a range edge | at most 10 mV | 7.4 mV | tt |
+| idd_hi_mismatch, supply current, 10 samples at tt, mean + 3 sigma | at most 48 mA | 46.22 mA | tt, 10 samples |
+| settled, bias lines within 1 % after power-up | at most 200 ns | 179.1 ns | ss_hot_rch |
+| tran_vs_ac, transient against AC gain | at most 0.3 dB | 0.19 dB | ff_cold |
+| stress_tran, largest \|Vds\|, \|Vgs\|, \|Vgd\| of an output device or trim switch, -25 dBm tone | at most 1.95 V | 1.88 V | ff_cold |
+| stress_full, the same at +5 dBm out or more, both ranges | at most 1.95 V | 1.90 V | ff_cold |
+| stress_drive, output power of that run | at least 5 dBm | 6.98 dBm | ff_cold |
+| stress_drain_junction_tran / _full, largest Vdb | at most 3.9 V | 1.97 / 2.41 V | ff_cold |
+| stress_source_junction_tran / _full, largest Vsb | at most 1.95 V | 1.23 / 1.23 V | ff_cold |
+| stress_forward_tran / _full, largest forward junction bias | at most 0.3 V | 0.0004 / 0.047 V | ss_hot / ff_cold |
+| stress_full_trim0 and the junction rows with the trim at 0000, full drive | 1.95, 3.9, 1.95, 0.3 V | 1.81, 2.53, 1.40, 0 V | ff_cold |
+| stress_drive_trim0, output power of that run | at least 5 dBm | 8.45 dBm | ff_cold |
+| vca_excursion, vca moved by a range edge | at most 10 mV | 7.3 mV | tt |
 | vba_excursion, vba moved by a range edge | at most 10 mV | 4.3 mV | tt |
 | range_settle, vbb settled after a range edge | at most 200 ns | 104 ns | tt |
-| bias_current, bias block current | at most 1 mA | 0.965 mA | tt |
+| bias_current, bias block current | at most 1 mA | 0.968 mA | tt |
 | cas_current, cascode-bias current | at most 0.5 mA | 0.271 mA | tt |
 | vca_window, cascode gate voltage | 1.4 to 1.6 V | 1.450 to 1.500 V | every corner |
 | cs_vds, output CS devices' Vds | 0.4 to 0.6 V | 0.501 to 0.582 V | every corner |
 | cas_source_headroom, xmpc's Vds - Vdsat (icas's source) | at least 0.1 V | 0.114 V | ss_hot_rch |
-| core_cm_damping, damping ratio of the drains' common mode | at least 0.02 | 0.034 | ss_hot_rch |
-| pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 3.7e-3 | ss_cold |
-| pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 8.9e-4 | ss_cold |
-| pkg_quiet_2n0, the same, 2 nH bonds | at most 0.5 | 2.4e-4 | ss_cold |
-| pkg_gain_hi, high-range gain on the 1 nH package | at least 7 dB | 10.85 dB | ss_hot |
-| pkg_s11_hi, pkg_s11_lo, S11 on the 1 nH package | at most -10 dB | -11.85, -13.35 dB | ss_hot_rch |
-| pkg_k, least K, both ranges, 1 nH package | above 1 | 31.0 | ff_cold |
+| core_cm_damping, damping ratio of the drains' common mode | at least 0.02 | 0.054 | ss_hot_rch |
+| pkg_quiet_0n5, envelope ratio after a ground kick, 0.5 nH bonds, both ranges | at most 0.5 | 3.5e-3 | ss_hot_rch |
+| pkg_quiet_1n0, the same, 1 nH bonds | at most 0.5 | 8.6e-4 | ss_cold |
+| pkg_quiet_2n0, the same, 2 nH bonds | at most 0.5 | 2.3e-4 | ss_hot_rch |
+| pkg_gain_hi, high-range gain on the 1 nH package | at least 7 dB | 10.74 dB | ss_hot |
+| pkg_s11_hi, pkg_s11_lo, S11 on the 1 nH package | at most -10 dB | -11.86, -13.35 dB | ss_hot_rch |
+| pkg_k, least K, both ranges, 1 nH package | above 1 | 32.4 | ff_cold |
 | silicon_gain_hi, gain with the MIMs' plate double count taken out | at least 7 dB | 10.41 dB | ss_hot |
-| silicon_s11_hi, silicon_s11_lo, the same for S11 | at most -10 dB | -11.87, -13.37 dB | ss_hot_rch |
-| silicon_gain_step, the same for the range step | 8.5 to 11.5 dB | 10.57 to 10.80 dB | every corner |
+| silicon_s11_hi, silicon_s11_lo, the same for S11 | at most -10 dB | -11.89, -13.38 dB | ss_hot_rch |
+| silicon_gain_step, the same for the range step | 8.5 to 11.5 dB | 10.58 to 10.80 dB | every corner |
 
-The pkg_quiet rows run at ff_cold, ss_cold and ss_hot_rch, where the package's stability
-binds (the most gain, and the least decay; ss_hot_rch added after run F, where it read
-3.71e-3 at 0.5 nH against ss_cold's 3.70e-3 in `signoff sim` on commit d9416d6, 2026-12-25); the stress rows at full drive and the
-range round trip run at one corner each, with their reasons in signoff/nitrel.toml.
-Printed rows gate nothing: the low-range current is 20.78 to 21.28 mA (high range 40.82
-to 43.23 mA) over the corners; S22 at 4.5 GHz is -5.97 dB at worst (ss_hot, where the tank
-sits highest) and -16.23 dB at tt; the reverse isolation is -53.5 dB or better; the group
-delay is 0.30 to 0.35 ns at 4.5 GHz and 0.21 to 0.38 ns over UWB channel 3. Bench silicon
-puts the silicon tank's gain peak at 4.54 GHz at tt (4.31 to 4.79 GHz over the corners);
-the tuning trim of the plan's next step is what centres it on the channel.
+The on trim switch holds the full supply from gate to channel, so rows stress_tran and
+stress_full read the supply plus its sides' small swing (1.90 V at 1.89 V); the output
+devices' largest |Vds| is 1.70 V. The pkg_quiet rows run at ff_cold, ss_cold and
+ss_hot_rch, where the package's stability binds (the most gain, and the least decay); the
+stress rows at full drive and the range round trip run at one corner each, with their
+reasons in signoff/nitrel.toml. Printed rows gate nothing: the low-range current is 20.79
+to 21.28 mA (high range 40.83 to 43.23 mA) over the corners; S22 at 4.5 GHz is -7.07 dB at
+worst (ss_hot, where the tank sits highest at the default code) and -19.18 dB at tt; the
+reverse isolation is -51.6 dB or better; the group delay is 0.29 to 0.34 ns at 4.5 GHz and
+0.20 to 0.37 ns over UWB channel 3. Bench silicon puts the silicon tank's gain peak at
+4.51 GHz at tt (4.29 to 4.74 GHz over the corners) at the default code; the trim centres it
+on the channel (section "Tuning trim").
 
 `make p1db`, outside CI, checks the model's P1dB against a transistor power sweep at each
 corner (page "Nitrel's P1dB: transistors against the model", doc/p1db.md, run of
-2026-12-25 on commit ac115ab): at ss_hot_rch the transistors give +2.22 dBm against the
-model's +2.61 dBm, and the two are within 0.40 dB at every corner. The transistors' figure
-there is read on the command's extraction, which counts the tuning MIMs' plates twice and
-so sets the tank low; bench silicon's model gives +3.12 dBm there.
+2026-12-26 on commit 6fd4453). The two agree within 0.40 dB at every corner, but at
+ss_hot_rch the transistors give +1.81 dBm against the model's +2.21 dBm: under the
+specification's +2 dBm, which row p1db holds on the model. The transistors' figure is read
+on the command's extraction, which counts the MIMs' plates twice and so sets the tank low
+there; bench silicon's model gives +2.70 dBm at ss_hot_rch and +2.60 dBm at ss_hot, the
+least in silicon. Before the trim the transistors gave +2.22 dBm there (2026-12-25, commit
+ac115ab): the on trim switch's 0.27 dB at the default code is most of the difference. The
+miss is listed in signoff/pending with its three attempts.
 
 What is not built, and each item not met, is listed in `signoff/pending`; `make check`
 prints it. It holds the package fault (with the decoupling left out the amplifier stays
 quiet on its package, so row pkg_quiet_2n0 does not fail; two more package fixes undone
-were tried, and no design is made weaker for a fault) and two misses at the crossings.
-Stretch row p1db_stretch (+5 dBm) is missed at four corners (+2.61 to +5.61 dBm) and
-gates nothing. The other planted faults (range pin ignored; one tuning MIM at twice its
-area, aimed at gain_hi and at p1db; one unit finger of side P wired to side N) each fail
-their row or check in run F.
+were tried, and no design is made weaker for a fault), two misses at the crossings, and the
+drawn blocks and the whole amplifier placed as one, which later steps build. Stretch row
+p1db_stretch (+5 dBm) is missed at four corners (+2.21 to +5.42 dBm) and gates nothing.
+The other planted faults (range pin ignored; one tuning MIM at twice its area, aimed at
+gain_hi and at p1db; the trim's MSB and LSB swapped; the off trim units' bias on vss; one
+unit finger of side P wired to side N) each fail their row or check in run I.
 
 Outside CI, `make crossings` (crossings/run.py) runs every bench of the sign-off
 configuration and the transistors' P1dB sweep once at each of three further corners that the
@@ -144,7 +156,8 @@ with samples is judged there through the row of the same figure and limits, nomi
 runs go side by side, one core each. Rows whose corner list names other corners are judged at
 the crossings all the same and marked "judged outside its corner list". The script writes the
 page "Nitrel at the crossings" (doc/crossings.md). Its run of 2026-12-25 (commit bd462e3,
-this circuit; 56 runs, 36 min on 4 workers) met every row except two, both listed in
+the circuit before the tuning trim; 56 runs, 36 min on 4 workers; it was not run again
+with the trim, whose bench and rows it therefore lacks) met every row except two, both listed in
 signoff/pending: at x_ff_hot_lv the stress bench's drive gives +4.10 dBm, under row
 stress_drive's +5 dBm (a row whose corner is ff_cold), and the model's P1dB (+3.72 dBm)
 is 0.55 dB under the transistors' (+4.27 dBm), against the plan's 0.5 dB. With iref 1 us
@@ -176,16 +189,17 @@ Q of about 1. The other capacitors to ground are those of the bias lines (vca 14
 vbi, vba and vbb filters) on vssi. The substrate between the two ground domains is
 estimated at 20 ohm.
 
-In run F (the core extracted, the other blocks schematic) the amplifier stays quiet on
-this package. After a 5 mA kick into each ground pin, the envelope of rfout, vdd, vssi,
-vsso and vca 43 ns later is at most 3.7e-3 of its first value (0.5 nH, ss_cold), against
-a bar of 0.5; an oscillation that holds reads about 1. These rows run at ff_cold and
-ss_cold in run F, and at ss_hot_rch too since (3.71e-3 there). With 1 nH bonds the high-range gain is 10.85 dB at ss_hot, 0.05 dB under the ideal
-supply's, S11 is at most -11.85 dB (high range) and -13.35 dB (low range), both at
-ss_hot_rch, K is at least 31.0 (ff_cold) and mu at least 1.047. rfgnd's own bond costs
-0.39 dB at tt and 1.22 dB at ss_hot, and gives up to 0.16 dB back at the cold corners and
-at ss_hot_rch (page "Nitrel: gain lost to rfgnd's bond", `make pkgtone`, 2026-12-25, commit
-62b3773). The amplifier also stays quiet with the decoupling left out, with vssi and vsso
+In run I (the core extracted with the trim, the other blocks schematic, the trim at its
+default code) the amplifier stays quiet on this package. After a 5 mA kick into each
+ground pin, the envelope of rfout, vdd, vssi, vsso and vca 43 ns later is at most 3.5e-3 of
+its first value (0.5 nH, ss_hot_rch), against a bar of 0.5; an oscillation that holds reads
+about 1. These rows run at ff_cold, ss_cold and ss_hot_rch. With 1 nH bonds the high-range
+gain is 10.74 dB at ss_hot, 0.05 dB under the ideal supply's, S11 is at most -11.86 dB
+(high range) and -13.35 dB (low range), both at ss_hot_rch, K is at least 32.4 (ff_cold)
+and mu at least 1.047. rfgnd's own bond costs 0.39 dB at tt and 1.22 dB at ss_hot, and
+gives up to 0.16 dB back at the cold corners and at ss_hot_rch (page "Nitrel: gain lost to
+rfgnd's bond", `make pkgtone`, 2026-12-25, commit 62b3773, before the trim; not run again
+with it). The amplifier also stays quiet with the decoupling left out, with vssi and vsso
 joined, or with the drains' damper's resistor left out (envelope ratio 0.05 at most; scratch
 copies, 2026-12-25): the planted package fault therefore does not fail its row, and it is
 listed in signoff/pending. With the coupling at the top of its range (k = 0.5) the worst
@@ -229,7 +243,7 @@ MIM's top and bottom plate, 0.039 ohm of source strap a side, 0.31 and 0.30 ohm 
 strap (P, N), and 0.26, 0.22, 0.18 and 0.08 ohm from the strap to trim units 0 to 3's
 bottom plates a side.
 
-In run H, `signoff run signoff/nitrel_out.toml` ends SIGNOFF PASS: DRC (the kit's KLayout
+In run I, `signoff run signoff/nitrel_out.toml` ends SIGNOFF PASS: DRC (the kit's KLayout
 deck and Magic's full rules), netgen LVS and capacitance extraction pass, and the layout
 fault (one unit finger of side P wired to side N) fails lvs. High-range gain at 4.5 GHz,
 trim at its default code:
@@ -243,8 +257,8 @@ trim at its default code:
 | ss_hot_rch | 13.98 dB | 11.44 dB | 11.32 dB (-0.12 dB) | 11.92 dB |
 
 The schematic column is from `signoff sim signoff/nitrel.toml sp --corner
-tt,ss_hot,ss_cold,ff_cold,ss_hot_rch --samples 0 --schematic` on commit 1728524, the tree
-of run H. The drawn core adds about 0.4 pF across the tank (of which about 0.26 pF is the
+tt,ss_hot,ss_cold,ff_cold,ss_hot_rch --samples 0 --schematic` on commit 1728524, whose
+circuits run I's commit keeps (only comments changed). The drawn core adds about 0.4 pF across the tank (of which about 0.26 pF is the
 kit's double count of the MIMs' plates, 60 fF at the tuning MIMs and 200 fF at the trim
 units' MIMs, and about 0.9 fF a finger lies between the switches' side nodes) and about
 0.15 to 0.2 pF on each output gate, which loads the input stage. Bench silicon takes the
@@ -267,34 +281,36 @@ match and the gain across the channel.
 
 Command bench trim (benches/trim.py, decks benches/trim_*.sp) runs the whole amplifier's
 S-parameters across channel 3 at all sixteen codes at each corner, picks the code by the
-channel figures, S22 first (among the codes with S22 at most -10 dB at 4492.8 MHz and
--5 dB across the channel, ripple at most 1.5 dB and least gain at least 9 dB, the best S22
-across the channel), and reads the tank's capacitance at each code
+channel figures (among the codes with S22 at most -10 dB at 4492.8 MHz and -5 dB across
+the channel, ripple at most 1.5 dB and least gain at least 9 dB, the one with the most room
+to the tightest of these, S22 first on a tie), and reads the tank's capacitance at each code
 and the on switch's loss at the default code. Bench silicon runs the same search on the
-silicon-corrected core. In run H, on the command's extraction:
+silicon-corrected core. In run I, on the command's extraction:
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| trim_ripple, gain ripple over the channel at the picked code | at most 1.5 dB | 1.13 dB | ff_cold |
-| trim_gain_min, least gain over the channel | at least 9 dB | 10.08 dB | ss_hot |
-| trim_s22_centre, S22 at 4492.8 MHz | at most -10 dB | -14.04 dB | tt |
-| trim_s22_channel, worst S22 over the channel | at most -5 dB | -5.08 dB | tt |
+| trim_ripple, gain ripple over the channel at the picked code | at most 1.5 dB | 1.22 dB | tt |
+| trim_gain_min, least gain over the channel | at least 9 dB | 9.77 dB | ss_hot |
+| trim_s22_centre, S22 at 4492.8 MHz | at most -10 dB | -14.31 dB | ss_hot_rch |
+| trim_s22_channel, worst S22 over the channel | at most -5 dB | -5.13 dB | ss_hot_rch |
 | trim_reach_down, trim_reach_up, tank capacitance from code 1000 to 0000 and to 1111 | at least 225 fF | 386, 332 fF | ss_hot |
 | trim_step_min, trim_step_max, step between neighbouring codes | 10 to 80 fF | 45.5 to 69.2 fF | ss_hot, ff_cold |
 | trim_loss, the on switch's loss at the default code | at most 0.3 dB | 0.27 dB | ss_hot_rch |
-| silicon_trim_ripple, _gain_min, _s22_centre, _s22_channel, the same on the silicon-corrected core | as above | 1.06, 9.84, -13.83, -5.01 dB | ff_cold, ss_hot, ss_cold, ss_cold |
+| silicon_trim_ripple, _gain_min, _s22_centre, _s22_channel, the same on the silicon-corrected core | as above | 1.34, 9.84, -15.69, -5.47 dB | ss_hot_rch, ss_hot, tt, tt |
 | trim_off_bias_low, trim_off_bias_high, the off units' side bias (bench bias) | 0.6 to 1.4 V | 0.93 to 1.13 V | ss_hot, ff_cold |
 
-The picked code runs from 0011 (ss_cold) to 1100 (ss_hot) on the extraction and from 0100
-to 1111 (ss_hot) on the silicon-corrected core, where the tank sits about 70 fF lower. At
-the default code the channel's worst S22 reads -3.0 dB at ss_hot and the ripple up to
-3.3 dB (ss_hot_rch); the trim is what brings them within their budgets. Over the channel
-S22 stays within 0.1 dB of its -5 dB budget at some corners, as the plan's review foresaw:
-a tank centred on the channel leaves S22 near -5.3 dB at its low edge. The off units' side
-nodes are lifted at power-up through their MIMs and settle to vmid with a time constant
-near 0.3 us (vmid's 92 kohm charging about 2.4 pF); above vmid they only hold the off
-switches further off. The datasheet's section "Tuning trim" has the figures at every
-corner.
+The picked code runs from 0011 (ss_cold, ss_hot_rch) to 1101 (ss_hot) on the extraction and
+from 0101 to 1111 (ss_hot) on the silicon-corrected core, where the tank sits about 70 fF
+lower; at ss_hot in silicon the trim has no step left. At the default code the channel's
+worst S22 reads -3.0 dB at ss_hot and the ripple up to 3.3 dB (ss_hot_rch); the trim is
+what brings them within their budgets. Only one to three codes meet every budget at a
+corner: over the channel S22 and the ripple pull opposite ways as the tank moves (a tank
+centred on the channel leaves S22 near -5.3 dB at its low edge, as the plan's review
+foresaw), so the search takes the code with the most room to the tightest budget, here
+0.13 dB at worst (S22 over the channel at ss_hot_rch). The off units' side nodes are lifted
+at power-up through their MIMs and settle to vmid with a time constant near 0.3 us (vmid's
+92 kohm charging about 2.4 pF); above vmid they only hold the off switches further off.
+The datasheet's section "Tuning trim" has the figures at every corner.
 
 ## Commands
 
@@ -310,8 +326,8 @@ make p1db       # outside CI: transistor power sweeps against the model's P1dB a
 make pkgtone    # outside CI: gain lost to a 1 nH bond on rfgnd at five corners; rewrites doc/pkgtone.md
 make layout-png # doc/nitrel_out_layout.png, with a Python that has the klayout module
 make touchstone # build/touchstone/: S-parameters per range and corner for system simulation
-make plots RUN="run F"  # the datasheet's plots and results table from a sign-off run's folder
-make cpu RUN="run F"    # doc/cpu.md: each bench's run times from a sign-off run's folders
+make plots RUN="run I"  # the datasheet's plots and results table from a sign-off run's folder
+make cpu RUN="run I"    # doc/cpu.md: each bench's run times from a sign-off run's folders
 ```
 
 `.ci/run` installs what CI needs, runs `make sim` in a fresh clone of its own (under

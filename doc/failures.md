@@ -625,9 +625,9 @@ by the switch: a larger unit on the same switch loses Q and adds loss at the def
 (P1dB pays it), and a wider switch adds off capacitance and shortens each step. Scratch runs
 of benches trim and model on the schematic with the drawn core's capacitance added (0.34 pF
 across the tank, 0.27 pF for silicon) chose the size: 170 fF units on 80 um read 0.31 dB of
-loss at ss_hot_rch, over the budget's 0.3 dB. On the drawn core (run H) every trim row is
-met at the five corners, on the extraction (codes 0011 to 1100; reach 386 fF down and
-332 fF up at ss_hot; loss 0.27 dB at ss_hot_rch) and in silicon (codes 0100 to 1111), and
+loss at ss_hot_rch, over the budget's 0.3 dB. On the drawn core (run I) every trim row is
+met at the five corners, on the extraction (codes 0011 to 1101; reach 386 fF down and
+332 fF up at ss_hot; loss 0.27 dB at ss_hot_rch) and in silicon (codes 0101 to 1111), and
 the model's P1dB is +2.21 dBm at ss_hot_rch on the extraction and +2.60 dBm at ss_hot in
 silicon. In silicon ss_hot takes the top code: the trim has no step left there.
 
@@ -643,3 +643,14 @@ switch's state, and the model's noise reading refuses the line (a lone device at
 Fix: the fingers stay 5 um. `.ci/run` runs the README's first command (`make sim`, one
 bench at a time on one core) in a fresh clone of its own beside `make check` instead of
 before it.
+
+## The trim's first pick rule left S22 on its budget
+Cause: bench trim first took, among the codes whose S22 met both its budgets, the flattest
+gain. S22 over the channel and the ripple pull opposite ways as the tank moves, so the
+flattest code sits at the S22 edge: run H read channel S22 at -5.08 dB (tt) on the
+extraction against -5 dB, and bench silicon -5.01 dB (ss_hot; scratch run, 2026-12-26).
+Taking the best S22 instead moved the edge to the ripple (1.49 dB against 1.5 dB at
+ss_hot_rch, scratch run).
+Fix: among the codes that meet every budget, the one that leaves the most room to the
+tightest, S22 first on a tie (measure/trim.py): in run I the least room is 0.13 dB (channel
+S22 at ss_hot_rch), and 0.16 dB in silicon (the ripple at ss_hot_rch).

@@ -1,6 +1,6 @@
 # Nitrel's P1dB: transistors against the model
 
-Written by `make p1db` (p1db/run.py); do not edit by hand. Run of 2026-12-25 21:53 UTC on commit ac115ab, outside CI.
+Written by `make p1db` (p1db/run.py); do not edit by hand. Run of 2026-12-26 05:14 UTC on commit 6fd4453, outside CI.
 
 At each corner of the sign-off configuration, bench p1db (benches/p1db.py) drives the
 whole amplifier, high range, nitrel_out extracted, into 50 ohm from a 100 ohm
@@ -15,12 +15,12 @@ at least +2 dBm); its input pair's transfer comes from a tone stepped every 7 cy
 
 | Corner | Transistors, P1dB | Model, P1dB | Model minus transistors | Transistors, gain at -25 dBm | Model, gain |
 |---|---|---|---|---|---|
-| tt | +4.94 dBm | +4.91 dBm | -0.02 dB | 14.13 dB | 14.37 dB |
-| ss_hot | +3.38 dBm | +3.08 dBm | -0.30 dB | 10.95 dB | 10.99 dB |
-| ss_cold | +3.84 dBm | +4.24 dBm | +0.40 dB | 14.38 dB | 14.72 dB |
-| ff_cold | +5.33 dBm | +5.61 dBm | +0.28 dB | 16.42 dB | 16.82 dB |
-| ss_hot_rch | +2.22 dBm | +2.61 dBm | +0.40 dB | 11.69 dB | 12.01 dB |
+| tt | +4.64 dBm | +4.64 dBm | -0.00 dB | 13.85 dB | 14.10 dB |
+| ss_hot | +3.24 dBm | +2.97 dBm | -0.27 dB | 10.83 dB | 10.89 dB |
+| ss_cold | +3.52 dBm | +3.92 dBm | +0.40 dB | 14.07 dB | 14.40 dB |
+| ff_cold | +5.15 dBm | +5.42 dBm | +0.28 dB | 16.23 dB | 16.62 dB |
+| ss_hot_rch | +1.81 dBm | +2.21 dBm | +0.40 dB | 11.30 dB | 11.60 dB |
 
-Both are at least +2 dBm at every corner.
+Under +2 dBm (transistors or model) at: ss_hot_rch.
 
-The 5 sweeps took 12 minutes of wall time (signoff sim runs the corners side by side on the cores it is given).
+The 5 sweeps took 11 minutes of wall time (signoff sim runs the corners side by side on the cores it is given).
