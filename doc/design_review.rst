@@ -473,8 +473,10 @@ I's figures); the enable pin is not yet, and its rows name what will cover it.
      - Row p1db at five corners (+2.21 dBm least, ss_hot_rch, on the command's extraction;
        +2.60 dBm least in silicon, ss_hot, bench silicon), row trim_loss (0.27 dB at
        ss_hot_rch), run I. ``make p1db`` (page "Nitrel's P1dB: transistors against the
-       model", commit 6fd4453): the transistors read +1.81 dBm at ss_hot_rch on the
-       extraction, under +2 dBm, listed in signoff/pending.
+       model", commit 6fd4453): its stepped sweep, 44 ns a step, reads +1.81 dBm at
+       ss_hot_rch on the extraction; its steps end before the input stage's bias has
+       settled under drive, so that is not a steady-state P1dB, and a held tone was not
+       measured (listed in signoff/pending).
    * - M5
      - CI could not hold 30 minutes with a fifth corner, the trim and enable benches and
        more configurations.

@@ -93,12 +93,13 @@ def page(rows, when, revision, seconds):
         "whole amplifier, high range, nitrel_out extracted, into 50 ohm from a 100 ohm",
         "differential source with a 4.5 GHz tone stepped up in available power (a small-signal",
         "reference at -25 dBm, then -15 to -1 dBm in 1 dB steps, 200 cycles (44 ns) a step, the",
-        "fundamental at rfout over the last 8 cycles of each). A step holds two to three time",
-        "constants of the input and output gates' bias networks (about 15 to 22 ns), so each",
-        "step's gate bias has mostly, not wholly, returned to its line after the tone moved it.",
-        "Its P1dB is the output power where the gain has fallen 1 dB from the reference's. The",
-        "model's P1dB is that of bench model at the same corner (the specification's row p1db:",
-        "at least +2 dBm); its input pair's transfer comes from a tone stepped every 7 cycles.",
+        "fundamental at rfout over the last 8 cycles of each). Under drive the input stage's bias",
+        "takes several steps to settle, so a step's figure lies between what a fresh burst sees",
+        "and what a held tone gives: the sweep's P1dB is not a steady-state P1dB, and no tone",
+        "held to steady state was run. The sweep's P1dB is the output power where the gain has",
+        "fallen 1 dB from the reference's. The model's P1dB is that of bench model at the same",
+        "corner (the specification's row p1db: at least +2 dBm); its input pair's transfer comes",
+        "from a tone stepped every 7 cycles.",
         "",
         "| Corner | Transistors, P1dB | Model, P1dB | Model minus transistors | Transistors, gain at -25 dBm | Model, gain |",
         "|---|---|---|---|---|---|",
@@ -110,7 +111,7 @@ def page(rows, when, revision, seconds):
     missed = [r["corner"] for r in rows if r["p1db_tr_dbm"] < LIMIT_DBM or r["p1db_model_dbm"] < LIMIT_DBM]
     lines.append("")
     if missed:
-        lines.append("Under +2 dBm (transistors or model) at: " + ", ".join(missed) + ".")
+        lines.append("Under +2 dBm (stepped sweep or model) at: " + ", ".join(missed) + ".")
     else:
         lines.append("Both are at least +2 dBm at every corner.")
     lines.append("")

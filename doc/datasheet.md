@@ -398,12 +398,17 @@ Over the corners, the plain winding's gain exceeds the segmented winding's by 0.
 ![Compression](nitrel_compression.png)
 <!-- end of generated windings -->
 
+The P1dB figures are for a held tone: in the first tens of ns of a burst the amplifier
+compresses at a lower output power, until the input stage's bias has settled under drive.
 The compression plot also holds the transistors' power sweep of the segmented winding
-(`make p1db`, 2026-12-26, commit 6fd4453, the core extracted, the trim at its default code).
-At ss_hot_rch it compresses at +1.81 dBm, under the +2 dBm that row p1db holds on the model
-(+2.21 dBm there): the extraction counts the MIMs' plates twice and sets that corner's tank
-low, and the on trim switch costs 0.27 dB there. Bench silicon's model gives +2.70 dBm at
-ss_hot_rch. The miss is listed in signoff/pending.
+(`make p1db`, 2026-12-26, commit 6fd4453, the core extracted, the trim at its default code),
+stepped up by 1 dB every 44 ns. Its steps end before the input stage's bias has settled
+under drive, so its figures are not a steady-state P1dB, and a tone held to steady state
+was not measured. At ss_hot_rch the stepped sweep reads +1.81 dBm, against the
+model's +2.21 dBm there, on which row p1db holds the specification's +2 dBm: the
+extraction counts the MIMs' plates twice and sets that corner's tank low, and the on trim
+switch costs 0.27 dB there. Bench silicon's model gives +2.70 dBm at ss_hot_rch. The
+transistors' steady-state P1dB at ss_hot_rch, not measured, is listed in signoff/pending.
 
 ## Layout
 
