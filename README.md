@@ -132,11 +132,13 @@ steady-state P1dB figures; a tone held to steady state was not measured. The mod
 figures agree with the stepped sweep within 0.40 dB at every corner. At ss_hot_rch the
 stepped sweep reads +1.81 dBm against the model's +2.21 dBm, which row p1db holds against
 the specification's +2 dBm. The sweep is read on the command's extraction, which counts
-the MIMs' plates twice and so sets the tank low there; bench silicon's model gives +2.70
-dBm at ss_hot_rch and +2.60 dBm at ss_hot, the least in silicon. Before the trim
-the stepped sweep gave +2.22 dBm there (2026-12-25, commit ac115ab): the on trim switch's
-0.27 dB at the default code is most of the difference. The transistors' steady-state P1dB
-at ss_hot_rch, not measured, is listed in signoff/pending.
+the MIMs' plates twice and so sets the tank low there; bench silicon's model, on the
+extracted core with that double count taken out, gives +2.70 dBm at ss_hot_rch and the
+least in silicon, +2.60 dBm, at ss_hot (`signoff sim` of bench silicon at those two
+corners, 2026-12-26, commit 4b7bce6). Before the trim the stepped sweep gave +2.22 dBm
+there (2026-12-25, commit ac115ab): the on trim switch's 0.27 dB at the default code is
+most of the difference. The transistors' steady-state P1dB at ss_hot_rch, not measured, is
+listed in signoff/pending.
 
 What is not built, and each item not met, is listed in `signoff/pending`; `make check`
 prints it. It holds the package fault (with the decoupling left out the amplifier stays

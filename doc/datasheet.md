@@ -407,8 +407,10 @@ under drive, so its figures are not a steady-state P1dB, and a tone held to stea
 was not measured. At ss_hot_rch the stepped sweep reads +1.81 dBm, against the
 model's +2.21 dBm there, on which row p1db holds the specification's +2 dBm: the
 extraction counts the MIMs' plates twice and sets that corner's tank low, and the on trim
-switch costs 0.27 dB there. Bench silicon's model gives +2.70 dBm at ss_hot_rch. The
-transistors' steady-state P1dB at ss_hot_rch, not measured, is listed in signoff/pending.
+switch costs 0.27 dB there. Bench silicon's model, on the extracted core with that double
+count taken out, gives +2.70 dBm at ss_hot_rch (`signoff sim` of bench silicon at that
+corner, 2026-12-26, commit 4b7bce6). The transistors' steady-state P1dB at ss_hot_rch, not
+measured, is listed in signoff/pending.
 
 ## Layout
 
